@@ -1,0 +1,232 @@
+"""Figures of the macro benches, read from the tables that the decks write with wrdata."""
+
+import math
+
+import numpy as np
+
+from tcam import stimulus, table
+
+
+class BadRun(Exception):
+    pass
+
+
+def read_waves(path):
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BadRun(f"cannot read {path}: {error}") from None
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise BadRun(f"{path} has {data.shape[1] if data.size else 0} columns under {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise BadRun(f"{path} holds a value that is not a number")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise BadRun(f"no column {name}") from None
+
+
+def crossings(time, value, level, sense=0):
+    """Times at which value crosses level, by linear interpolation; sense +1 rising only, -1 falling only."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if sense > 0:
+        index = index[above[index + 1]]
+    elif sense < 0:
+        index = index[~above[index + 1]]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_after(times, start, stop=math.inf):
+    inside = times[(times >= start) & (times < stop)]
+    return inside[0] if inside.size else None
+
+
+def last_within(times, start, stop):
+    inside = times[(times >= start) & (times < stop)]
+    return inside[-1] if inside.size else None
+
+
+def threshold(force, sense, level):
+    """The match-line voltage at which the sense inverter's output first falls through level."""
+    found = crossings(force, sense, level, -1)
+    if not found.size:
+        raise BadRun("a sense output never crossed its half-supply level in the threshold sweep")
+    return float(found[0])
+
+
+def value_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def probe_window(waves, cycles):
+    """The slow ramp that the deck applies to the match lines after its last cycle."""
+    time = column(waves, "time")
+    start = stimulus.edge(len(cycles)) + 1.0e-9
+    inside = time >= start
+    if time[-1] < start + 20e-9:
+        raise BadRun(f"the run ends at {time[-1] * 1e9:.2f} ns, before the threshold ramp")
+    return inside
+
+
+def array_figures(waves, cycles, entries, vdd):
+    time = column(waves, "time")
+    half = vdd / 2
+    window = probe_window(waves, cycles)
+    force = column(waves, "v(force)")[window]
+    thresholds = [threshold(force, column(waves, f"v(xmacro.xblocks.xarray.xrow{row}.sense)")[window], half) for row in range(table.ROWS)]
+    mloff = crossings(time, column(waves, "v(xmacro.xblocks.mloff)"), half, +1)
+    lines = [crossings(time, column(waves, f"v(xmacro.xblocks.{name}{bit})"), half) for name in ("sl", "slb") for bit in range(table.BITS)]
+    outputs = [column(waves, f"v(match{row})") for row in range(table.ROWS)]
+    rising = [crossings(time, output, half, +1) for output in outputs]
+    match_lines = [column(waves, f"v(xmacro.xblocks.xarray.ml{row})") for row in range(table.ROWS)]
+
+    errors, checked_positions, results = 0, set(), []
+    full_delays, masked_delays, margins = [], [], []
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "search":
+            continue
+        start, stop = stimulus.edge(index), stimulus.edge(index + 1)
+        sample = stop - 0.05e-9
+        expected = table.match_vector(entries, cycle.key, cycle.care)
+        seen = []
+        for row, output in enumerate(outputs):
+            level = value_at(time, output, sample)
+            state = level > half
+            if abs(level - half) < 0.3 * vdd or state != expected[row]:
+                errors += 1
+            seen.append(state)
+        for row, entry in enumerate(entries):
+            wrong = table.mismatching_bits(entry, cycle.key, cycle.care)
+            if len(wrong) == 1:
+                checked_positions.add(wrong[0])
+        closing = first_after(mloff, start, stop)
+        edges = [last_within(times, start, start + 2e-9) for times in lines]
+        edges = [moment for moment in edges if moment is not None]
+        delay = None
+        if closing is not None and edges:
+            outputs_done = [last_within(times, start, stop) for times in rising]
+            last = max([closing] + [moment for moment in outputs_done if moment is not None])
+            delay = last - max(edges)
+            (masked_delays if cycle.care == 0 else full_delays if cycle.care == table.FULL else []).append(delay)
+        margin = None
+        if closing is not None:
+            for row, entry in enumerate(entries):
+                line = value_at(time, match_lines[row], closing)
+                wrong = table.mismatching_bits(entry, cycle.key, cycle.care)
+                if expected[row]:
+                    margins.append(line - thresholds[row])
+                elif len(wrong) == 1:
+                    margins.append(thresholds[row] - line)
+            margin = min(margins) if margins else None
+        else:
+            errors += 1
+        results.append((index, cycle, expected, seen, delay))
+    if not results:
+        raise BadRun("the bench holds no search")
+    figures = {
+        "match_errors": errors,
+        "onebit_positions": len(checked_positions),
+        "dontcare_bits": table.dontcare_bits(entries),
+        "delay_ns": max(full_delays) * 1e9 if full_delays else math.nan,
+        "delay_masked_ns": max(masked_delays) * 1e9 if masked_delays else math.nan,
+        "margin_mv": min(margins) * 1e3 if margins else math.nan,
+        "threshold_min_mv": min(thresholds) * 1e3,
+        "threshold_max_mv": max(thresholds) * 1e3,
+    }
+    return figures, results
+
+
+def word_figures(waves, cycles, word, vdd):
+    time = column(waves, "time")
+    half = vdd / 2
+    window = probe_window(waves, cycles)
+    vth = threshold(column(waves, "v(force)")[window], column(waves, "v(xword.sense)")[window], half)
+    mloff = column(waves, "v(mloff)")
+    mloff_rise, mloff_fall = crossings(time, mloff, half, +1), crossings(time, mloff, half, -1)
+    eval_rise = crossings(time, column(waves, "v(eval)"), half, +1)
+    line, dummy, bias = column(waves, "v(ml)"), column(waves, "v(dml)"), column(waves, "v(vbp)")
+    word_current, dummy_current, bias_current = (-column(waves, f"i({name})") for name in ("vword", "vdummy", "vbias"))
+    dummy_crossing = crossings(time, dummy, vth, +1)
+
+    margins, spans, late, charges, steps, sources, searches = [], [], 0, [], [], [], 0
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "search":
+            continue
+        searches += 1
+        start, stop = stimulus.edge(index), stimulus.edge(index + 1)
+        began = first_after(eval_rise, start, stop)
+        closing = first_after(mloff_rise, start, stop)
+        if began is None or closing is None:
+            raise BadRun(f"search {index} has no eval pulse or no mloff rise within its cycle")
+        level = value_at(time, line, closing)
+        margins.append(level - vth if cycle.key == word else vth - level)
+        ended = first_after(mloff_fall, closing)
+        if ended is None or ended >= stop:
+            late += 1
+        spans.append((ended if ended is not None else time[-1]) - began)
+        crossed = first_after(dummy_crossing, began, closing)
+        if crossed is not None:
+            inside = (time >= began) & (time <= crossed)
+            charges.append(np.trapezoid(dummy_current[inside], time[inside]))
+        before = value_at(time, bias, began - 0.05e-9)
+        inside = (time >= began) & (time <= closing)
+        steps.append(np.max(np.abs(bias[inside] - before)))
+        if cycle.key != word:
+            sources.append(value_at(time, word_current, closing - 0.05e-9))
+    quiet = np.zeros_like(time, dtype=bool)
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            quiet |= (time >= stimulus.edge(index) + 1e-9) & (time < stimulus.edge(index + 1))
+    if not quiet.any():
+        raise BadRun("the word bench has no idle cycle to take the bias current from")
+    idle = float(np.mean(bias_current[quiet]))
+    pulses = len(eval_rise[(eval_rise > stimulus.edge(0)) & (eval_rise < stimulus.edge(len(cycles)))])
+    return {
+        "margin_mv": min(margins) * 1e3,
+        "margin_match_mv": margins[0] * 1e3,
+        "threshold_mv": vth * 1e3,
+        "eval_to_mloff_ns": max(spans) * 1e9,
+        "late_searches": late,
+        "eval_pulses": pulses,
+        "searches": searches,
+        "dummy_charge_fc": float(np.mean(charges)) * 1e15 if charges else math.nan,
+        "vbp_step_mv": max(steps) * 1e3,
+        "bias_ua": idle * 1e6,
+        "source_ua": float(np.mean(sources)) * 1e6 if sources else math.nan,
+        "source_to_stack": float(np.mean(sources)) / idle if sources and idle > 0 else math.nan,
+    }
+
+
+def readback_figures(waves, cycles, vdd):
+    """Each read is sampled just before the next clk rise, against the last write to its row."""
+    time = column(waves, "time")
+    half = vdd / 2
+    stored, errors, bits = {}, 0, 0
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            stored[cycle.addr] = (cycle.wdata & cycle.wcare, ~cycle.wdata & cycle.wcare)
+        if cycle.op != "read":
+            continue
+        if cycle.addr not in stored:
+            raise BadRun(f"cycle {index} reads row {cycle.addr}, which the bench never wrote")
+        ones, zeros = stored[cycle.addr]
+        sample = stimulus.edge(index + 1) - 0.05e-9
+        for bit in range(table.BITS):
+            data = value_at(time, column(waves, f"v(rdata{bit})"), sample)
+            care = value_at(time, column(waves, f"v(rcare{bit})"), sample)
+            one, zero = ones >> bit & 1, zeros >> bit & 1
+            for level, wanted in ((data, one), (care, one ^ zero)):
+                if abs(level - half) < 0.3 * vdd or (level > half) != bool(wanted):
+                    errors += 1
+            bits += 2
+    if not bits:
+        raise BadRun("the bench holds no read")
+    return {"errors": errors, "bits": bits}

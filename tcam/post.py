@@ -1,0 +1,49 @@
+"""Prints a bench's figures as 'name = value' lines from the files that its deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+from tcam import decks, measure, table
+
+
+def array(folder, vdd):
+    waves = measure.read_waves(folder / "array.txt")
+    figures, results = measure.array_figures(waves, decks.array_cycles(), table.entries(), vdd)
+    for index, cycle, expected, seen, delay in results:
+        shown = "".join("1" if state else "0" for state in reversed(seen))
+        wanted = "".join("1" if state else "0" for state in reversed(expected))
+        timing = f"{delay * 1e9:.3f} ns" if delay is not None else "no delay"
+        print(f"search {index:2d} key {cycle.key:04x} care {cycle.care:04x}: match[15:0] {shown} expected {wanted}, {timing} ({cycle.note})")
+    return figures
+
+
+def word(folder, vdd):
+    return measure.word_figures(measure.read_waves(folder / "word.txt"), decks.word_cycles(), decks.WORD, vdd)
+
+
+def readback(folder, vdd):
+    return measure.readback_figures(measure.read_waves(folder / "readback.txt"), decks.readback_cycles(), vdd)
+
+
+BENCHES = {"array": array, "word": word, "readback": readback}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tcam.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        figures = BENCHES[argv[1]](folder, vdd)
+    except measure.BadRun as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

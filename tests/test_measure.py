@@ -1,0 +1,166 @@
+import math
+
+import numpy as np
+import pytest
+
+from tcam import measure, stimulus, table
+from tcam.stimulus import Cycle
+
+VDD = 1.2
+
+
+def ramp_signal(time, moments, levels, width=50e-12):
+    """A piecewise-linear signal that moves to levels[k] during width after moments[k]."""
+    value = np.zeros_like(time)
+    current = 0.0
+    for moment, level in zip(moments, levels):
+        after = time >= moment
+        share = np.clip((time - moment) / width, 0, 1)
+        value = np.where(after, current + (level - current) * share, value)
+        current = level
+    return value
+
+
+def test_crossings_find_both_edges_and_their_sense():
+    time = np.linspace(0, 4e-9, 4001)
+    signal = ramp_signal(time, [1e-9, 3e-9], [1.2, 0.0], width=100e-12)
+    rising = measure.crossings(time, signal, 0.6, +1)
+    falling = measure.crossings(time, signal, 0.6, -1)
+    assert rising == pytest.approx([1.05e-9], abs=2e-12)
+    assert falling == pytest.approx([3.05e-9], abs=2e-12)
+    assert len(measure.crossings(time, signal, 0.6)) == 2
+
+
+def test_threshold_of_a_known_transfer_curve():
+    force = np.linspace(0.15, 0.85, 141)
+    sense = VDD - VDD / (1 + np.exp(-(force - 0.47) / 0.01))
+    assert measure.threshold(force, sense, VDD / 2) == pytest.approx(0.47, abs=2e-3)
+    with pytest.raises(measure.BadRun):
+        measure.threshold(force, VDD - sense, VDD / 2)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, data)
+
+
+def test_read_waves_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(measure.BadRun):
+        measure.read_waves(tmp_path / "absent.txt")
+    broken = tmp_path / "broken.txt"
+    broken.write_text("time v(a)\n0 1\n1e-9 oops\n")
+    with pytest.raises(measure.BadRun):
+        measure.read_waves(broken)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a) v(b)\n0 1\n1e-9 0\n")
+    with pytest.raises(measure.BadRun):
+        measure.read_waves(short)
+
+
+def array_run(cycles, rows, outputs_of, line_at_close, thresholds):
+    """Synthetic array waves: one search-line edge 0.2 ns after each search edge, mloff 1 ns after it."""
+    ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
+    end = ramp_start + 25.5e-9
+    time = np.arange(0, end, 5e-12)
+    waves = {"time": time, "v(clk)": np.zeros_like(time)}
+    sl_moments, mloff_moments = [], []
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "search":
+            sl_moments.append(stimulus.edge(index) + 0.2e-9)
+            mloff_moments.append(stimulus.edge(index) + 1.2e-9)
+    toggles = [VDD if k % 2 == 0 else 0.0 for k in range(len(sl_moments))]
+    waves["v(xmacro.xblocks.sl0)"] = ramp_signal(time, sl_moments, toggles)
+    for name in ["sl", "slb"]:
+        for bit in range(table.BITS):
+            waves.setdefault(f"v(xmacro.xblocks.{name}{bit})", np.zeros_like(time))
+    mloff_levels = []
+    mloff_times = []
+    for moment in mloff_moments:
+        mloff_times += [moment, moment + 0.5e-9]
+        mloff_levels += [VDD, 0.0]
+    waves["v(xmacro.xblocks.mloff)"] = ramp_signal(time, mloff_times, mloff_levels)
+    waves["v(xmacro.xblocks.xarray.dml)"] = np.zeros_like(time)
+    searches = [index for index, cycle in enumerate(cycles) if cycle.op == "search"]
+    for row in range(table.ROWS):
+        levels, moments, lines = [], [], []
+        for number, index in enumerate(searches):
+            state = outputs_of(number, row)
+            moments.append(stimulus.edge(index) + 1.0e-9)
+            levels.append(VDD if state else 0.0)
+        waves[f"v(match{row})"] = ramp_signal(time, moments, levels)
+        line = np.zeros_like(time)
+        for number, index in enumerate(searches):
+            closing = stimulus.edge(index) + 1.2e-9 + 25e-12
+            line = np.where((time > closing - 0.3e-9) & (time < closing + 0.3e-9), line_at_close(number, row), line)
+        waves[f"v(xmacro.xblocks.xarray.ml{row})"] = line
+    force = np.where(time < ramp_start, 0.25, 0.25 + 0.02e9 * (time - ramp_start))
+    waves["v(force)"] = force
+    for row in range(table.ROWS):
+        waves[f"v(xmacro.xblocks.xarray.xrow{row}.sense)"] = VDD - VDD / (1 + np.exp(-(force - thresholds[row]) / 0.005))
+    return waves
+
+
+def small_case():
+    rows = table.entries()
+    cycles = [Cycle("write", addr=0)] + [Cycle("search", key=search.key, care=search.care) for search in table.searches()[:3]]
+    expected = [table.match_vector(rows, cycle.key, cycle.care) for cycle in cycles if cycle.op == "search"]
+    return rows, cycles, expected
+
+
+def test_array_figures_count_errors_and_pick_the_worst_margin():
+    rows, cycles, expected = small_case()
+    thresholds = [0.45] * table.ROWS
+
+    def lines(number, row):
+        return 0.2 if not expected[number][row] else 0.7
+
+    waves = array_run(cycles, rows, lambda number, row: expected[number][row], lines, thresholds)
+    figures, _ = measure.array_figures(waves, cycles, rows, VDD)
+    assert figures["match_errors"] == 0
+    assert figures["margin_mv"] == pytest.approx(250, abs=3)
+    assert figures["delay_ns"] == pytest.approx(1.0, abs=0.03)
+
+    wrong = lambda number, row: (not expected[number][row]) if (number, row) == (1, 4) else expected[number][row]
+    waves = array_run(cycles, rows, wrong, lines, thresholds)
+    assert measure.array_figures(waves, cycles, rows, VDD)[0]["match_errors"] == 1
+
+
+@pytest.mark.parametrize("low_row", [2, 11])
+def test_array_margin_takes_the_lowest_row_in_either_order(low_row):
+    rows, cycles, expected = small_case()
+    thresholds = [0.45] * table.ROWS
+    thresholds[low_row] = 0.30
+
+    def lines(number, row):
+        return 0.2 if not expected[number][row] else 0.9
+
+    waves = array_run(cycles, rows, lambda number, row: expected[number][row], lines, thresholds)
+    figures, _ = measure.array_figures(waves, cycles, rows, VDD)
+    assert figures["margin_mv"] == pytest.approx(100, abs=3)
+    assert figures["threshold_min_mv"] == pytest.approx(300, abs=3)
+
+
+def test_array_figures_refuse_a_run_cut_short():
+    rows, cycles, expected = small_case()
+    waves = array_run(cycles, rows, lambda number, row: expected[number][row], lambda number, row: 0.5, [0.45] * 16)
+    cut = {name: values[: len(values) // 2] for name, values in waves.items()}
+    with pytest.raises(measure.BadRun):
+        measure.array_figures(cut, cycles, rows, VDD)
+
+
+def test_readback_counts_each_wrong_bit():
+    cycles = [Cycle("write", addr=1, wdata=0x00FF, wcare=0xFFFF), Cycle("read", addr=1)]
+    time = np.arange(0, stimulus.edge(3), 10e-12)
+    waves = {"time": time}
+    for bit in range(16):
+        waves[f"v(rdata{bit})"] = np.full_like(time, VDD if bit < 8 else 0.0)
+        waves[f"v(rcare{bit})"] = np.full_like(time, VDD)
+    assert measure.readback_figures(waves, cycles, VDD) == {"errors": 0, "bits": 32}
+    waves["v(rdata3)"] = np.zeros_like(time)
+    waves["v(rcare12)"] = np.full_like(time, VDD / 2)
+    assert measure.readback_figures(waves, cycles, VDD)["errors"] == 2
+    with pytest.raises(measure.BadRun):
+        measure.readback_figures(waves, [Cycle("read", addr=4)], VDD)
