@@ -77,369 +77,373 @@ C {ipin.sym} -130 240 0 0 {name=p69 lab=evalb}
 C {ipin.sym} -130 270 0 0 {name=p70 lab=mloff}
 C {iopin.sym} -130 300 0 0 {name=p71 lab=vdd}
 C {iopin.sym} -130 330 0 0 {name=p72 lab=vss}
-C {tcam_cmp.sym} 110 60 0 0 {name=xcmp0}
-C {lab_pin.sym} 160 30 0 1 {name=l_xcmp0_ml lab=ml}
-C {lab_pin.sym} 60 30 0 0 {name=l_xcmp0_sl lab=sl0}
-C {lab_pin.sym} 60 50 0 0 {name=l_xcmp0_slb lab=slb0}
-C {lab_pin.sym} 60 70 0 0 {name=l_xcmp0_s1 lab=s1_0}
-C {lab_pin.sym} 60 90 0 0 {name=l_xcmp0_s0 lab=s0_0}
-C {lab_pin.sym} 160 50 0 1 {name=l_xcmp0_vss lab=vss}
-T {compare stacks} 57.5 118 0 0 0.25 0.25 {}
-C {tcam_cmp.sym} 560 60 0 0 {name=xcmp1}
-C {lab_pin.sym} 610 30 0 1 {name=l_xcmp1_ml lab=ml}
-C {lab_pin.sym} 510 30 0 0 {name=l_xcmp1_sl lab=sl1}
-C {lab_pin.sym} 510 50 0 0 {name=l_xcmp1_slb lab=slb1}
-C {lab_pin.sym} 510 70 0 0 {name=l_xcmp1_s1 lab=s1_1}
-C {lab_pin.sym} 510 90 0 0 {name=l_xcmp1_s0 lab=s0_1}
-C {lab_pin.sym} 610 50 0 1 {name=l_xcmp1_vss lab=vss}
-C {tcam_cmp.sym} 1180 60 0 0 {name=xcmp2}
-C {lab_pin.sym} 1230 30 0 1 {name=l_xcmp2_ml lab=ml}
-C {lab_pin.sym} 1130 30 0 0 {name=l_xcmp2_sl lab=sl2}
-C {lab_pin.sym} 1130 50 0 0 {name=l_xcmp2_slb lab=slb2}
-C {lab_pin.sym} 1130 70 0 0 {name=l_xcmp2_s1 lab=s1_2}
-C {lab_pin.sym} 1130 90 0 0 {name=l_xcmp2_s0 lab=s0_2}
-C {lab_pin.sym} 1230 50 0 1 {name=l_xcmp2_vss lab=vss}
-C {tcam_cmp.sym} 1520 60 0 0 {name=xcmp3}
-C {lab_pin.sym} 1570 30 0 1 {name=l_xcmp3_ml lab=ml}
-C {lab_pin.sym} 1470 30 0 0 {name=l_xcmp3_sl lab=sl3}
-C {lab_pin.sym} 1470 50 0 0 {name=l_xcmp3_slb lab=slb3}
-C {lab_pin.sym} 1470 70 0 0 {name=l_xcmp3_s1 lab=s1_3}
-C {lab_pin.sym} 1470 90 0 0 {name=l_xcmp3_s0 lab=s0_3}
-C {lab_pin.sym} 1570 50 0 1 {name=l_xcmp3_vss lab=vss}
-C {tcam_cmp.sym} 1980 60 0 0 {name=xcmp4}
-C {lab_pin.sym} 2030 30 0 1 {name=l_xcmp4_ml lab=ml}
-C {lab_pin.sym} 1930 30 0 0 {name=l_xcmp4_sl lab=sl4}
-C {lab_pin.sym} 1930 50 0 0 {name=l_xcmp4_slb lab=slb4}
-C {lab_pin.sym} 1930 70 0 0 {name=l_xcmp4_s1 lab=s1_4}
-C {lab_pin.sym} 1930 90 0 0 {name=l_xcmp4_s0 lab=s0_4}
-C {lab_pin.sym} 2030 50 0 1 {name=l_xcmp4_vss lab=vss}
-C {tcam_cmp.sym} 2350 60 0 0 {name=xcmp5}
-C {lab_pin.sym} 2400 30 0 1 {name=l_xcmp5_ml lab=ml}
-C {lab_pin.sym} 2300 30 0 0 {name=l_xcmp5_sl lab=sl5}
-C {lab_pin.sym} 2300 50 0 0 {name=l_xcmp5_slb lab=slb5}
-C {lab_pin.sym} 2300 70 0 0 {name=l_xcmp5_s1 lab=s1_5}
-C {lab_pin.sym} 2300 90 0 0 {name=l_xcmp5_s0 lab=s0_5}
-C {lab_pin.sym} 2400 50 0 1 {name=l_xcmp5_vss lab=vss}
-C {tcam_cmp.sym} 2740 60 0 0 {name=xcmp6}
-C {lab_pin.sym} 2790 30 0 1 {name=l_xcmp6_ml lab=ml}
-C {lab_pin.sym} 2690 30 0 0 {name=l_xcmp6_sl lab=sl6}
-C {lab_pin.sym} 2690 50 0 0 {name=l_xcmp6_slb lab=slb6}
-C {lab_pin.sym} 2690 70 0 0 {name=l_xcmp6_s1 lab=s1_6}
-C {lab_pin.sym} 2690 90 0 0 {name=l_xcmp6_s0 lab=s0_6}
-C {lab_pin.sym} 2790 50 0 1 {name=l_xcmp6_vss lab=vss}
-C {tcam_cmp.sym} 3040 60 0 0 {name=xcmp7}
-C {lab_pin.sym} 3090 30 0 1 {name=l_xcmp7_ml lab=ml}
-C {lab_pin.sym} 2990 30 0 0 {name=l_xcmp7_sl lab=sl7}
-C {lab_pin.sym} 2990 50 0 0 {name=l_xcmp7_slb lab=slb7}
-C {lab_pin.sym} 2990 70 0 0 {name=l_xcmp7_s1 lab=s1_7}
-C {lab_pin.sym} 2990 90 0 0 {name=l_xcmp7_s0 lab=s0_7}
-C {lab_pin.sym} 3090 50 0 1 {name=l_xcmp7_vss lab=vss}
-C {tcam_cmp.sym} 110 250 0 0 {name=xcmp8}
-C {lab_pin.sym} 160 220 0 1 {name=l_xcmp8_ml lab=ml}
-C {lab_pin.sym} 60 220 0 0 {name=l_xcmp8_sl lab=sl8}
-C {lab_pin.sym} 60 240 0 0 {name=l_xcmp8_slb lab=slb8}
-C {lab_pin.sym} 60 260 0 0 {name=l_xcmp8_s1 lab=s1_8}
-C {lab_pin.sym} 60 280 0 0 {name=l_xcmp8_s0 lab=s0_8}
-C {lab_pin.sym} 160 240 0 1 {name=l_xcmp8_vss lab=vss}
-C {tcam_cmp.sym} 560 250 0 0 {name=xcmp9}
-C {lab_pin.sym} 610 220 0 1 {name=l_xcmp9_ml lab=ml}
-C {lab_pin.sym} 510 220 0 0 {name=l_xcmp9_sl lab=sl9}
-C {lab_pin.sym} 510 240 0 0 {name=l_xcmp9_slb lab=slb9}
-C {lab_pin.sym} 510 260 0 0 {name=l_xcmp9_s1 lab=s1_9}
-C {lab_pin.sym} 510 280 0 0 {name=l_xcmp9_s0 lab=s0_9}
-C {lab_pin.sym} 610 240 0 1 {name=l_xcmp9_vss lab=vss}
-C {tcam_cmp.sym} 1190 250 0 0 {name=xcmp10}
-C {lab_pin.sym} 1240 220 0 1 {name=l_xcmp10_ml lab=ml}
-C {lab_pin.sym} 1140 220 0 0 {name=l_xcmp10_sl lab=sl10}
-C {lab_pin.sym} 1140 240 0 0 {name=l_xcmp10_slb lab=slb10}
-C {lab_pin.sym} 1140 260 0 0 {name=l_xcmp10_s1 lab=s1_10}
-C {lab_pin.sym} 1140 280 0 0 {name=l_xcmp10_s0 lab=s0_10}
-C {lab_pin.sym} 1240 240 0 1 {name=l_xcmp10_vss lab=vss}
-C {tcam_cmp.sym} 1530 250 0 0 {name=xcmp11}
-C {lab_pin.sym} 1580 220 0 1 {name=l_xcmp11_ml lab=ml}
-C {lab_pin.sym} 1480 220 0 0 {name=l_xcmp11_sl lab=sl11}
-C {lab_pin.sym} 1480 240 0 0 {name=l_xcmp11_slb lab=slb11}
-C {lab_pin.sym} 1480 260 0 0 {name=l_xcmp11_s1 lab=s1_11}
-C {lab_pin.sym} 1480 280 0 0 {name=l_xcmp11_s0 lab=s0_11}
-C {lab_pin.sym} 1580 240 0 1 {name=l_xcmp11_vss lab=vss}
-C {tcam_cmp.sym} 1990 250 0 0 {name=xcmp12}
-C {lab_pin.sym} 2040 220 0 1 {name=l_xcmp12_ml lab=ml}
-C {lab_pin.sym} 1940 220 0 0 {name=l_xcmp12_sl lab=sl12}
-C {lab_pin.sym} 1940 240 0 0 {name=l_xcmp12_slb lab=slb12}
-C {lab_pin.sym} 1940 260 0 0 {name=l_xcmp12_s1 lab=s1_12}
-C {lab_pin.sym} 1940 280 0 0 {name=l_xcmp12_s0 lab=s0_12}
-C {lab_pin.sym} 2040 240 0 1 {name=l_xcmp12_vss lab=vss}
-C {tcam_cmp.sym} 2360 250 0 0 {name=xcmp13}
-C {lab_pin.sym} 2410 220 0 1 {name=l_xcmp13_ml lab=ml}
-C {lab_pin.sym} 2310 220 0 0 {name=l_xcmp13_sl lab=sl13}
-C {lab_pin.sym} 2310 240 0 0 {name=l_xcmp13_slb lab=slb13}
-C {lab_pin.sym} 2310 260 0 0 {name=l_xcmp13_s1 lab=s1_13}
-C {lab_pin.sym} 2310 280 0 0 {name=l_xcmp13_s0 lab=s0_13}
-C {lab_pin.sym} 2410 240 0 1 {name=l_xcmp13_vss lab=vss}
-C {tcam_cmp.sym} 2750 250 0 0 {name=xcmp14}
-C {lab_pin.sym} 2800 220 0 1 {name=l_xcmp14_ml lab=ml}
-C {lab_pin.sym} 2700 220 0 0 {name=l_xcmp14_sl lab=sl14}
-C {lab_pin.sym} 2700 240 0 0 {name=l_xcmp14_slb lab=slb14}
-C {lab_pin.sym} 2700 260 0 0 {name=l_xcmp14_s1 lab=s1_14}
-C {lab_pin.sym} 2700 280 0 0 {name=l_xcmp14_s0 lab=s0_14}
-C {lab_pin.sym} 2800 240 0 1 {name=l_xcmp14_vss lab=vss}
-C {tcam_cmp.sym} 3050 250 0 0 {name=xcmp15}
-C {lab_pin.sym} 3100 220 0 1 {name=l_xcmp15_ml lab=ml}
-C {lab_pin.sym} 3000 220 0 0 {name=l_xcmp15_sl lab=sl15}
-C {lab_pin.sym} 3000 240 0 0 {name=l_xcmp15_slb lab=slb15}
-C {lab_pin.sym} 3000 260 0 0 {name=l_xcmp15_s1 lab=s1_15}
-C {lab_pin.sym} 3000 280 0 0 {name=l_xcmp15_s0 lab=s0_15}
-C {lab_pin.sym} 3100 240 0 1 {name=l_xcmp15_vss lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 70 400 0 0 {name=switch
+C {tcam_cmp.sym} 110 110 0 0 {name=xcmp0}
+C {lab_pin.sym} 160 80 0 1 {name=l_xcmp0_ml lab=ml}
+C {lab_pin.sym} 60 80 0 0 {name=l_xcmp0_sl lab=sl0}
+C {lab_pin.sym} 60 100 0 0 {name=l_xcmp0_slb lab=slb0}
+C {lab_pin.sym} 60 120 0 0 {name=l_xcmp0_s1 lab=s1_0}
+C {lab_pin.sym} 60 140 0 0 {name=l_xcmp0_s0 lab=s0_0}
+C {lab_pin.sym} 160 100 0 1 {name=l_xcmp0_vss lab=vss}
+T {compare stacks} 57.5 10 0 0 0.4 0.4 {}
+C {tcam_cmp.sym} 480 110 0 0 {name=xcmp1}
+C {lab_pin.sym} 530 80 0 1 {name=l_xcmp1_ml lab=ml}
+C {lab_pin.sym} 430 80 0 0 {name=l_xcmp1_sl lab=sl1}
+C {lab_pin.sym} 430 100 0 0 {name=l_xcmp1_slb lab=slb1}
+C {lab_pin.sym} 430 120 0 0 {name=l_xcmp1_s1 lab=s1_1}
+C {lab_pin.sym} 430 140 0 0 {name=l_xcmp1_s0 lab=s0_1}
+C {lab_pin.sym} 530 100 0 1 {name=l_xcmp1_vss lab=vss}
+C {tcam_cmp.sym} 1110 110 0 0 {name=xcmp2}
+C {lab_pin.sym} 1160 80 0 1 {name=l_xcmp2_ml lab=ml}
+C {lab_pin.sym} 1060 80 0 0 {name=l_xcmp2_sl lab=sl2}
+C {lab_pin.sym} 1060 100 0 0 {name=l_xcmp2_slb lab=slb2}
+C {lab_pin.sym} 1060 120 0 0 {name=l_xcmp2_s1 lab=s1_2}
+C {lab_pin.sym} 1060 140 0 0 {name=l_xcmp2_s0 lab=s0_2}
+C {lab_pin.sym} 1160 100 0 1 {name=l_xcmp2_vss lab=vss}
+C {tcam_cmp.sym} 1450 110 0 0 {name=xcmp3}
+C {lab_pin.sym} 1500 80 0 1 {name=l_xcmp3_ml lab=ml}
+C {lab_pin.sym} 1400 80 0 0 {name=l_xcmp3_sl lab=sl3}
+C {lab_pin.sym} 1400 100 0 0 {name=l_xcmp3_slb lab=slb3}
+C {lab_pin.sym} 1400 120 0 0 {name=l_xcmp3_s1 lab=s1_3}
+C {lab_pin.sym} 1400 140 0 0 {name=l_xcmp3_s0 lab=s0_3}
+C {lab_pin.sym} 1500 100 0 1 {name=l_xcmp3_vss lab=vss}
+C {tcam_cmp.sym} 1810 110 0 0 {name=xcmp4}
+C {lab_pin.sym} 1860 80 0 1 {name=l_xcmp4_ml lab=ml}
+C {lab_pin.sym} 1760 80 0 0 {name=l_xcmp4_sl lab=sl4}
+C {lab_pin.sym} 1760 100 0 0 {name=l_xcmp4_slb lab=slb4}
+C {lab_pin.sym} 1760 120 0 0 {name=l_xcmp4_s1 lab=s1_4}
+C {lab_pin.sym} 1760 140 0 0 {name=l_xcmp4_s0 lab=s0_4}
+C {lab_pin.sym} 1860 100 0 1 {name=l_xcmp4_vss lab=vss}
+C {tcam_cmp.sym} 2180 110 0 0 {name=xcmp5}
+C {lab_pin.sym} 2230 80 0 1 {name=l_xcmp5_ml lab=ml}
+C {lab_pin.sym} 2130 80 0 0 {name=l_xcmp5_sl lab=sl5}
+C {lab_pin.sym} 2130 100 0 0 {name=l_xcmp5_slb lab=slb5}
+C {lab_pin.sym} 2130 120 0 0 {name=l_xcmp5_s1 lab=s1_5}
+C {lab_pin.sym} 2130 140 0 0 {name=l_xcmp5_s0 lab=s0_5}
+C {lab_pin.sym} 2230 100 0 1 {name=l_xcmp5_vss lab=vss}
+C {tcam_cmp.sym} 2580 110 0 0 {name=xcmp6}
+C {lab_pin.sym} 2630 80 0 1 {name=l_xcmp6_ml lab=ml}
+C {lab_pin.sym} 2530 80 0 0 {name=l_xcmp6_sl lab=sl6}
+C {lab_pin.sym} 2530 100 0 0 {name=l_xcmp6_slb lab=slb6}
+C {lab_pin.sym} 2530 120 0 0 {name=l_xcmp6_s1 lab=s1_6}
+C {lab_pin.sym} 2530 140 0 0 {name=l_xcmp6_s0 lab=s0_6}
+C {lab_pin.sym} 2630 100 0 1 {name=l_xcmp6_vss lab=vss}
+C {tcam_cmp.sym} 2880 110 0 0 {name=xcmp7}
+C {lab_pin.sym} 2930 80 0 1 {name=l_xcmp7_ml lab=ml}
+C {lab_pin.sym} 2830 80 0 0 {name=l_xcmp7_sl lab=sl7}
+C {lab_pin.sym} 2830 100 0 0 {name=l_xcmp7_slb lab=slb7}
+C {lab_pin.sym} 2830 120 0 0 {name=l_xcmp7_s1 lab=s1_7}
+C {lab_pin.sym} 2830 140 0 0 {name=l_xcmp7_s0 lab=s0_7}
+C {lab_pin.sym} 2930 100 0 1 {name=l_xcmp7_vss lab=vss}
+C {tcam_cmp.sym} 110 270 0 0 {name=xcmp8}
+C {lab_pin.sym} 160 240 0 1 {name=l_xcmp8_ml lab=ml}
+C {lab_pin.sym} 60 240 0 0 {name=l_xcmp8_sl lab=sl8}
+C {lab_pin.sym} 60 260 0 0 {name=l_xcmp8_slb lab=slb8}
+C {lab_pin.sym} 60 280 0 0 {name=l_xcmp8_s1 lab=s1_8}
+C {lab_pin.sym} 60 300 0 0 {name=l_xcmp8_s0 lab=s0_8}
+C {lab_pin.sym} 160 260 0 1 {name=l_xcmp8_vss lab=vss}
+C {tcam_cmp.sym} 480 270 0 0 {name=xcmp9}
+C {lab_pin.sym} 530 240 0 1 {name=l_xcmp9_ml lab=ml}
+C {lab_pin.sym} 430 240 0 0 {name=l_xcmp9_sl lab=sl9}
+C {lab_pin.sym} 430 260 0 0 {name=l_xcmp9_slb lab=slb9}
+C {lab_pin.sym} 430 280 0 0 {name=l_xcmp9_s1 lab=s1_9}
+C {lab_pin.sym} 430 300 0 0 {name=l_xcmp9_s0 lab=s0_9}
+C {lab_pin.sym} 530 260 0 1 {name=l_xcmp9_vss lab=vss}
+C {tcam_cmp.sym} 1120 270 0 0 {name=xcmp10}
+C {lab_pin.sym} 1170 240 0 1 {name=l_xcmp10_ml lab=ml}
+C {lab_pin.sym} 1070 240 0 0 {name=l_xcmp10_sl lab=sl10}
+C {lab_pin.sym} 1070 260 0 0 {name=l_xcmp10_slb lab=slb10}
+C {lab_pin.sym} 1070 280 0 0 {name=l_xcmp10_s1 lab=s1_10}
+C {lab_pin.sym} 1070 300 0 0 {name=l_xcmp10_s0 lab=s0_10}
+C {lab_pin.sym} 1170 260 0 1 {name=l_xcmp10_vss lab=vss}
+C {tcam_cmp.sym} 1460 270 0 0 {name=xcmp11}
+C {lab_pin.sym} 1510 240 0 1 {name=l_xcmp11_ml lab=ml}
+C {lab_pin.sym} 1410 240 0 0 {name=l_xcmp11_sl lab=sl11}
+C {lab_pin.sym} 1410 260 0 0 {name=l_xcmp11_slb lab=slb11}
+C {lab_pin.sym} 1410 280 0 0 {name=l_xcmp11_s1 lab=s1_11}
+C {lab_pin.sym} 1410 300 0 0 {name=l_xcmp11_s0 lab=s0_11}
+C {lab_pin.sym} 1510 260 0 1 {name=l_xcmp11_vss lab=vss}
+C {tcam_cmp.sym} 1820 270 0 0 {name=xcmp12}
+C {lab_pin.sym} 1870 240 0 1 {name=l_xcmp12_ml lab=ml}
+C {lab_pin.sym} 1770 240 0 0 {name=l_xcmp12_sl lab=sl12}
+C {lab_pin.sym} 1770 260 0 0 {name=l_xcmp12_slb lab=slb12}
+C {lab_pin.sym} 1770 280 0 0 {name=l_xcmp12_s1 lab=s1_12}
+C {lab_pin.sym} 1770 300 0 0 {name=l_xcmp12_s0 lab=s0_12}
+C {lab_pin.sym} 1870 260 0 1 {name=l_xcmp12_vss lab=vss}
+C {tcam_cmp.sym} 2190 270 0 0 {name=xcmp13}
+C {lab_pin.sym} 2240 240 0 1 {name=l_xcmp13_ml lab=ml}
+C {lab_pin.sym} 2140 240 0 0 {name=l_xcmp13_sl lab=sl13}
+C {lab_pin.sym} 2140 260 0 0 {name=l_xcmp13_slb lab=slb13}
+C {lab_pin.sym} 2140 280 0 0 {name=l_xcmp13_s1 lab=s1_13}
+C {lab_pin.sym} 2140 300 0 0 {name=l_xcmp13_s0 lab=s0_13}
+C {lab_pin.sym} 2240 260 0 1 {name=l_xcmp13_vss lab=vss}
+C {tcam_cmp.sym} 2590 270 0 0 {name=xcmp14}
+C {lab_pin.sym} 2640 240 0 1 {name=l_xcmp14_ml lab=ml}
+C {lab_pin.sym} 2540 240 0 0 {name=l_xcmp14_sl lab=sl14}
+C {lab_pin.sym} 2540 260 0 0 {name=l_xcmp14_slb lab=slb14}
+C {lab_pin.sym} 2540 280 0 0 {name=l_xcmp14_s1 lab=s1_14}
+C {lab_pin.sym} 2540 300 0 0 {name=l_xcmp14_s0 lab=s0_14}
+C {lab_pin.sym} 2640 260 0 1 {name=l_xcmp14_vss lab=vss}
+C {tcam_cmp.sym} 2890 270 0 0 {name=xcmp15}
+C {lab_pin.sym} 2940 240 0 1 {name=l_xcmp15_ml lab=ml}
+C {lab_pin.sym} 2840 240 0 0 {name=l_xcmp15_sl lab=sl15}
+C {lab_pin.sym} 2840 260 0 0 {name=l_xcmp15_slb lab=slb15}
+C {lab_pin.sym} 2840 280 0 0 {name=l_xcmp15_s1 lab=s1_15}
+C {lab_pin.sym} 2840 300 0 0 {name=l_xcmp15_s0 lab=s0_15}
+C {lab_pin.sym} 2940 260 0 1 {name=l_xcmp15_vss lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 70 470 0 0 {name=switch
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 90 430 0 1 {name=l_switch_D lab=top}
-C {lab_pin.sym} 50 400 0 0 {name=l_switch_G lab=enb}
-C {lab_pin.sym} 90 370 0 1 {name=l_switch_S lab=vdd}
-C {lab_pin.sym} 90 400 0 1 {name=l_switch_B lab=vdd}
-T {race source on the supply side, where it has full gate drive} 47.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=source
+C {lab_pin.sym} 90 500 0 1 {name=l_switch_D lab=top}
+C {lab_pin.sym} 50 470 0 0 {name=l_switch_G lab=enb}
+C {lab_pin.sym} 90 440 0 1 {name=l_switch_S lab=vdd}
+C {lab_pin.sym} 90 470 0 1 {name=l_switch_B lab=vdd}
+T {on the supply side, where it has full gate drive} 47.5 510.5 0 0 0.25 0.25 {}
+T {race source} 47.5 387.5 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 470 0 0 {name=source
 w=3u
 l=0.5u
 ng=3
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 540 430 0 1 {name=l_source_D lab=ml}
-C {lab_pin.sym} 500 400 0 0 {name=l_source_G lab=vbp}
-C {lab_pin.sym} 540 370 0 1 {name=l_source_S lab=top}
-C {lab_pin.sym} 540 400 0 1 {name=l_source_B lab=vdd}
-T {3 fingers of 1u/0.5u against 5 in the bias diode; small gate area limits the kick into vbp} 497.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=reset
+C {lab_pin.sym} 460 500 0 1 {name=l_source_D lab=ml}
+C {lab_pin.sym} 420 470 0 0 {name=l_source_G lab=vbp}
+C {lab_pin.sym} 460 440 0 1 {name=l_source_S lab=top}
+C {lab_pin.sym} 460 470 0 1 {name=l_source_B lab=vdd}
+T {3 fingers of 1u/0.5u against 5 in the bias diode; small gate area limits the kick into vbp} 417.5 510.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1090 470 0 0 {name=reset
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1180 370 0 1 {name=l_reset_D lab=ml}
-C {lab_pin.sym} 1140 400 0 0 {name=l_reset_G lab=evalb}
-C {lab_pin.sym} 1180 430 0 1 {name=l_reset_S lab=vss}
-C {lab_pin.sym} 1180 400 0 1 {name=l_reset_B lab=vss}
-T {clears ml in about 0.2 ns after the race} 1137.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1470 400 0 0 {name=sensep
+C {lab_pin.sym} 1110 440 0 1 {name=l_reset_D lab=ml}
+C {lab_pin.sym} 1070 470 0 0 {name=l_reset_G lab=evalb}
+C {lab_pin.sym} 1110 500 0 1 {name=l_reset_S lab=vss}
+C {lab_pin.sym} 1110 470 0 1 {name=l_reset_B lab=vss}
+T {clears ml in about 0.2 ns after the race} 1067.5 510.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 470 0 0 {name=sensep
 w=0.15u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 1490 430 0 1 {name=l_sensep_D lab=sense}
-C {lab_pin.sym} 1450 400 0 0 {name=l_sensep_G lab=ml}
-C {lab_pin.sym} 1490 370 0 1 {name=l_sensep_S lab=vdd}
-C {lab_pin.sym} 1490 400 0 1 {name=l_sensep_B lab=vdd}
-T {sense amplifier weak long pull-up puts the threshold near 0.45 V} 1447.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1930 400 0 0 {name=sensen
+C {lab_pin.sym} 1420 500 0 1 {name=l_sensep_D lab=sense}
+C {lab_pin.sym} 1380 470 0 0 {name=l_sensep_G lab=ml}
+C {lab_pin.sym} 1420 440 0 1 {name=l_sensep_S lab=vdd}
+C {lab_pin.sym} 1420 470 0 1 {name=l_sensep_B lab=vdd}
+T {weak long pull-up puts the threshold near 0.45 V} 1377.5 510.5 0 0 0.25 0.25 {}
+T {sense amplifier} 1377.5 387.5 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1770 470 0 0 {name=sensen
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1950 370 0 1 {name=l_sensen_D lab=sense}
-C {lab_pin.sym} 1910 400 0 0 {name=l_sensen_G lab=ml}
-C {lab_pin.sym} 1950 430 0 1 {name=l_sensen_S lab=vss}
-C {lab_pin.sym} 1950 400 0 1 {name=l_sensen_B lab=vss}
-T {strong input device, 0.078 um2 for a small offset} 1907.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2330 400 0 0 {name=hitp
+C {lab_pin.sym} 1790 440 0 1 {name=l_sensen_D lab=sense}
+C {lab_pin.sym} 1750 470 0 0 {name=l_sensen_G lab=ml}
+C {lab_pin.sym} 1790 500 0 1 {name=l_sensen_S lab=vss}
+C {lab_pin.sym} 1790 470 0 1 {name=l_sensen_B lab=vss}
+T {strong input device, 0.078 um2 for a small offset} 1747.5 510.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 470 0 0 {name=hitp
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 2350 430 0 1 {name=l_hitp_D lab=hit}
-C {lab_pin.sym} 2310 400 0 0 {name=l_hitp_G lab=sense}
-C {lab_pin.sym} 2350 370 0 1 {name=l_hitp_S lab=vdd}
-C {lab_pin.sym} 2350 400 0 1 {name=l_hitp_B lab=vdd}
-T {buffer keeps the latch charge off the sense node} 2307.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 400 0 0 {name=hitn
+C {lab_pin.sym} 2180 500 0 1 {name=l_hitp_D lab=hit}
+C {lab_pin.sym} 2140 470 0 0 {name=l_hitp_G lab=sense}
+C {lab_pin.sym} 2180 440 0 1 {name=l_hitp_S lab=vdd}
+C {lab_pin.sym} 2180 470 0 1 {name=l_hitp_B lab=vdd}
+T {buffer keeps the latch charge off the sense node} 2137.5 510.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 470 0 0 {name=hitn
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 2740 370 0 1 {name=l_hitn_D lab=hit}
-C {lab_pin.sym} 2700 400 0 0 {name=l_hitn_G lab=sense}
-C {lab_pin.sym} 2740 430 0 1 {name=l_hitn_S lab=vss}
-C {lab_pin.sym} 2740 400 0 1 {name=l_hitn_B lab=vss}
-T {minimum} 2697.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3020 400 0 0 {name=norpa
+C {lab_pin.sym} 2580 440 0 1 {name=l_hitn_D lab=hit}
+C {lab_pin.sym} 2540 470 0 0 {name=l_hitn_G lab=sense}
+C {lab_pin.sym} 2580 500 0 1 {name=l_hitn_S lab=vss}
+C {lab_pin.sym} 2580 470 0 1 {name=l_hitn_B lab=vss}
+T {minimum} 2537.5 510.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 470 0 0 {name=norpa
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 3040 430 0 1 {name=l_norpa_D lab=norm}
-C {lab_pin.sym} 3000 400 0 0 {name=l_norpa_G lab=evalb}
-C {lab_pin.sym} 3040 370 0 1 {name=l_norpa_S lab=vdd}
-C {lab_pin.sym} 3040 400 0 1 {name=l_norpa_B lab=vdd}
-T {race enable series pair sized up 2x} 2997.5 440.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 90 560 0 0 {name=norpb
+C {lab_pin.sym} 2880 500 0 1 {name=l_norpa_D lab=norm}
+C {lab_pin.sym} 2840 470 0 0 {name=l_norpa_G lab=evalb}
+C {lab_pin.sym} 2880 440 0 1 {name=l_norpa_S lab=vdd}
+C {lab_pin.sym} 2880 470 0 1 {name=l_norpa_B lab=vdd}
+T {series pair sized up 2x} 2837.5 510.5 0 0 0.25 0.25 {}
+T {race enable} 2837.5 387.5 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 90 680 0 0 {name=norpb
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 110 590 0 1 {name=l_norpb_D lab=en}
-C {lab_pin.sym} 70 560 0 0 {name=l_norpb_G lab=mloff}
-C {lab_pin.sym} 110 530 0 1 {name=l_norpb_S lab=norm}
-C {lab_pin.sym} 110 560 0 1 {name=l_norpb_B lab=vdd}
-T {series pair sized up 2x} 67.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 530 560 0 0 {name=norna
+C {lab_pin.sym} 110 710 0 1 {name=l_norpb_D lab=en}
+C {lab_pin.sym} 70 680 0 0 {name=l_norpb_G lab=mloff}
+C {lab_pin.sym} 110 650 0 1 {name=l_norpb_S lab=norm}
+C {lab_pin.sym} 110 680 0 1 {name=l_norpb_B lab=vdd}
+T {series pair sized up 2x} 67.5 720.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 680 0 0 {name=norna
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 550 530 0 1 {name=l_norna_D lab=en}
-C {lab_pin.sym} 510 560 0 0 {name=l_norna_G lab=evalb}
-C {lab_pin.sym} 550 590 0 1 {name=l_norna_S lab=vss}
-C {lab_pin.sym} 550 560 0 1 {name=l_norna_B lab=vss}
-T {minimum} 507.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 560 0 0 {name=nornb
+C {lab_pin.sym} 480 650 0 1 {name=l_norna_D lab=en}
+C {lab_pin.sym} 440 680 0 0 {name=l_norna_G lab=evalb}
+C {lab_pin.sym} 480 710 0 1 {name=l_norna_S lab=vss}
+C {lab_pin.sym} 480 680 0 1 {name=l_norna_B lab=vss}
+T {minimum} 437.5 720.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1090 680 0 0 {name=nornb
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1180 530 0 1 {name=l_nornb_D lab=en}
-C {lab_pin.sym} 1140 560 0 0 {name=l_nornb_G lab=mloff}
-C {lab_pin.sym} 1180 590 0 1 {name=l_nornb_S lab=vss}
-C {lab_pin.sym} 1180 560 0 1 {name=l_nornb_B lab=vss}
-T {minimum} 1137.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1470 560 0 0 {name=enbp
+C {lab_pin.sym} 1110 650 0 1 {name=l_nornb_D lab=en}
+C {lab_pin.sym} 1070 680 0 0 {name=l_nornb_G lab=mloff}
+C {lab_pin.sym} 1110 710 0 1 {name=l_nornb_S lab=vss}
+C {lab_pin.sym} 1110 680 0 1 {name=l_nornb_B lab=vss}
+T {minimum} 1067.5 720.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 680 0 0 {name=enbp
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 1490 590 0 1 {name=l_enbp_D lab=enb}
-C {lab_pin.sym} 1450 560 0 0 {name=l_enbp_G lab=en}
-C {lab_pin.sym} 1490 530 0 1 {name=l_enbp_S lab=vdd}
-C {lab_pin.sym} 1490 560 0 1 {name=l_enbp_B lab=vdd}
-T {drives the source switch gate} 1447.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1930 560 0 0 {name=enbn
+C {lab_pin.sym} 1420 710 0 1 {name=l_enbp_D lab=enb}
+C {lab_pin.sym} 1380 680 0 0 {name=l_enbp_G lab=en}
+C {lab_pin.sym} 1420 650 0 1 {name=l_enbp_S lab=vdd}
+C {lab_pin.sym} 1420 680 0 1 {name=l_enbp_B lab=vdd}
+T {drives the source switch gate} 1377.5 720.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1770 680 0 0 {name=enbn
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1950 530 0 1 {name=l_enbn_D lab=enb}
-C {lab_pin.sym} 1910 560 0 0 {name=l_enbn_G lab=en}
-C {lab_pin.sym} 1950 590 0 1 {name=l_enbn_S lab=vss}
-C {lab_pin.sym} 1950 560 0 1 {name=l_enbn_B lab=vss}
-T {fast fall opens the source} 1907.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 560 0 0 {name=passn
+C {lab_pin.sym} 1790 650 0 1 {name=l_enbn_D lab=enb}
+C {lab_pin.sym} 1750 680 0 0 {name=l_enbn_G lab=en}
+C {lab_pin.sym} 1790 710 0 1 {name=l_enbn_S lab=vss}
+C {lab_pin.sym} 1790 680 0 1 {name=l_enbn_B lab=vss}
+T {fast fall opens the source} 1747.5 720.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 680 0 0 {name=passn
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 2320 530 0 1 {name=l_passn_D lab=hit}
-C {lab_pin.sym} 2280 560 0 0 {name=l_passn_G lab=en}
-C {lab_pin.sym} 2320 590 0 1 {name=l_passn_S lab=hold}
-C {lab_pin.sym} 2320 560 0 1 {name=l_passn_B lab=vss}
-T {output latch, open while en minimum} 2277.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 560 0 0 {name=passp
+C {lab_pin.sym} 2160 650 0 1 {name=l_passn_D lab=hit}
+C {lab_pin.sym} 2120 680 0 0 {name=l_passn_G lab=en}
+C {lab_pin.sym} 2160 710 0 1 {name=l_passn_S lab=hold}
+C {lab_pin.sym} 2160 680 0 1 {name=l_passn_B lab=vss}
+T {minimum} 2117.5 720.5 0 0 0.25 0.25 {}
+T {output latch, open while en} 2117.5 597.5 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 680 0 0 {name=passp
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 2720 590 0 1 {name=l_passp_D lab=hit}
-C {lab_pin.sym} 2680 560 0 0 {name=l_passp_G lab=enb}
-C {lab_pin.sym} 2720 530 0 1 {name=l_passp_S lab=hold}
-C {lab_pin.sym} 2720 560 0 1 {name=l_passp_B lab=vdd}
-T {minimum} 2677.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3010 560 0 0 {name=keepip
+C {lab_pin.sym} 2560 710 0 1 {name=l_passp_D lab=hit}
+C {lab_pin.sym} 2520 680 0 0 {name=l_passp_G lab=enb}
+C {lab_pin.sym} 2560 650 0 1 {name=l_passp_S lab=hold}
+C {lab_pin.sym} 2560 680 0 1 {name=l_passp_B lab=vdd}
+T {minimum} 2517.5 720.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 680 0 0 {name=keepip
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 3030 590 0 1 {name=l_keepip_D lab=holdb}
-C {lab_pin.sym} 2990 560 0 0 {name=l_keepip_G lab=hold}
-C {lab_pin.sym} 3030 530 0 1 {name=l_keepip_S lab=vdd}
-C {lab_pin.sym} 3030 560 0 1 {name=l_keepip_B lab=vdd}
-T {minimum} 2987.5 600.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 720 0 0 {name=keepin
+C {lab_pin.sym} 2870 710 0 1 {name=l_keepip_D lab=holdb}
+C {lab_pin.sym} 2830 680 0 0 {name=l_keepip_G lab=hold}
+C {lab_pin.sym} 2870 650 0 1 {name=l_keepip_S lab=vdd}
+C {lab_pin.sym} 2870 680 0 1 {name=l_keepip_B lab=vdd}
+T {minimum} 2827.5 720.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 840 0 0 {name=keepin
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 100 690 0 1 {name=l_keepin_D lab=holdb}
-C {lab_pin.sym} 60 720 0 0 {name=l_keepin_G lab=hold}
-C {lab_pin.sym} 100 750 0 1 {name=l_keepin_S lab=vss}
-C {lab_pin.sym} 100 720 0 1 {name=l_keepin_B lab=vss}
-T {minimum} 57.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 530 720 0 0 {name=fbp1
+C {lab_pin.sym} 100 810 0 1 {name=l_keepin_D lab=holdb}
+C {lab_pin.sym} 60 840 0 0 {name=l_keepin_G lab=hold}
+C {lab_pin.sym} 100 870 0 1 {name=l_keepin_S lab=vss}
+C {lab_pin.sym} 100 840 0 1 {name=l_keepin_B lab=vss}
+T {minimum} 57.5 880.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 840 0 0 {name=fbp1
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 550 750 0 1 {name=l_fbp1_D lab=fbp}
-C {lab_pin.sym} 510 720 0 0 {name=l_fbp1_G lab=holdb}
-C {lab_pin.sym} 550 690 0 1 {name=l_fbp1_S lab=vdd}
-C {lab_pin.sym} 550 720 0 1 {name=l_fbp1_B lab=vdd}
-T {minimum} 507.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1130 720 0 0 {name=fbp2
+C {lab_pin.sym} 480 870 0 1 {name=l_fbp1_D lab=fbp}
+C {lab_pin.sym} 440 840 0 0 {name=l_fbp1_G lab=holdb}
+C {lab_pin.sym} 480 810 0 1 {name=l_fbp1_S lab=vdd}
+C {lab_pin.sym} 480 840 0 1 {name=l_fbp1_B lab=vdd}
+T {minimum} 437.5 880.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 840 0 0 {name=fbp2
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 1150 750 0 1 {name=l_fbp2_D lab=hold}
-C {lab_pin.sym} 1110 720 0 0 {name=l_fbp2_G lab=en}
-C {lab_pin.sym} 1150 690 0 1 {name=l_fbp2_S lab=fbp}
-C {lab_pin.sym} 1150 720 0 1 {name=l_fbp2_B lab=vdd}
-T {minimum} 1107.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 720 0 0 {name=fbn2
+C {lab_pin.sym} 1080 870 0 1 {name=l_fbp2_D lab=hold}
+C {lab_pin.sym} 1040 840 0 0 {name=l_fbp2_G lab=en}
+C {lab_pin.sym} 1080 810 0 1 {name=l_fbp2_S lab=fbp}
+C {lab_pin.sym} 1080 840 0 1 {name=l_fbp2_B lab=vdd}
+T {minimum} 1037.5 880.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1410 840 0 0 {name=fbn2
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1500 690 0 1 {name=l_fbn2_D lab=hold}
-C {lab_pin.sym} 1460 720 0 0 {name=l_fbn2_G lab=enb}
-C {lab_pin.sym} 1500 750 0 1 {name=l_fbn2_S lab=fbn}
-C {lab_pin.sym} 1500 720 0 1 {name=l_fbn2_B lab=vss}
-T {minimum} 1457.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 720 0 0 {name=fbn1
+C {lab_pin.sym} 1430 810 0 1 {name=l_fbn2_D lab=hold}
+C {lab_pin.sym} 1390 840 0 0 {name=l_fbn2_G lab=enb}
+C {lab_pin.sym} 1430 870 0 1 {name=l_fbn2_S lab=fbn}
+C {lab_pin.sym} 1430 840 0 1 {name=l_fbn2_B lab=vss}
+T {minimum} 1387.5 880.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1790 840 0 0 {name=fbn1
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1980 690 0 1 {name=l_fbn1_D lab=fbn}
-C {lab_pin.sym} 1940 720 0 0 {name=l_fbn1_G lab=holdb}
-C {lab_pin.sym} 1980 750 0 1 {name=l_fbn1_S lab=vss}
-C {lab_pin.sym} 1980 720 0 1 {name=l_fbn1_B lab=vss}
-T {minimum} 1937.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2330 720 0 0 {name=outp
+C {lab_pin.sym} 1810 810 0 1 {name=l_fbn1_D lab=fbn}
+C {lab_pin.sym} 1770 840 0 0 {name=l_fbn1_G lab=holdb}
+C {lab_pin.sym} 1810 870 0 1 {name=l_fbn1_S lab=vss}
+C {lab_pin.sym} 1810 840 0 1 {name=l_fbn1_B lab=vss}
+T {minimum} 1767.5 880.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 840 0 0 {name=outp
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 2350 750 0 1 {name=l_outp_D lab=match}
-C {lab_pin.sym} 2310 720 0 0 {name=l_outp_G lab=holdb}
-C {lab_pin.sym} 2350 690 0 1 {name=l_outp_S lab=vdd}
-C {lab_pin.sym} 2350 720 0 1 {name=l_outp_B lab=vdd}
-T {drives the output pin and encoder} 2307.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 720 0 0 {name=outn
+C {lab_pin.sym} 2180 870 0 1 {name=l_outp_D lab=match}
+C {lab_pin.sym} 2140 840 0 0 {name=l_outp_G lab=holdb}
+C {lab_pin.sym} 2180 810 0 1 {name=l_outp_S lab=vdd}
+C {lab_pin.sym} 2180 840 0 1 {name=l_outp_B lab=vdd}
+T {drives the output pin and encoder} 2137.5 880.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 840 0 0 {name=outn
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 2740 690 0 1 {name=l_outn_D lab=match}
-C {lab_pin.sym} 2700 720 0 0 {name=l_outn_G lab=holdb}
-C {lab_pin.sym} 2740 750 0 1 {name=l_outn_S lab=vss}
-C {lab_pin.sym} 2740 720 0 1 {name=l_outn_B lab=vss}
-T {drives the output pin and encoder} 2697.5 760.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2580 810 0 1 {name=l_outn_D lab=match}
+C {lab_pin.sym} 2540 840 0 0 {name=l_outn_G lab=holdb}
+C {lab_pin.sym} 2580 870 0 1 {name=l_outn_S lab=vss}
+C {lab_pin.sym} 2580 840 0 1 {name=l_outn_B lab=vss}
+T {drives the output pin and encoder} 2537.5 880.5 0 0 0.25 0.25 {}
