@@ -55,3 +55,39 @@ with a ``.param`` (here ``vdd`` and ``vddc``, which every corner defines) by the
 value. A 100-port test passes and a 101-port test fails with ngspice 45. The supply nets inside
 ``tcam_array``, ``tcam_blocks`` and ``tcam_macro`` now carry other names (``vdd_pin``,
 ``vddc_pin``, ``vdd_rows``, ``vddc_cells``).
+
+First read missed at typ
+------------------------
+
+With 0.2 um access devices and a 0.15 um by 1.2 um read PMOS, a bit line fell only 0.3 V during a 1 ns word
+line (about 19 uA into 30 fF), and the read inverter did not switch. The access devices are now 1.0 um, the
+pull-downs 1.5 um, and the read PMOS 0.3 um by 0.6 um.
+
+Read sense stage on the storage supply
+--------------------------------------
+
+A first read stage on VDDC, meant to let its trip point follow the storage supply, ran near threshold at -40 C and
+moved only when the bit line had fallen about 0.3 V. The read inverter is a clocked inverter on VDD.
+
+Slave latch that could not pass a one
+-------------------------------------
+
+The first search-line slave was a pass gate with an unclocked keeper. A rising value stuck at 0.48 V, because the
+minimum PMOS of the pass gate lost to the keeper and the NMOS passed only up to VDD less a threshold. The key and
+care logic now sits before the slave, and the slave's keeper is clocked off while lp is high.
+
+Held-off search took the next key
+---------------------------------
+
+When a held-off search fired lp after clk fall, the master latches had reopened while the slaves were
+transparent, and the next key went straight to the search lines. The master enable is now also held low while a
+search is pending or lp is high.
+
+Reads that returned the precharged bit lines
+--------------------------------------------
+
+In the first whole-macro readback at typ, every bit read back as 0 with rcare 0 (48 of 64 wrong). The read enable,
+the write enable and the precharge all ended on one control edge, one buffer after the word line fell, so the
+precharge refilled the bit lines while the read latch was still open. The read and write strobes now end about
+0.25 ns after the word line, and the precharge returns about 0.2 ns after them. The word-line pulse gained one
+delay stage, to about 1 ns at typ, because the column bench needed 1 ns for a safe read there.

@@ -102,61 +102,61 @@ C {lab_pin.sym} 5760 130 0 0 {name=l_M4_G lab=clk}
 C {lab_pin.sym} 5800 100 0 1 {name=l_M4_S lab=vdd}
 C {lab_pin.sym} 5800 130 0 1 {name=l_M4_B lab=vdd}
 T {one nand input} 5757.5 170.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6590 130 0 0 {name=M5
+C {sg13g2_pr/sg13_lv_nmos.sym} 6450 130 0 0 {name=M5
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 6610 100 0 1 {name=l_M5_D lab=busy_b}
-C {lab_pin.sym} 6570 130 0 0 {name=l_M5_G lab=search_pending}
-C {lab_pin.sym} 6610 160 0 1 {name=l_M5_S lab=vss}
-C {lab_pin.sym} 6610 130 0 1 {name=l_M5_B lab=vss}
-T {two gate loads} 6567.5 170.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7130 130 0 0 {name=M6
+C {lab_pin.sym} 6470 100 0 1 {name=l_M5_D lab=busy_b}
+C {lab_pin.sym} 6430 130 0 0 {name=l_M5_G lab=search_pending}
+C {lab_pin.sym} 6470 160 0 1 {name=l_M5_S lab=vss}
+C {lab_pin.sym} 6470 130 0 1 {name=l_M5_B lab=vss}
+T {two gate loads} 6427.5 170.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 130 0 0 {name=M6
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 7150 100 0 1 {name=l_M6_D lab=busy_b}
-C {lab_pin.sym} 7110 130 0 0 {name=l_M6_G lab=lp_int}
-C {lab_pin.sym} 7150 160 0 1 {name=l_M6_S lab=vss}
-C {lab_pin.sym} 7150 130 0 1 {name=l_M6_B lab=vss}
-T {two gate loads} 7107.5 170.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7590 130 0 0 {name=M7
+C {lab_pin.sym} 7020 100 0 1 {name=l_M6_D lab=busy_b}
+C {lab_pin.sym} 6980 130 0 0 {name=l_M6_G lab=lp_int}
+C {lab_pin.sym} 7020 160 0 1 {name=l_M6_S lab=vss}
+C {lab_pin.sym} 7020 130 0 1 {name=l_M6_B lab=vss}
+T {two gate loads} 6977.5 170.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7450 130 0 0 {name=M7
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 7610 160 0 1 {name=l_M7_D lab=busy_stack}
-C {lab_pin.sym} 7570 130 0 0 {name=l_M7_G lab=search_pending}
-C {lab_pin.sym} 7610 100 0 1 {name=l_M7_S lab=vdd}
-C {lab_pin.sym} 7610 130 0 1 {name=l_M7_B lab=vdd}
-T {series pair, two gate loads} 7567.5 170.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8250 130 0 0 {name=M8
+C {lab_pin.sym} 7470 160 0 1 {name=l_M7_D lab=busy_stack}
+C {lab_pin.sym} 7430 130 0 0 {name=l_M7_G lab=search_pending}
+C {lab_pin.sym} 7470 100 0 1 {name=l_M7_S lab=vdd}
+C {lab_pin.sym} 7470 130 0 1 {name=l_M7_B lab=vdd}
+T {series pair, two gate loads} 7427.5 170.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9880 130 0 0 {name=M8
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 8270 160 0 1 {name=l_M8_D lab=busy_b}
-C {lab_pin.sym} 8230 130 0 0 {name=l_M8_G lab=lp_int}
-C {lab_pin.sym} 8270 100 0 1 {name=l_M8_S lab=busy_stack}
-C {lab_pin.sym} 8270 130 0 1 {name=l_M8_B lab=vdd}
-T {series pair, two gate loads} 8227.5 170.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8630 130 0 0 {name=M9
+C {lab_pin.sym} 9900 160 0 1 {name=l_M8_D lab=busy_b}
+C {lab_pin.sym} 9860 130 0 0 {name=l_M8_G lab=lp_int}
+C {lab_pin.sym} 9900 100 0 1 {name=l_M8_S lab=busy_stack}
+C {lab_pin.sym} 9900 130 0 1 {name=l_M8_B lab=vdd}
+T {series pair, two gate loads} 9857.5 170.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10260 130 0 0 {name=M9
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 8650 100 0 1 {name=l_M9_D lab=busy}
-C {lab_pin.sym} 8610 130 0 0 {name=l_M9_G lab=busy_b}
-C {lab_pin.sym} 8650 160 0 1 {name=l_M9_S lab=vss}
-C {lab_pin.sym} 8650 130 0 1 {name=l_M9_B lab=vss}
-T {one gate load} 8607.5 170.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10280 100 0 1 {name=l_M9_D lab=busy}
+C {lab_pin.sym} 10240 130 0 0 {name=l_M9_G lab=busy_b}
+C {lab_pin.sym} 10280 160 0 1 {name=l_M9_S lab=vss}
+C {lab_pin.sym} 10280 130 0 1 {name=l_M9_B lab=vss}
+T {one gate load} 10237.5 170.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=M10
 w=0.3u
 l=0.13u
@@ -234,61 +234,61 @@ C {lab_pin.sym} 5760 300 0 0 {name=l_M16_G lab=clk}
 C {lab_pin.sym} 5800 270 0 1 {name=l_M16_S lab=men_stack2}
 C {lab_pin.sym} 5800 300 0 1 {name=l_M16_B lab=vdd}
 T {series three into 32 gates, opening not timed} 5757.5 340.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6510 300 0 0 {name=M17
+C {sg13g2_pr/sg13_lv_nmos.sym} 6370 300 0 0 {name=M17
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 6530 270 0 1 {name=l_M17_D lab=menb}
-C {lab_pin.sym} 6490 300 0 0 {name=l_M17_G lab=clk_b}
-C {lab_pin.sym} 6530 330 0 1 {name=l_M17_S lab=menb_stack1}
-C {lab_pin.sym} 6530 300 0 1 {name=l_M17_B lab=vss}
-T {series three into 32 gates, opening not timed} 6487.5 340.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7130 300 0 0 {name=M18
+C {lab_pin.sym} 6390 270 0 1 {name=l_M17_D lab=menb}
+C {lab_pin.sym} 6350 300 0 0 {name=l_M17_G lab=clk_b}
+C {lab_pin.sym} 6390 330 0 1 {name=l_M17_S lab=menb_stack1}
+C {lab_pin.sym} 6390 300 0 1 {name=l_M17_B lab=vss}
+T {series three into 32 gates, opening not timed} 6347.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 300 0 0 {name=M18
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 7150 270 0 1 {name=l_M18_D lab=menb_stack1}
-C {lab_pin.sym} 7110 300 0 0 {name=l_M18_G lab=search}
-C {lab_pin.sym} 7150 330 0 1 {name=l_M18_S lab=menb_stack2}
-C {lab_pin.sym} 7150 300 0 1 {name=l_M18_B lab=vss}
-T {series three into 32 gates, opening not timed} 7107.5 340.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7510 300 0 0 {name=M19
+C {lab_pin.sym} 7020 270 0 1 {name=l_M18_D lab=menb_stack1}
+C {lab_pin.sym} 6980 300 0 0 {name=l_M18_G lab=search}
+C {lab_pin.sym} 7020 330 0 1 {name=l_M18_S lab=menb_stack2}
+C {lab_pin.sym} 7020 300 0 1 {name=l_M18_B lab=vss}
+T {series three into 32 gates, opening not timed} 6977.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7380 300 0 0 {name=M19
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 7530 270 0 1 {name=l_M19_D lab=menb_stack2}
-C {lab_pin.sym} 7490 300 0 0 {name=l_M19_G lab=busy_b}
-C {lab_pin.sym} 7530 330 0 1 {name=l_M19_S lab=vss}
-C {lab_pin.sym} 7530 300 0 1 {name=l_M19_B lab=vss}
-T {series three into 32 gates, opening not timed} 7487.5 340.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8240 300 0 0 {name=M20
+C {lab_pin.sym} 7400 270 0 1 {name=l_M19_D lab=menb_stack2}
+C {lab_pin.sym} 7360 300 0 0 {name=l_M19_G lab=busy_b}
+C {lab_pin.sym} 7400 330 0 1 {name=l_M19_S lab=vss}
+C {lab_pin.sym} 7400 300 0 1 {name=l_M19_B lab=vss}
+T {series three into 32 gates, opening not timed} 7357.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9870 300 0 0 {name=M20
 w=1.2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 8260 330 0 1 {name=l_M20_D lab=menb}
-C {lab_pin.sym} 8220 300 0 0 {name=l_M20_G lab=clk_b}
-C {lab_pin.sym} 8260 270 0 1 {name=l_M20_S lab=vdd}
-C {lab_pin.sym} 8260 300 0 1 {name=l_M20_B lab=vdd}
-T {closes 32 master pass gates fast after clk rise} 8217.5 340.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8630 300 0 0 {name=M21
+C {lab_pin.sym} 9890 330 0 1 {name=l_M20_D lab=menb}
+C {lab_pin.sym} 9850 300 0 0 {name=l_M20_G lab=clk_b}
+C {lab_pin.sym} 9890 270 0 1 {name=l_M20_S lab=vdd}
+C {lab_pin.sym} 9890 300 0 1 {name=l_M20_B lab=vdd}
+T {closes 32 master pass gates fast after clk rise} 9847.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10260 300 0 0 {name=M21
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 8650 330 0 1 {name=l_M21_D lab=menb}
-C {lab_pin.sym} 8610 300 0 0 {name=l_M21_G lab=search}
-C {lab_pin.sym} 8650 270 0 1 {name=l_M21_S lab=vdd}
-C {lab_pin.sym} 8650 300 0 1 {name=l_M21_B lab=vdd}
-T {off the closing edge} 8607.5 340.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10280 330 0 1 {name=l_M21_D lab=menb}
+C {lab_pin.sym} 10240 300 0 0 {name=l_M21_G lab=search}
+C {lab_pin.sym} 10280 270 0 1 {name=l_M21_S lab=vdd}
+C {lab_pin.sym} 10280 300 0 1 {name=l_M21_B lab=vdd}
+T {off the closing edge} 10237.5 340.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 510 0 0 {name=M22
 w=0.3u
 l=0.13u
@@ -368,61 +368,61 @@ C {lab_pin.sym} 5770 510 0 0 {name=l_M28_G lab=free}
 C {lab_pin.sym} 5810 540 0 1 {name=l_M28_S lab=vss}
 C {lab_pin.sym} 5810 510 0 1 {name=l_M28_B lab=vss}
 T {series with the pending device} 5767.5 550.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6520 510 0 0 {name=M29
+C {sg13g2_pr/sg13_lv_nmos.sym} 6380 510 0 0 {name=M29
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 6540 480 0 1 {name=l_M29_D lab=lp_stack}
-C {lab_pin.sym} 6500 510 0 0 {name=l_M29_G lab=lp_int}
-C {lab_pin.sym} 6540 540 0 1 {name=l_M29_S lab=vss}
-C {lab_pin.sym} 6540 510 0 1 {name=l_M29_B lab=vss}
-T {holding path, not timed} 6497.5 550.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 510 0 0 {name=M30
+C {lab_pin.sym} 6400 480 0 1 {name=l_M29_D lab=lp_stack}
+C {lab_pin.sym} 6360 510 0 0 {name=l_M29_G lab=lp_int}
+C {lab_pin.sym} 6400 540 0 1 {name=l_M29_S lab=vss}
+C {lab_pin.sym} 6400 510 0 1 {name=l_M29_B lab=vss}
+T {holding path, not timed} 6357.5 550.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7070 510 0 0 {name=M30
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 7220 540 0 1 {name=l_M30_D lab=lp_n}
-C {lab_pin.sym} 7180 510 0 0 {name=l_M30_G lab=search_pending}
-C {lab_pin.sym} 7220 480 0 1 {name=l_M30_S lab=vdd}
-C {lab_pin.sym} 7220 510 0 1 {name=l_M30_B lab=vdd}
-T {ends the pulse} 7177.5 550.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7500 510 0 0 {name=M31
+C {lab_pin.sym} 7090 540 0 1 {name=l_M30_D lab=lp_n}
+C {lab_pin.sym} 7050 510 0 0 {name=l_M30_G lab=search_pending}
+C {lab_pin.sym} 7090 480 0 1 {name=l_M30_S lab=vdd}
+C {lab_pin.sym} 7090 510 0 1 {name=l_M30_B lab=vdd}
+T {ends the pulse} 7047.5 550.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7360 510 0 0 {name=M31
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 7520 540 0 1 {name=l_M31_D lab=lp_n}
-C {lab_pin.sym} 7480 510 0 0 {name=l_M31_G lab=free}
-C {lab_pin.sym} 7520 480 0 1 {name=l_M31_S lab=lp_pull}
-C {lab_pin.sym} 7520 510 0 1 {name=l_M31_B lab=vdd}
-T {series pair, not timed} 7477.5 550.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8250 510 0 0 {name=M32
+C {lab_pin.sym} 7380 540 0 1 {name=l_M31_D lab=lp_n}
+C {lab_pin.sym} 7340 510 0 0 {name=l_M31_G lab=free}
+C {lab_pin.sym} 7380 480 0 1 {name=l_M31_S lab=lp_pull}
+C {lab_pin.sym} 7380 510 0 1 {name=l_M31_B lab=vdd}
+T {series pair, not timed} 7337.5 550.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9880 510 0 0 {name=M32
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 8270 540 0 1 {name=l_M32_D lab=lp_pull}
-C {lab_pin.sym} 8230 510 0 0 {name=l_M32_G lab=lp_int}
-C {lab_pin.sym} 8270 480 0 1 {name=l_M32_S lab=vdd}
-C {lab_pin.sym} 8270 510 0 1 {name=l_M32_B lab=vdd}
-T {series pair, not timed} 8227.5 550.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8620 510 0 0 {name=M33
+C {lab_pin.sym} 9900 540 0 1 {name=l_M32_D lab=lp_pull}
+C {lab_pin.sym} 9860 510 0 0 {name=l_M32_G lab=lp_int}
+C {lab_pin.sym} 9900 480 0 1 {name=l_M32_S lab=vdd}
+C {lab_pin.sym} 9900 510 0 1 {name=l_M32_B lab=vdd}
+T {series pair, not timed} 9857.5 550.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10240 510 0 0 {name=M33
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 8640 480 0 1 {name=l_M33_D lab=lp_int}
-C {lab_pin.sym} 8600 510 0 0 {name=l_M33_G lab=lp_n}
-C {lab_pin.sym} 8640 540 0 1 {name=l_M33_S lab=vss}
-C {lab_pin.sym} 8640 510 0 1 {name=l_M33_B lab=vss}
-T {fanout 3 into the lpb driver} 8597.5 550.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10260 480 0 1 {name=l_M33_D lab=lp_int}
+C {lab_pin.sym} 10220 510 0 0 {name=l_M33_G lab=lp_n}
+C {lab_pin.sym} 10260 540 0 1 {name=l_M33_S lab=vss}
+C {lab_pin.sym} 10260 510 0 1 {name=l_M33_B lab=vss}
+T {fanout 3 into the lpb driver} 10217.5 550.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 720 0 0 {name=M34
 w=1.2u
 l=0.13u
@@ -500,63 +500,63 @@ C {lab_pin.sym} 5780 720 0 0 {name=l_M40_G lab=lp_pre}
 C {lab_pin.sym} 5820 690 0 1 {name=l_M40_S lab=vdd}
 C {lab_pin.sym} 5820 720 0 1 {name=l_M40_B lab=vdd}
 T {32 pass gates, 32 keepers and wire} 5777.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6520 720 0 0 {name=M41
+C {sg13g2_pr/sg13_lv_nmos.sym} 6380 720 0 0 {name=M41
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 6540 690 0 1 {name=l_M41_D lab=search_clear_b}
-C {lab_pin.sym} 6500 720 0 0 {name=l_M41_G lab=lp_int}
-C {lab_pin.sym} 6540 750 0 1 {name=l_M41_S lab=vss}
-C {lab_pin.sym} 6540 720 0 1 {name=l_M41_B lab=vss}
-T {drives the flip-flop reset} 6497.5 760.5 0 0 0.25 0.25 {}
-T {search pending clear, sets the pulse width} 6497.5 637.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7130 720 0 0 {name=M42
+C {lab_pin.sym} 6400 690 0 1 {name=l_M41_D lab=search_clear_b}
+C {lab_pin.sym} 6360 720 0 0 {name=l_M41_G lab=lp_int}
+C {lab_pin.sym} 6400 750 0 1 {name=l_M41_S lab=vss}
+C {lab_pin.sym} 6400 720 0 1 {name=l_M41_B lab=vss}
+T {drives the flip-flop reset} 6357.5 760.5 0 0 0.25 0.25 {}
+T {search pending clear, sets the pulse width} 6357.5 637.5 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 720 0 0 {name=M42
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 7150 750 0 1 {name=l_M42_D lab=search_clear_b}
-C {lab_pin.sym} 7110 720 0 0 {name=l_M42_G lab=lp_int}
-C {lab_pin.sym} 7150 690 0 1 {name=l_M42_S lab=vdd}
-C {lab_pin.sym} 7150 720 0 1 {name=l_M42_B lab=vdd}
-T {drives the flip-flop reset} 7107.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7480 720 0 0 {name=M43
+C {lab_pin.sym} 7020 750 0 1 {name=l_M42_D lab=search_clear_b}
+C {lab_pin.sym} 6980 720 0 0 {name=l_M42_G lab=lp_int}
+C {lab_pin.sym} 7020 690 0 1 {name=l_M42_S lab=vdd}
+C {lab_pin.sym} 7020 720 0 1 {name=l_M42_B lab=vdd}
+T {drives the flip-flop reset} 6977.5 760.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7340 720 0 0 {name=M43
 w=0.2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 7500 690 0 1 {name=l_M43_D lab=vdd}
-C {lab_pin.sym} 7460 720 0 0 {name=l_M43_G lab=lp}
-C {lab_pin.sym} 7500 750 0 1 {name=l_M43_S lab=replica_slave}
-C {lab_pin.sym} 7500 720 0 1 {name=l_M43_B lab=vss}
-T {copy of the slave pass gate} 7457.5 760.5 0 0 0.25 0.25 {}
-T {search line replica at a quarter of the load, sets eval} 7457.5 637.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8220 720 0 0 {name=M44
+C {lab_pin.sym} 7360 690 0 1 {name=l_M43_D lab=vdd}
+C {lab_pin.sym} 7320 720 0 0 {name=l_M43_G lab=lp}
+C {lab_pin.sym} 7360 750 0 1 {name=l_M43_S lab=replica_slave}
+C {lab_pin.sym} 7360 720 0 1 {name=l_M43_B lab=vss}
+T {copy of the slave pass gate} 7317.5 760.5 0 0 0.25 0.25 {}
+T {search line replica at a quarter of the load, sets eval} 7317.5 637.5 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9850 720 0 0 {name=M44
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 8240 750 0 1 {name=l_M44_D lab=vdd}
-C {lab_pin.sym} 8200 720 0 0 {name=l_M44_G lab=lpb}
-C {lab_pin.sym} 8240 690 0 1 {name=l_M44_S lab=replica_slave}
-C {lab_pin.sym} 8240 720 0 1 {name=l_M44_B lab=vdd}
-T {copy of the slave pass gate} 8197.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8610 720 0 0 {name=M45
+C {lab_pin.sym} 9870 750 0 1 {name=l_M44_D lab=vdd}
+C {lab_pin.sym} 9830 720 0 0 {name=l_M44_G lab=lpb}
+C {lab_pin.sym} 9870 690 0 1 {name=l_M44_S lab=replica_slave}
+C {lab_pin.sym} 9870 720 0 1 {name=l_M44_B lab=vdd}
+T {copy of the slave pass gate} 9827.5 760.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10240 720 0 0 {name=M45
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 8630 690 0 1 {name=l_M45_D lab=replica_slave}
-C {lab_pin.sym} 8590 720 0 0 {name=l_M45_G lab=lpb}
-C {lab_pin.sym} 8630 750 0 1 {name=l_M45_S lab=vss}
-C {lab_pin.sym} 8630 720 0 1 {name=l_M45_B lab=vss}
-T {clears the copy while lp is low} 8587.5 760.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10260 690 0 1 {name=l_M45_D lab=replica_slave}
+C {lab_pin.sym} 10220 720 0 0 {name=l_M45_G lab=lpb}
+C {lab_pin.sym} 10260 750 0 1 {name=l_M45_S lab=vss}
+C {lab_pin.sym} 10260 720 0 1 {name=l_M45_B lab=vss}
+T {clears the copy while lp is low} 10217.5 760.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 930 0 0 {name=M46
 w=0.15u
 l=0.13u
@@ -635,61 +635,61 @@ C {lab_pin.sym} 5800 960 0 1 {name=l_M52_S lab=vss}
 C {lab_pin.sym} 5800 930 0 1 {name=l_M52_B lab=vss}
 T {latch node, small load} 5757.5 970.5 0 0 0.25 0.25 {}
 T {eval set-reset latch, reset by mloff wins} 5757.5 847.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6550 930 0 0 {name=M53
+C {sg13g2_pr/sg13_lv_nmos.sym} 6420 930 0 0 {name=M53
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 6570 900 0 1 {name=l_M53_D lab=eval_hold}
-C {lab_pin.sym} 6530 930 0 0 {name=l_M53_G lab=eval_state}
-C {lab_pin.sym} 6570 960 0 1 {name=l_M53_S lab=vss}
-C {lab_pin.sym} 6570 930 0 1 {name=l_M53_B lab=vss}
-T {latch node, small load} 6527.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7110 930 0 0 {name=M54
+C {lab_pin.sym} 6440 900 0 1 {name=l_M53_D lab=eval_hold}
+C {lab_pin.sym} 6400 930 0 0 {name=l_M53_G lab=eval_state}
+C {lab_pin.sym} 6440 960 0 1 {name=l_M53_S lab=vss}
+C {lab_pin.sym} 6440 930 0 1 {name=l_M53_B lab=vss}
+T {latch node, small load} 6397.5 970.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6970 930 0 0 {name=M54
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 7130 960 0 1 {name=l_M54_D lab=eval_hold_stack}
-C {lab_pin.sym} 7090 930 0 0 {name=l_M54_G lab=set}
-C {lab_pin.sym} 7130 900 0 1 {name=l_M54_S lab=vdd}
-C {lab_pin.sym} 7130 930 0 1 {name=l_M54_B lab=vdd}
-T {series pair, small load} 7087.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7550 930 0 0 {name=M55
+C {lab_pin.sym} 6990 960 0 1 {name=l_M54_D lab=eval_hold_stack}
+C {lab_pin.sym} 6950 930 0 0 {name=l_M54_G lab=set}
+C {lab_pin.sym} 6990 900 0 1 {name=l_M54_S lab=vdd}
+C {lab_pin.sym} 6990 930 0 1 {name=l_M54_B lab=vdd}
+T {series pair, small load} 6947.5 970.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7410 930 0 0 {name=M55
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 7570 960 0 1 {name=l_M55_D lab=eval_hold}
-C {lab_pin.sym} 7530 930 0 0 {name=l_M55_G lab=eval_state}
-C {lab_pin.sym} 7570 900 0 1 {name=l_M55_S lab=eval_hold_stack}
-C {lab_pin.sym} 7570 930 0 1 {name=l_M55_B lab=vdd}
-T {series pair, small load} 7527.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8280 930 0 0 {name=M56
+C {lab_pin.sym} 7430 960 0 1 {name=l_M55_D lab=eval_hold}
+C {lab_pin.sym} 7390 930 0 0 {name=l_M55_G lab=eval_state}
+C {lab_pin.sym} 7430 900 0 1 {name=l_M55_S lab=eval_hold_stack}
+C {lab_pin.sym} 7430 930 0 1 {name=l_M55_B lab=vdd}
+T {series pair, small load} 7387.5 970.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9910 930 0 0 {name=M56
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 8300 900 0 1 {name=l_M56_D lab=eval_state}
-C {lab_pin.sym} 8260 930 0 0 {name=l_M56_G lab=eval_hold}
-C {lab_pin.sym} 8300 960 0 1 {name=l_M56_S lab=vss}
-C {lab_pin.sym} 8300 930 0 1 {name=l_M56_B lab=vss}
-T {drives both output buffers} 8257.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8620 930 0 0 {name=M57
+C {lab_pin.sym} 9930 900 0 1 {name=l_M56_D lab=eval_state}
+C {lab_pin.sym} 9890 930 0 0 {name=l_M56_G lab=eval_hold}
+C {lab_pin.sym} 9930 960 0 1 {name=l_M56_S lab=vss}
+C {lab_pin.sym} 9930 930 0 1 {name=l_M56_B lab=vss}
+T {drives both output buffers} 9887.5 970.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10250 930 0 0 {name=M57
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 8640 900 0 1 {name=l_M57_D lab=eval_state}
-C {lab_pin.sym} 8600 930 0 0 {name=l_M57_G lab=mloff}
-C {lab_pin.sym} 8640 960 0 1 {name=l_M57_S lab=vss}
-C {lab_pin.sym} 8640 930 0 1 {name=l_M57_B lab=vss}
-T {reset, drives both output buffers} 8597.5 970.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10270 900 0 1 {name=l_M57_D lab=eval_state}
+C {lab_pin.sym} 10230 930 0 0 {name=l_M57_G lab=mloff}
+C {lab_pin.sym} 10270 960 0 1 {name=l_M57_S lab=vss}
+C {lab_pin.sym} 10270 930 0 1 {name=l_M57_B lab=vss}
+T {reset, drives both output buffers} 10227.5 970.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 90 1170 0 0 {name=M58
 w=1.2u
 l=0.13u
@@ -768,40 +768,40 @@ C {lab_pin.sym} 5800 1170 0 0 {name=l_M64_G lab=eval_mid}
 C {lab_pin.sym} 5840 1200 0 1 {name=l_M64_S lab=vss}
 C {lab_pin.sym} 5840 1170 0 1 {name=l_M64_B lab=vss}
 T {17 row loads and wire} 5797.5 1210.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6530 1170 0 0 {name=M65
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 1170 0 0 {name=M65
 w=1.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 6550 1200 0 1 {name=l_M65_D lab=eval}
-C {lab_pin.sym} 6510 1170 0 0 {name=l_M65_G lab=eval_mid}
-C {lab_pin.sym} 6550 1140 0 1 {name=l_M65_S lab=vdd}
-C {lab_pin.sym} 6550 1170 0 1 {name=l_M65_B lab=vdd}
-T {17 row loads and wire} 6507.5 1210.5 0 0 0.25 0.25 {}
-C {sg13g2_or2_1.sym} 7070 1170 0 0 {name=XG1}
-C {lab_pin.sym} 7120 1120 0 1 {name=l_XG1_X lab=access}
-C {lab_pin.sym} 7120 1140 0 1 {name=l_XG1_A lab=write_pending}
-C {lab_pin.sym} 7120 1160 0 1 {name=l_XG1_B lab=read_pending}
-C {lab_pin.sym} 7120 1180 0 1 {name=l_XG1_VDD lab=vdd}
-C {lab_pin.sym} 7120 1200 0 1 {name=l_XG1_VSS lab=vss}
-T {write and read sequence} 7040 1050 0 0 0.4 0.4 {}
-C {sg13g2_buf_1.sym} 7450 1170 0 0 {name=XG2}
-C {lab_pin.sym} 7500 1140 0 1 {name=l_XG2_X lab=access_delay}
-C {lab_pin.sym} 7500 1160 0 1 {name=l_XG2_A lab=access}
-C {lab_pin.sym} 7500 1180 0 1 {name=l_XG2_VDD lab=vdd}
-C {lab_pin.sym} 7500 1200 0 1 {name=l_XG2_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 8340 1170 0 0 {name=XG3
+C {lab_pin.sym} 6420 1200 0 1 {name=l_M65_D lab=eval}
+C {lab_pin.sym} 6380 1170 0 0 {name=l_M65_G lab=eval_mid}
+C {lab_pin.sym} 6420 1140 0 1 {name=l_M65_S lab=vdd}
+C {lab_pin.sym} 6420 1170 0 1 {name=l_M65_B lab=vdd}
+T {17 row loads and wire} 6377.5 1210.5 0 0 0.25 0.25 {}
+C {sg13g2_or2_1.sym} 6930 1170 0 0 {name=XG1}
+C {lab_pin.sym} 6980 1120 0 1 {name=l_XG1_X lab=access}
+C {lab_pin.sym} 6980 1140 0 1 {name=l_XG1_A lab=write_pending}
+C {lab_pin.sym} 6980 1160 0 1 {name=l_XG1_B lab=read_pending}
+C {lab_pin.sym} 6980 1180 0 1 {name=l_XG1_VDD lab=vdd}
+C {lab_pin.sym} 6980 1200 0 1 {name=l_XG1_VSS lab=vss}
+T {write and read sequence} 6900 1050 0 0 0.4 0.4 {}
+C {sg13g2_buf_1.sym} 7310 1170 0 0 {name=XG2}
+C {lab_pin.sym} 7360 1140 0 1 {name=l_XG2_X lab=access_delay}
+C {lab_pin.sym} 7360 1160 0 1 {name=l_XG2_A lab=access}
+C {lab_pin.sym} 7360 1180 0 1 {name=l_XG2_VDD lab=vdd}
+C {lab_pin.sym} 7360 1200 0 1 {name=l_XG2_VSS lab=vss}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 9970 1170 0 0 {name=XG3
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 8400 1170 0 1 {name=l_XG3_X lab=open}
-C {lab_pin.sym} 8280 1150 0 0 {name=l_XG3_A lab=access}
-C {lab_pin.sym} 8280 1190 0 0 {name=l_XG3_B lab=access_delay}
-C {sg13g2_dlygate4sd3_1.sym} 8570 1170 0 0 {name=XG4}
-C {lab_pin.sym} 8620 1140 0 1 {name=l_XG4_X lab=open_delay1}
-C {lab_pin.sym} 8620 1160 0 1 {name=l_XG4_A lab=open}
-C {lab_pin.sym} 8620 1180 0 1 {name=l_XG4_VDD lab=vdd}
-C {lab_pin.sym} 8620 1200 0 1 {name=l_XG4_VSS lab=vss}
+C {lab_pin.sym} 10030 1170 0 1 {name=l_XG3_X lab=open}
+C {lab_pin.sym} 9910 1150 0 0 {name=l_XG3_A lab=access}
+C {lab_pin.sym} 9910 1190 0 0 {name=l_XG3_B lab=access_delay}
+C {sg13g2_dlygate4sd3_1.sym} 10200 1170 0 0 {name=XG4}
+C {lab_pin.sym} 10250 1140 0 1 {name=l_XG4_X lab=open_delay1}
+C {lab_pin.sym} 10250 1160 0 1 {name=l_XG4_A lab=open}
+C {lab_pin.sym} 10250 1180 0 1 {name=l_XG4_VDD lab=vdd}
+C {lab_pin.sym} 10250 1200 0 1 {name=l_XG4_VSS lab=vss}
 C {sg13g2_dlygate4sd3_1.sym} 30 1420 0 0 {name=XG5}
 C {lab_pin.sym} 80 1390 0 1 {name=l_XG5_X lab=open_delay2}
 C {lab_pin.sym} 80 1410 0 1 {name=l_XG5_A lab=open_delay1}
@@ -812,116 +812,131 @@ C {lab_pin.sym} 490 1390 0 1 {name=l_XG6_X lab=open_delay3}
 C {lab_pin.sym} 490 1410 0 1 {name=l_XG6_A lab=open_delay2}
 C {lab_pin.sym} 490 1430 0 1 {name=l_XG6_VDD lab=vdd}
 C {lab_pin.sym} 490 1450 0 1 {name=l_XG6_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1350 1420 0 0 {name=XG7
+C {sg13g2_dlygate4sd1_1.sym} 1200 1420 0 0 {name=XG6B}
+C {lab_pin.sym} 1250 1390 0 1 {name=l_XG6B_X lab=open_delay4}
+C {lab_pin.sym} 1250 1410 0 1 {name=l_XG6B_A lab=open_delay3}
+C {lab_pin.sym} 1250 1430 0 1 {name=l_XG6B_VDD lab=vdd}
+C {lab_pin.sym} 1250 1450 0 1 {name=l_XG6B_VSS lab=vss}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1760 1420 0 0 {name=XG7
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 1410 1420 0 1 {name=l_XG7_X lab=close}
-C {lab_pin.sym} 1290 1400 0 0 {name=l_XG7_A lab=open}
-C {lab_pin.sym} 1290 1440 0 0 {name=l_XG7_B lab=open_delay3}
-C {sg13g2_buf_1.sym} 1610 1420 0 0 {name=XG8}
-C {lab_pin.sym} 1660 1390 0 1 {name=l_XG8_X lab=close_delay}
-C {lab_pin.sym} 1660 1410 0 1 {name=l_XG8_A lab=close}
-C {lab_pin.sym} 1660 1430 0 1 {name=l_XG8_VDD lab=vdd}
-C {lab_pin.sym} 1660 1450 0 1 {name=l_XG8_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 4140 1420 0 0 {name=XG9
+C {lab_pin.sym} 1820 1420 0 1 {name=l_XG7_X lab=close}
+C {lab_pin.sym} 1700 1400 0 0 {name=l_XG7_A lab=open}
+C {lab_pin.sym} 1700 1440 0 0 {name=l_XG7_B lab=open_delay4}
+C {sg13g2_dlygate4sd1_1.sym} 3990 1420 0 0 {name=XG8}
+C {lab_pin.sym} 4040 1390 0 1 {name=l_XG8_X lab=close_wait}
+C {lab_pin.sym} 4040 1410 0 1 {name=l_XG8_A lab=close}
+C {lab_pin.sym} 4040 1430 0 1 {name=l_XG8_VDD lab=vdd}
+C {lab_pin.sym} 4040 1450 0 1 {name=l_XG8_VSS lab=vss}
+C {sg13g2_buf_1.sym} 4360 1420 0 0 {name=XG8B}
+C {lab_pin.sym} 4410 1390 0 1 {name=l_XG8B_X lab=close_read}
+C {lab_pin.sym} 4410 1410 0 1 {name=l_XG8B_A lab=close_wait}
+C {lab_pin.sym} 4410 1430 0 1 {name=l_XG8B_VDD lab=vdd}
+C {lab_pin.sym} 4410 1450 0 1 {name=l_XG8B_VSS lab=vss}
+C {sg13g2_dlygate4sd1_1.sym} 5740 1420 0 0 {name=XG8C}
+C {lab_pin.sym} 5790 1390 0 1 {name=l_XG8C_X lab=close_delay}
+C {lab_pin.sym} 5790 1410 0 1 {name=l_XG8C_A lab=close_read}
+C {lab_pin.sym} 5790 1430 0 1 {name=l_XG8C_VDD lab=vdd}
+C {lab_pin.sym} 5790 1450 0 1 {name=l_XG8C_VSS lab=vss}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 6470 1420 0 0 {name=XG9
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 4200 1420 0 1 {name=l_XG9_X lab=done}
-C {lab_pin.sym} 4080 1400 0 0 {name=l_XG9_A lab=close}
-C {lab_pin.sym} 4080 1440 0 0 {name=l_XG9_B lab=close_delay}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 4420 1420 0 0 {name=XG10
+C {lab_pin.sym} 6530 1420 0 1 {name=l_XG9_X lab=done}
+C {lab_pin.sym} 6410 1400 0 0 {name=l_XG9_A lab=close}
+C {lab_pin.sym} 6410 1440 0 0 {name=l_XG9_B lab=close_delay}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 7000 1420 0 0 {name=XG10
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 4460 1420 0 1 {name=l_XG10_Y lab=access_clear_b}
-C {lab_pin.sym} 4380 1420 0 0 {name=l_XG10_A lab=done}
-C {sg13g2_nor2b_1.sym} 5740 1420 0 0 {name=XG11}
-C {lab_pin.sym} 5790 1370 0 1 {name=l_XG11_Y lab=word_enable}
-C {lab_pin.sym} 5790 1390 0 1 {name=l_XG11_A lab=close}
-C {lab_pin.sym} 5790 1410 0 1 {name=l_XG11_B_N lab=open}
-C {lab_pin.sym} 5790 1430 0 1 {name=l_XG11_VDD lab=vdd}
-C {lab_pin.sym} 5790 1450 0 1 {name=l_XG11_VSS lab=vss}
-T {strobes end on close_delay, ahead of the flip-flop clear} 5710 1300 0 0 0.4 0.4 {}
-C {sg13g2_buf_4.sym} 6450 1420 0 0 {name=XG12}
-C {lab_pin.sym} 6500 1390 0 1 {name=l_XG12_X lab=wlen}
-C {lab_pin.sym} 6500 1410 0 1 {name=l_XG12_A lab=word_enable}
-C {lab_pin.sym} 6500 1430 0 1 {name=l_XG12_VDD lab=vdd}
-C {lab_pin.sym} 6500 1450 0 1 {name=l_XG12_VSS lab=vss}
-C {sg13g2_nor2b_1.sym} 7070 1420 0 0 {name=XG13}
-C {lab_pin.sym} 7120 1370 0 1 {name=l_XG13_Y lab=precharge_off}
-C {lab_pin.sym} 7120 1390 0 1 {name=l_XG13_A lab=close_delay}
-C {lab_pin.sym} 7120 1410 0 1 {name=l_XG13_B_N lab=access}
-C {lab_pin.sym} 7120 1430 0 1 {name=l_XG13_VDD lab=vdd}
-C {lab_pin.sym} 7120 1450 0 1 {name=l_XG13_VSS lab=vss}
-C {sg13g2_buf_4.sym} 7450 1420 0 0 {name=XG14}
-C {lab_pin.sym} 7500 1390 0 1 {name=l_XG14_X lab=preb}
-C {lab_pin.sym} 7500 1410 0 1 {name=l_XG14_A lab=precharge_off}
-C {lab_pin.sym} 7500 1430 0 1 {name=l_XG14_VDD lab=vdd}
-C {lab_pin.sym} 7500 1450 0 1 {name=l_XG14_VSS lab=vss}
-C {sg13g2_nor2b_1.sym} 8190 1420 0 0 {name=XG15}
-C {lab_pin.sym} 8240 1370 0 1 {name=l_XG15_Y lab=write_enable}
-C {lab_pin.sym} 8240 1390 0 1 {name=l_XG15_A lab=close_delay}
-C {lab_pin.sym} 8240 1410 0 1 {name=l_XG15_B_N lab=write_pending}
-C {lab_pin.sym} 8240 1430 0 1 {name=l_XG15_VDD lab=vdd}
-C {lab_pin.sym} 8240 1450 0 1 {name=l_XG15_VSS lab=vss}
-C {sg13g2_buf_4.sym} 8570 1420 0 0 {name=XG16}
-C {lab_pin.sym} 8620 1390 0 1 {name=l_XG16_X lab=wen}
-C {lab_pin.sym} 8620 1410 0 1 {name=l_XG16_A lab=write_enable}
-C {lab_pin.sym} 8620 1430 0 1 {name=l_XG16_VDD lab=vdd}
-C {lab_pin.sym} 8620 1450 0 1 {name=l_XG16_VSS lab=vss}
-C {sg13g2_nor2b_1.sym} 30 1630 0 0 {name=XG17}
-C {lab_pin.sym} 80 1580 0 1 {name=l_XG17_Y lab=read_enable}
-C {lab_pin.sym} 80 1600 0 1 {name=l_XG17_A lab=close_delay}
-C {lab_pin.sym} 80 1620 0 1 {name=l_XG17_B_N lab=read_pending}
-C {lab_pin.sym} 80 1640 0 1 {name=l_XG17_VDD lab=vdd}
-C {lab_pin.sym} 80 1660 0 1 {name=l_XG17_VSS lab=vss}
-C {sg13g2_buf_4.sym} 440 1630 0 0 {name=XG18}
-C {lab_pin.sym} 490 1600 0 1 {name=l_XG18_X lab=ren}
-C {lab_pin.sym} 490 1620 0 1 {name=l_XG18_A lab=read_enable}
-C {lab_pin.sym} 490 1640 0 1 {name=l_XG18_VDD lab=vdd}
-C {lab_pin.sym} 490 1660 0 1 {name=l_XG18_VSS lab=vss}
-C {sg13g2_inv_4.sym} 1200 1630 0 0 {name=XG19}
-C {lab_pin.sym} 1250 1600 0 1 {name=l_XG19_Y lab=renb}
-C {lab_pin.sym} 1250 1620 0 1 {name=l_XG19_A lab=read_enable}
-C {lab_pin.sym} 1250 1640 0 1 {name=l_XG19_VDD lab=vdd}
-C {lab_pin.sym} 1250 1660 0 1 {name=l_XG19_VSS lab=vss}
-C {sg13g2_buf_2.sym} 1610 1630 0 0 {name=XA0}
-C {lab_pin.sym} 1660 1600 0 1 {name=l_XA0_X lab=at0}
-C {lab_pin.sym} 1660 1620 0 1 {name=l_XA0_A lab=addr0}
-C {lab_pin.sym} 1660 1640 0 1 {name=l_XA0_VDD lab=vdd}
-C {lab_pin.sym} 1660 1660 0 1 {name=l_XA0_VSS lab=vss}
-T {address buffers} 1580 1530 0 0 0.4 0.4 {}
-C {sg13g2_buf_2.sym} 3990 1630 0 0 {name=XA1}
-C {lab_pin.sym} 4040 1600 0 1 {name=l_XA1_X lab=at1}
-C {lab_pin.sym} 4040 1620 0 1 {name=l_XA1_A lab=addr1}
-C {lab_pin.sym} 4040 1640 0 1 {name=l_XA1_VDD lab=vdd}
-C {lab_pin.sym} 4040 1660 0 1 {name=l_XA1_VSS lab=vss}
-C {sg13g2_buf_2.sym} 4360 1630 0 0 {name=XA2}
-C {lab_pin.sym} 4410 1600 0 1 {name=l_XA2_X lab=at2}
-C {lab_pin.sym} 4410 1620 0 1 {name=l_XA2_A lab=addr2}
-C {lab_pin.sym} 4410 1640 0 1 {name=l_XA2_VDD lab=vdd}
-C {lab_pin.sym} 4410 1660 0 1 {name=l_XA2_VSS lab=vss}
-C {sg13g2_buf_2.sym} 5740 1630 0 0 {name=XA3}
-C {lab_pin.sym} 5790 1600 0 1 {name=l_XA3_X lab=at3}
-C {lab_pin.sym} 5790 1620 0 1 {name=l_XA3_A lab=addr3}
-C {lab_pin.sym} 5790 1640 0 1 {name=l_XA3_VDD lab=vdd}
-C {lab_pin.sym} 5790 1660 0 1 {name=l_XA3_VSS lab=vss}
-C {sg13g2_inv_2.sym} 6450 1630 0 0 {name=XB0}
-C {lab_pin.sym} 6500 1600 0 1 {name=l_XB0_Y lab=ab0}
-C {lab_pin.sym} 6500 1620 0 1 {name=l_XB0_A lab=addr0}
-C {lab_pin.sym} 6500 1640 0 1 {name=l_XB0_VDD lab=vdd}
-C {lab_pin.sym} 6500 1660 0 1 {name=l_XB0_VSS lab=vss}
-C {sg13g2_inv_2.sym} 7070 1630 0 0 {name=XB1}
-C {lab_pin.sym} 7120 1600 0 1 {name=l_XB1_Y lab=ab1}
-C {lab_pin.sym} 7120 1620 0 1 {name=l_XB1_A lab=addr1}
-C {lab_pin.sym} 7120 1640 0 1 {name=l_XB1_VDD lab=vdd}
-C {lab_pin.sym} 7120 1660 0 1 {name=l_XB1_VSS lab=vss}
-C {sg13g2_inv_2.sym} 7450 1630 0 0 {name=XB2}
-C {lab_pin.sym} 7500 1600 0 1 {name=l_XB2_Y lab=ab2}
-C {lab_pin.sym} 7500 1620 0 1 {name=l_XB2_A lab=addr2}
-C {lab_pin.sym} 7500 1640 0 1 {name=l_XB2_VDD lab=vdd}
-C {lab_pin.sym} 7500 1660 0 1 {name=l_XB2_VSS lab=vss}
-C {sg13g2_inv_2.sym} 8190 1630 0 0 {name=XB3}
-C {lab_pin.sym} 8240 1600 0 1 {name=l_XB3_Y lab=ab3}
-C {lab_pin.sym} 8240 1620 0 1 {name=l_XB3_A lab=addr3}
-C {lab_pin.sym} 8240 1640 0 1 {name=l_XB3_VDD lab=vdd}
-C {lab_pin.sym} 8240 1660 0 1 {name=l_XB3_VSS lab=vss}
+C {lab_pin.sym} 7040 1420 0 1 {name=l_XG10_Y lab=access_clear_b}
+C {lab_pin.sym} 6960 1420 0 0 {name=l_XG10_A lab=done}
+C {sg13g2_nor2b_1.sym} 7310 1420 0 0 {name=XG11}
+C {lab_pin.sym} 7360 1370 0 1 {name=l_XG11_Y lab=word_enable}
+C {lab_pin.sym} 7360 1390 0 1 {name=l_XG11_A lab=close}
+C {lab_pin.sym} 7360 1410 0 1 {name=l_XG11_B_N lab=open}
+C {lab_pin.sym} 7360 1430 0 1 {name=l_XG11_VDD lab=vdd}
+C {lab_pin.sym} 7360 1450 0 1 {name=l_XG11_VSS lab=vss}
+T {read and write strobes end about 0.25 ns after the word line, since the read inverter settles only after the word line falls, and precharge returns after them so that it cannot overwrite an open read latch} 7280 1300 0 0 0.4 0.4 {}
+C {sg13g2_buf_4.sym} 9810 1420 0 0 {name=XG12}
+C {lab_pin.sym} 9860 1390 0 1 {name=l_XG12_X lab=wlen}
+C {lab_pin.sym} 9860 1410 0 1 {name=l_XG12_A lab=word_enable}
+C {lab_pin.sym} 9860 1430 0 1 {name=l_XG12_VDD lab=vdd}
+C {lab_pin.sym} 9860 1450 0 1 {name=l_XG12_VSS lab=vss}
+C {sg13g2_nor2b_1.sym} 10200 1420 0 0 {name=XG13}
+C {lab_pin.sym} 10250 1370 0 1 {name=l_XG13_Y lab=precharge_off}
+C {lab_pin.sym} 10250 1390 0 1 {name=l_XG13_A lab=close_delay}
+C {lab_pin.sym} 10250 1410 0 1 {name=l_XG13_B_N lab=access}
+C {lab_pin.sym} 10250 1430 0 1 {name=l_XG13_VDD lab=vdd}
+C {lab_pin.sym} 10250 1450 0 1 {name=l_XG13_VSS lab=vss}
+C {sg13g2_buf_4.sym} 30 1630 0 0 {name=XG14}
+C {lab_pin.sym} 80 1600 0 1 {name=l_XG14_X lab=preb}
+C {lab_pin.sym} 80 1620 0 1 {name=l_XG14_A lab=precharge_off}
+C {lab_pin.sym} 80 1640 0 1 {name=l_XG14_VDD lab=vdd}
+C {lab_pin.sym} 80 1660 0 1 {name=l_XG14_VSS lab=vss}
+C {sg13g2_nor2b_1.sym} 440 1630 0 0 {name=XG15}
+C {lab_pin.sym} 490 1580 0 1 {name=l_XG15_Y lab=write_enable}
+C {lab_pin.sym} 490 1600 0 1 {name=l_XG15_A lab=close_read}
+C {lab_pin.sym} 490 1620 0 1 {name=l_XG15_B_N lab=write_pending}
+C {lab_pin.sym} 490 1640 0 1 {name=l_XG15_VDD lab=vdd}
+C {lab_pin.sym} 490 1660 0 1 {name=l_XG15_VSS lab=vss}
+C {sg13g2_buf_4.sym} 1200 1630 0 0 {name=XG16}
+C {lab_pin.sym} 1250 1600 0 1 {name=l_XG16_X lab=wen}
+C {lab_pin.sym} 1250 1620 0 1 {name=l_XG16_A lab=write_enable}
+C {lab_pin.sym} 1250 1640 0 1 {name=l_XG16_VDD lab=vdd}
+C {lab_pin.sym} 1250 1660 0 1 {name=l_XG16_VSS lab=vss}
+C {sg13g2_nor2b_1.sym} 1610 1630 0 0 {name=XG17}
+C {lab_pin.sym} 1660 1580 0 1 {name=l_XG17_Y lab=read_enable}
+C {lab_pin.sym} 1660 1600 0 1 {name=l_XG17_A lab=close_read}
+C {lab_pin.sym} 1660 1620 0 1 {name=l_XG17_B_N lab=read_pending}
+C {lab_pin.sym} 1660 1640 0 1 {name=l_XG17_VDD lab=vdd}
+C {lab_pin.sym} 1660 1660 0 1 {name=l_XG17_VSS lab=vss}
+C {sg13g2_buf_4.sym} 3990 1630 0 0 {name=XG18}
+C {lab_pin.sym} 4040 1600 0 1 {name=l_XG18_X lab=ren}
+C {lab_pin.sym} 4040 1620 0 1 {name=l_XG18_A lab=read_enable}
+C {lab_pin.sym} 4040 1640 0 1 {name=l_XG18_VDD lab=vdd}
+C {lab_pin.sym} 4040 1660 0 1 {name=l_XG18_VSS lab=vss}
+C {sg13g2_inv_4.sym} 4360 1630 0 0 {name=XG19}
+C {lab_pin.sym} 4410 1600 0 1 {name=l_XG19_Y lab=renb}
+C {lab_pin.sym} 4410 1620 0 1 {name=l_XG19_A lab=read_enable}
+C {lab_pin.sym} 4410 1640 0 1 {name=l_XG19_VDD lab=vdd}
+C {lab_pin.sym} 4410 1660 0 1 {name=l_XG19_VSS lab=vss}
+C {sg13g2_buf_2.sym} 5740 1630 0 0 {name=XA0}
+C {lab_pin.sym} 5790 1600 0 1 {name=l_XA0_X lab=at0}
+C {lab_pin.sym} 5790 1620 0 1 {name=l_XA0_A lab=addr0}
+C {lab_pin.sym} 5790 1640 0 1 {name=l_XA0_VDD lab=vdd}
+C {lab_pin.sym} 5790 1660 0 1 {name=l_XA0_VSS lab=vss}
+T {address buffers} 5710 1530 0 0 0.4 0.4 {}
+C {sg13g2_buf_2.sym} 6320 1630 0 0 {name=XA1}
+C {lab_pin.sym} 6370 1600 0 1 {name=l_XA1_X lab=at1}
+C {lab_pin.sym} 6370 1620 0 1 {name=l_XA1_A lab=addr1}
+C {lab_pin.sym} 6370 1640 0 1 {name=l_XA1_VDD lab=vdd}
+C {lab_pin.sym} 6370 1660 0 1 {name=l_XA1_VSS lab=vss}
+C {sg13g2_buf_2.sym} 6930 1630 0 0 {name=XA2}
+C {lab_pin.sym} 6980 1600 0 1 {name=l_XA2_X lab=at2}
+C {lab_pin.sym} 6980 1620 0 1 {name=l_XA2_A lab=addr2}
+C {lab_pin.sym} 6980 1640 0 1 {name=l_XA2_VDD lab=vdd}
+C {lab_pin.sym} 6980 1660 0 1 {name=l_XA2_VSS lab=vss}
+C {sg13g2_buf_2.sym} 7310 1630 0 0 {name=XA3}
+C {lab_pin.sym} 7360 1600 0 1 {name=l_XA3_X lab=at3}
+C {lab_pin.sym} 7360 1620 0 1 {name=l_XA3_A lab=addr3}
+C {lab_pin.sym} 7360 1640 0 1 {name=l_XA3_VDD lab=vdd}
+C {lab_pin.sym} 7360 1660 0 1 {name=l_XA3_VSS lab=vss}
+C {sg13g2_inv_2.sym} 9810 1630 0 0 {name=XB0}
+C {lab_pin.sym} 9860 1600 0 1 {name=l_XB0_Y lab=ab0}
+C {lab_pin.sym} 9860 1620 0 1 {name=l_XB0_A lab=addr0}
+C {lab_pin.sym} 9860 1640 0 1 {name=l_XB0_VDD lab=vdd}
+C {lab_pin.sym} 9860 1660 0 1 {name=l_XB0_VSS lab=vss}
+C {sg13g2_inv_2.sym} 10200 1630 0 0 {name=XB1}
+C {lab_pin.sym} 10250 1600 0 1 {name=l_XB1_Y lab=ab1}
+C {lab_pin.sym} 10250 1620 0 1 {name=l_XB1_A lab=addr1}
+C {lab_pin.sym} 10250 1640 0 1 {name=l_XB1_VDD lab=vdd}
+C {lab_pin.sym} 10250 1660 0 1 {name=l_XB1_VSS lab=vss}
+C {sg13g2_inv_2.sym} 30 1790 0 0 {name=XB2}
+C {lab_pin.sym} 80 1760 0 1 {name=l_XB2_Y lab=ab2}
+C {lab_pin.sym} 80 1780 0 1 {name=l_XB2_A lab=addr2}
+C {lab_pin.sym} 80 1800 0 1 {name=l_XB2_VDD lab=vdd}
+C {lab_pin.sym} 80 1820 0 1 {name=l_XB2_VSS lab=vss}
+C {sg13g2_inv_2.sym} 440 1790 0 0 {name=XB3}
+C {lab_pin.sym} 490 1760 0 1 {name=l_XB3_Y lab=ab3}
+C {lab_pin.sym} 490 1780 0 1 {name=l_XB3_A lab=addr3}
+C {lab_pin.sym} 490 1800 0 1 {name=l_XB3_VDD lab=vdd}
+C {lab_pin.sym} 490 1820 0 1 {name=l_XB3_VSS lab=vss}

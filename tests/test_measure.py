@@ -164,3 +164,48 @@ def test_readback_counts_each_wrong_bit():
     assert measure.readback_figures(waves, cycles, VDD)["errors"] == 2
     with pytest.raises(measure.BadRun):
         measure.readback_figures(waves, [Cycle("read", addr=4)], VDD)
+
+
+def word_run(match_level, mismatch_level, late_index=None):
+    from tcam import decks
+    cycles = decks.word_cycles()
+    ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
+    time = np.arange(0, ramp_start + 25.5e-9, 5e-12)
+    eval_moments, eval_levels, mloff_moments, mloff_levels = [], [], [], []
+    line = np.zeros_like(time)
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "search":
+            continue
+        start = stimulus.edge(index)
+        fall = 2.0e-9 if index != late_index else 5.5e-9
+        eval_moments += [start + 0.5e-9, start + 1.6e-9]
+        eval_levels += [VDD, 0.0]
+        mloff_moments += [start + 1.5e-9, start + fall]
+        mloff_levels += [VDD, 0.0]
+        level = match_level if cycle.key == decks.WORD else mismatch_level
+        line = np.where((time > start + 1.2e-9) & (time < start + 1.8e-9), level, line)
+    force = np.where(time < ramp_start, 0.25, 0.25 + 0.02e9 * (time - ramp_start))
+    return cycles, {
+        "time": time, "v(eval)": ramp_signal(time, eval_moments, eval_levels), "v(mloff)": ramp_signal(time, mloff_moments, mloff_levels),
+        "v(ml)": line, "v(dml)": line, "v(vbp)": np.full_like(time, 0.4), "i(vword)": np.full_like(time, -30e-6),
+        "i(vdummy)": np.full_like(time, -30e-6), "i(vbias)": np.full_like(time, -50e-6), "v(force)": force,
+        "v(xword.sense)": VDD - VDD / (1 + np.exp(-(force - 0.5) / 0.005)),
+    }
+
+
+@pytest.mark.parametrize("match_level, mismatch_level, worst", [(0.75, 0.2, 250), (0.9, 0.35, 150)])
+def test_word_margin_takes_the_worse_side(match_level, mismatch_level, worst):
+    from tcam import decks
+    cycles, waves = word_run(match_level, mismatch_level)
+    figures = measure.word_figures(waves, cycles, decks.WORD, VDD)
+    assert figures["margin_mv"] == pytest.approx(worst, abs=3)
+    assert figures["threshold_mv"] == pytest.approx(500, abs=3)
+    assert figures["eval_pulses"] == figures["searches"] == 19
+    assert figures["late_searches"] == 0
+    assert figures["source_to_stack"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_word_counts_a_search_whose_mloff_ends_in_the_next_cycle():
+    from tcam import decks
+    cycles, waves = word_run(0.8, 0.2, late_index=3)
+    assert measure.word_figures(waves, cycles, decks.WORD, VDD)["late_searches"] == 1

@@ -1,0 +1,92 @@
+# haaf-match
+
+haaf-match is a 16-entry by 16-bit ternary CAM macro on IHP SG13G2 for the packet classifier of an Ethernet switch.
+Its storage cells run from their own 0.8 V supply (VDDC), while the search-line drivers, the match-line sensing and
+the control run from 1.2 V (VDD). Match lines are sensed by current race. Each row's PMOS source is mirrored from a
+replica of a one-bit-mismatch compare stack whose storage-side gate sits on VDDC, so the race current follows the
+pull-down strength that the low storage supply leaves the compare stacks, and the sensing margin holds when the
+storage supply drops.
+
+```
+ key, care        clk, search, write, read       addr, wdata, wcare
+     |                      |                            |
+ +---v----------+    +------v------+   mloff     +-------v------+
+ | sl_driver x16|<---| ctrl        |<------+     | wl_driver x16|  last stage on VDDC
+ | master/slave |    +--+-------+--+       |     +-------+------+
+ +---+----------+   eval|       |wlen      |             | wl[15:0]
+     | sl, slb          |       +----------|-------------+
+ +---v------------------v------------------|-------------v-------------+
+ | tcam_store x256 (VDDC) --s1,s0--> tcam_cmp x256 --ml--> match_row x16 --> match[15:0]
+ | dummy match_row, storage pins at VSS --dhit--> ml_delay --mloff-------+
+ +---^------------------^--------------------------------------------------+
+     | vbp              | bl1, bl1b, bl0, bl0b (x16)
+ +---+----------+   +---+------------------------------------+
+ | ml_bias      |   | bl_column x16: precharge and write     |--> rdata, rcare
+ | replica stack|   | drivers on VDDC, read inverters on VDD |
+ +--------------+   +----------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off and set-up
+
+The project is judged by `signoff`, the machine's sign-off command, which the project needs as a tool alongside
+ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending`, the list of rows not met yet and parts not built yet, which CI prints after every run.
+
+On a fresh machine with those tools, two commands do the work:
+
+```
+make sim     # builds netlists, levels and decks, then simulates the whole macro at typ and prints each search's match vector
+make test    # rebuilds every generated file, checks it equals the committed one, and runs the script tests
+```
+
+`make signoff` runs `signoff run signoff/tcam.toml`, every bench at every corner of its rows, as `.ci/run` does.
+
+## Design files
+
+| folder | contents |
+|---|---|
+| `schematic/` | the leaf cells as xschem schematics, each device with the reason for its size |
+| `netlist/` | their SPICE netlists, written by `make netlists` with xschem |
+| `spice/` | the array and macro levels, written by `python3 -m tcam.levels`, and the estimated wire loads |
+| `benches/` | the ngspice benches, written by `python3 -m tcam.decks` |
+| `tcam/` | the searched table, the stimulus, and the measurements that the benches' post steps print |
+| `signoff/` | `tcam.toml`, the locked `tcam.limits.toml`, and `pending` |
+| `doc/` | the design review and the design failures |
+| `tests/` | pytest tests of the measurements, and the planted fault under `faults/` |
+
+## Ports and timing
+
+| port | direction | level | function |
+|---|---|---|---|
+| clk | in | VDD | search clock, 200 MHz, one operation a cycle |
+| search, write, read | in | VDD | operation of the cycle, sampled at clk rise |
+| key[15:0], care[15:0] | in | VDD | search key and global mask, captured at clk rise of a search |
+| addr[3:0], wdata[15:0], wcare[15:0] | in | VDD | write and read address and data |
+| match[15:0] | out | VDD | match vector, valid one search delay after the search-line edge until the next search's eval |
+| rdata[15:0], rcare[15:0] | out | VDD | read data (rdata = s1, rcare = s1 xor s0), valid before clk fall until the next read |
+| vdd, vddc, vss | supply | | periphery and sensing, storage, ground |
+
+Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
+search lines low and matches every entry.
+
+| input | setup to clk rise | hold after clk rise |
+|---|---|---|
+| search, write, read | 0.3 ns | 0.2 ns |
+| key, care | 0.3 ns | 0.2 ns |
+| addr, wdata, wcare | 0.7 ns | until clk fall |
+
+Key and care pass through master latches that are open while clk is low before a search edge and close at clk
+rise, so a key launched by a flip-flop on the same clk edge is not captured. Slave latches then drive the search
+lines once the previous search has ended (eval and mloff low). The word-line pulse is timed from clk rise and ends
+before clk fall, so address and data may change at clk fall. The array and readback benches change every input at
+these limits: operations and a random key one hold time after the previous edge, the search key one setup time
+before its edge, and address and data at clk fall to an already written row with inverted data.
+
+## CPU time
+
+CPU_TABLE
