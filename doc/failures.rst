@@ -88,6 +88,8 @@ Reads that returned the precharged bit lines
 
 In the first whole-macro readback at typ, every bit read back as 0 with rcare 0 (48 of 64 wrong). The read enable,
 the write enable and the precharge all ended on one control edge, one buffer after the word line fell, so the
-precharge refilled the bit lines while the read latch was still open. The read and write strobes now end about
-0.25 ns after the word line, and the precharge returns about 0.2 ns after them. The word-line pulse gained one
+precharge refilled the bit lines while the read latch was still open. With the strobes ending 0.25 ns after the
+word line, the read inverter's output had reached only 0.47 V when the latch closed, so every bit still read 0.
+The read and write strobes now end about 0.45 ns after the word line, and the precharge returns about 0.2 ns
+after them, which read 32 of 32 bits correctly in a one-row readback at typ. The word-line pulse gained one
 delay stage, to about 1 ns at typ, because the column bench needed 1 ns for a safe read there.

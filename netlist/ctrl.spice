@@ -78,7 +78,8 @@ XG6 open_delay3 open_delay2 vdd vss sg13g2_dlygate4sd1_1
 XG6B open_delay4 open_delay3 vdd vss sg13g2_dlygate4sd1_1
 XG7 close open open_delay4 vdd vss sg13g2_and2_1
 XG8 close_wait close vdd vss sg13g2_dlygate4sd1_1
-XG8B close_read close_wait vdd vss sg13g2_buf_1
+XG8A close_wait2 close_wait vdd vss sg13g2_dlygate4sd1_1
+XG8B close_read close_wait2 vdd vss sg13g2_buf_1
 XG8C close_delay close_read vdd vss sg13g2_dlygate4sd1_1
 XG9 done close close_delay vdd vss sg13g2_and2_1
 XG10 access_clear_b done vdd vss sg13g2_inv_1

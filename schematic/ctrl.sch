@@ -135,28 +135,28 @@ C {lab_pin.sym} 7430 130 0 0 {name=l_M7_G lab=search_pending}
 C {lab_pin.sym} 7470 100 0 1 {name=l_M7_S lab=vdd}
 C {lab_pin.sym} 7470 130 0 1 {name=l_M7_B lab=vdd}
 T {series pair, two gate loads} 7427.5 170.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9880 130 0 0 {name=M8
+C {sg13g2_pr/sg13_lv_pmos.sym} 8110 130 0 0 {name=M8
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 9900 160 0 1 {name=l_M8_D lab=busy_b}
-C {lab_pin.sym} 9860 130 0 0 {name=l_M8_G lab=lp_int}
-C {lab_pin.sym} 9900 100 0 1 {name=l_M8_S lab=busy_stack}
-C {lab_pin.sym} 9900 130 0 1 {name=l_M8_B lab=vdd}
-T {series pair, two gate loads} 9857.5 170.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10260 130 0 0 {name=M9
+C {lab_pin.sym} 8130 160 0 1 {name=l_M8_D lab=busy_b}
+C {lab_pin.sym} 8090 130 0 0 {name=l_M8_G lab=lp_int}
+C {lab_pin.sym} 8130 100 0 1 {name=l_M8_S lab=busy_stack}
+C {lab_pin.sym} 8130 130 0 1 {name=l_M8_B lab=vdd}
+T {series pair, two gate loads} 8087.5 170.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10610 130 0 0 {name=M9
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 10280 100 0 1 {name=l_M9_D lab=busy}
-C {lab_pin.sym} 10240 130 0 0 {name=l_M9_G lab=busy_b}
-C {lab_pin.sym} 10280 160 0 1 {name=l_M9_S lab=vss}
-C {lab_pin.sym} 10280 130 0 1 {name=l_M9_B lab=vss}
-T {one gate load} 10237.5 170.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10630 100 0 1 {name=l_M9_D lab=busy}
+C {lab_pin.sym} 10590 130 0 0 {name=l_M9_G lab=busy_b}
+C {lab_pin.sym} 10630 160 0 1 {name=l_M9_S lab=vss}
+C {lab_pin.sym} 10630 130 0 1 {name=l_M9_B lab=vss}
+T {one gate load} 10587.5 170.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=M10
 w=0.3u
 l=0.13u
@@ -267,28 +267,28 @@ C {lab_pin.sym} 7360 300 0 0 {name=l_M19_G lab=busy_b}
 C {lab_pin.sym} 7400 330 0 1 {name=l_M19_S lab=vss}
 C {lab_pin.sym} 7400 300 0 1 {name=l_M19_B lab=vss}
 T {series three into 32 gates, opening not timed} 7357.5 340.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9870 300 0 0 {name=M20
+C {sg13g2_pr/sg13_lv_pmos.sym} 8100 300 0 0 {name=M20
 w=1.2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 9890 330 0 1 {name=l_M20_D lab=menb}
-C {lab_pin.sym} 9850 300 0 0 {name=l_M20_G lab=clk_b}
-C {lab_pin.sym} 9890 270 0 1 {name=l_M20_S lab=vdd}
-C {lab_pin.sym} 9890 300 0 1 {name=l_M20_B lab=vdd}
-T {closes 32 master pass gates fast after clk rise} 9847.5 340.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10260 300 0 0 {name=M21
+C {lab_pin.sym} 8120 330 0 1 {name=l_M20_D lab=menb}
+C {lab_pin.sym} 8080 300 0 0 {name=l_M20_G lab=clk_b}
+C {lab_pin.sym} 8120 270 0 1 {name=l_M20_S lab=vdd}
+C {lab_pin.sym} 8120 300 0 1 {name=l_M20_B lab=vdd}
+T {closes 32 master pass gates fast after clk rise} 8077.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10610 300 0 0 {name=M21
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 10280 330 0 1 {name=l_M21_D lab=menb}
-C {lab_pin.sym} 10240 300 0 0 {name=l_M21_G lab=search}
-C {lab_pin.sym} 10280 270 0 1 {name=l_M21_S lab=vdd}
-C {lab_pin.sym} 10280 300 0 1 {name=l_M21_B lab=vdd}
-T {off the closing edge} 10237.5 340.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10630 330 0 1 {name=l_M21_D lab=menb}
+C {lab_pin.sym} 10590 300 0 0 {name=l_M21_G lab=search}
+C {lab_pin.sym} 10630 270 0 1 {name=l_M21_S lab=vdd}
+C {lab_pin.sym} 10630 300 0 1 {name=l_M21_B lab=vdd}
+T {off the closing edge} 10587.5 340.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 510 0 0 {name=M22
 w=0.3u
 l=0.13u
@@ -401,28 +401,28 @@ C {lab_pin.sym} 7340 510 0 0 {name=l_M31_G lab=free}
 C {lab_pin.sym} 7380 480 0 1 {name=l_M31_S lab=lp_pull}
 C {lab_pin.sym} 7380 510 0 1 {name=l_M31_B lab=vdd}
 T {series pair, not timed} 7337.5 550.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9880 510 0 0 {name=M32
+C {sg13g2_pr/sg13_lv_pmos.sym} 8110 510 0 0 {name=M32
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 9900 540 0 1 {name=l_M32_D lab=lp_pull}
-C {lab_pin.sym} 9860 510 0 0 {name=l_M32_G lab=lp_int}
-C {lab_pin.sym} 9900 480 0 1 {name=l_M32_S lab=vdd}
-C {lab_pin.sym} 9900 510 0 1 {name=l_M32_B lab=vdd}
-T {series pair, not timed} 9857.5 550.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10240 510 0 0 {name=M33
+C {lab_pin.sym} 8130 540 0 1 {name=l_M32_D lab=lp_pull}
+C {lab_pin.sym} 8090 510 0 0 {name=l_M32_G lab=lp_int}
+C {lab_pin.sym} 8130 480 0 1 {name=l_M32_S lab=vdd}
+C {lab_pin.sym} 8130 510 0 1 {name=l_M32_B lab=vdd}
+T {series pair, not timed} 8087.5 550.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10600 510 0 0 {name=M33
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 10260 480 0 1 {name=l_M33_D lab=lp_int}
-C {lab_pin.sym} 10220 510 0 0 {name=l_M33_G lab=lp_n}
-C {lab_pin.sym} 10260 540 0 1 {name=l_M33_S lab=vss}
-C {lab_pin.sym} 10260 510 0 1 {name=l_M33_B lab=vss}
-T {fanout 3 into the lpb driver} 10217.5 550.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10620 480 0 1 {name=l_M33_D lab=lp_int}
+C {lab_pin.sym} 10580 510 0 0 {name=l_M33_G lab=lp_n}
+C {lab_pin.sym} 10620 540 0 1 {name=l_M33_S lab=vss}
+C {lab_pin.sym} 10620 510 0 1 {name=l_M33_B lab=vss}
+T {fanout 3 into the lpb driver} 10577.5 550.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 720 0 0 {name=M34
 w=1.2u
 l=0.13u
@@ -535,28 +535,28 @@ C {lab_pin.sym} 7360 750 0 1 {name=l_M43_S lab=replica_slave}
 C {lab_pin.sym} 7360 720 0 1 {name=l_M43_B lab=vss}
 T {copy of the slave pass gate} 7317.5 760.5 0 0 0.25 0.25 {}
 T {search line replica at a quarter of the load, sets eval} 7317.5 637.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9850 720 0 0 {name=M44
+C {sg13g2_pr/sg13_lv_pmos.sym} 8090 720 0 0 {name=M44
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 9870 750 0 1 {name=l_M44_D lab=vdd}
-C {lab_pin.sym} 9830 720 0 0 {name=l_M44_G lab=lpb}
-C {lab_pin.sym} 9870 690 0 1 {name=l_M44_S lab=replica_slave}
-C {lab_pin.sym} 9870 720 0 1 {name=l_M44_B lab=vdd}
-T {copy of the slave pass gate} 9827.5 760.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10240 720 0 0 {name=M45
+C {lab_pin.sym} 8110 750 0 1 {name=l_M44_D lab=vdd}
+C {lab_pin.sym} 8070 720 0 0 {name=l_M44_G lab=lpb}
+C {lab_pin.sym} 8110 690 0 1 {name=l_M44_S lab=replica_slave}
+C {lab_pin.sym} 8110 720 0 1 {name=l_M44_B lab=vdd}
+T {copy of the slave pass gate} 8067.5 760.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10590 720 0 0 {name=M45
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 10260 690 0 1 {name=l_M45_D lab=replica_slave}
-C {lab_pin.sym} 10220 720 0 0 {name=l_M45_G lab=lpb}
-C {lab_pin.sym} 10260 750 0 1 {name=l_M45_S lab=vss}
-C {lab_pin.sym} 10260 720 0 1 {name=l_M45_B lab=vss}
-T {clears the copy while lp is low} 10217.5 760.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10610 690 0 1 {name=l_M45_D lab=replica_slave}
+C {lab_pin.sym} 10570 720 0 0 {name=l_M45_G lab=lpb}
+C {lab_pin.sym} 10610 750 0 1 {name=l_M45_S lab=vss}
+C {lab_pin.sym} 10610 720 0 1 {name=l_M45_B lab=vss}
+T {clears the copy while lp is low} 10567.5 760.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 930 0 0 {name=M46
 w=0.15u
 l=0.13u
@@ -668,28 +668,28 @@ C {lab_pin.sym} 7390 930 0 0 {name=l_M55_G lab=eval_state}
 C {lab_pin.sym} 7430 900 0 1 {name=l_M55_S lab=eval_hold_stack}
 C {lab_pin.sym} 7430 930 0 1 {name=l_M55_B lab=vdd}
 T {series pair, small load} 7387.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9910 930 0 0 {name=M56
+C {sg13g2_pr/sg13_lv_nmos.sym} 8140 930 0 0 {name=M56
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 9930 900 0 1 {name=l_M56_D lab=eval_state}
-C {lab_pin.sym} 9890 930 0 0 {name=l_M56_G lab=eval_hold}
-C {lab_pin.sym} 9930 960 0 1 {name=l_M56_S lab=vss}
-C {lab_pin.sym} 9930 930 0 1 {name=l_M56_B lab=vss}
-T {drives both output buffers} 9887.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10250 930 0 0 {name=M57
+C {lab_pin.sym} 8160 900 0 1 {name=l_M56_D lab=eval_state}
+C {lab_pin.sym} 8120 930 0 0 {name=l_M56_G lab=eval_hold}
+C {lab_pin.sym} 8160 960 0 1 {name=l_M56_S lab=vss}
+C {lab_pin.sym} 8160 930 0 1 {name=l_M56_B lab=vss}
+T {drives both output buffers} 8117.5 970.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10600 930 0 0 {name=M57
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 10270 900 0 1 {name=l_M57_D lab=eval_state}
-C {lab_pin.sym} 10230 930 0 0 {name=l_M57_G lab=mloff}
-C {lab_pin.sym} 10270 960 0 1 {name=l_M57_S lab=vss}
-C {lab_pin.sym} 10270 930 0 1 {name=l_M57_B lab=vss}
-T {reset, drives both output buffers} 10227.5 970.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 10620 900 0 1 {name=l_M57_D lab=eval_state}
+C {lab_pin.sym} 10580 930 0 0 {name=l_M57_G lab=mloff}
+C {lab_pin.sym} 10620 960 0 1 {name=l_M57_S lab=vss}
+C {lab_pin.sym} 10620 930 0 1 {name=l_M57_B lab=vss}
+T {reset, drives both output buffers} 10577.5 970.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 90 1170 0 0 {name=M58
 w=1.2u
 l=0.13u
@@ -791,17 +791,17 @@ C {lab_pin.sym} 7360 1140 0 1 {name=l_XG2_X lab=access_delay}
 C {lab_pin.sym} 7360 1160 0 1 {name=l_XG2_A lab=access}
 C {lab_pin.sym} 7360 1180 0 1 {name=l_XG2_VDD lab=vdd}
 C {lab_pin.sym} 7360 1200 0 1 {name=l_XG2_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 9970 1170 0 0 {name=XG3
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 8210 1170 0 0 {name=XG3
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 10030 1170 0 1 {name=l_XG3_X lab=open}
-C {lab_pin.sym} 9910 1150 0 0 {name=l_XG3_A lab=access}
-C {lab_pin.sym} 9910 1190 0 0 {name=l_XG3_B lab=access_delay}
-C {sg13g2_dlygate4sd3_1.sym} 10200 1170 0 0 {name=XG4}
-C {lab_pin.sym} 10250 1140 0 1 {name=l_XG4_X lab=open_delay1}
-C {lab_pin.sym} 10250 1160 0 1 {name=l_XG4_A lab=open}
-C {lab_pin.sym} 10250 1180 0 1 {name=l_XG4_VDD lab=vdd}
-C {lab_pin.sym} 10250 1200 0 1 {name=l_XG4_VSS lab=vss}
+C {lab_pin.sym} 8270 1170 0 1 {name=l_XG3_X lab=open}
+C {lab_pin.sym} 8150 1150 0 0 {name=l_XG3_A lab=access}
+C {lab_pin.sym} 8150 1190 0 0 {name=l_XG3_B lab=access_delay}
+C {sg13g2_dlygate4sd3_1.sym} 10550 1170 0 0 {name=XG4}
+C {lab_pin.sym} 10600 1140 0 1 {name=l_XG4_X lab=open_delay1}
+C {lab_pin.sym} 10600 1160 0 1 {name=l_XG4_A lab=open}
+C {lab_pin.sym} 10600 1180 0 1 {name=l_XG4_VDD lab=vdd}
+C {lab_pin.sym} 10600 1200 0 1 {name=l_XG4_VSS lab=vss}
 C {sg13g2_dlygate4sd3_1.sym} 30 1420 0 0 {name=XG5}
 C {lab_pin.sym} 80 1390 0 1 {name=l_XG5_X lab=open_delay2}
 C {lab_pin.sym} 80 1410 0 1 {name=l_XG5_A lab=open_delay1}
@@ -828,115 +828,120 @@ C {lab_pin.sym} 4040 1390 0 1 {name=l_XG8_X lab=close_wait}
 C {lab_pin.sym} 4040 1410 0 1 {name=l_XG8_A lab=close}
 C {lab_pin.sym} 4040 1430 0 1 {name=l_XG8_VDD lab=vdd}
 C {lab_pin.sym} 4040 1450 0 1 {name=l_XG8_VSS lab=vss}
-C {sg13g2_buf_1.sym} 4360 1420 0 0 {name=XG8B}
-C {lab_pin.sym} 4410 1390 0 1 {name=l_XG8B_X lab=close_read}
-C {lab_pin.sym} 4410 1410 0 1 {name=l_XG8B_A lab=close_wait}
-C {lab_pin.sym} 4410 1430 0 1 {name=l_XG8B_VDD lab=vdd}
-C {lab_pin.sym} 4410 1450 0 1 {name=l_XG8B_VSS lab=vss}
-C {sg13g2_dlygate4sd1_1.sym} 5740 1420 0 0 {name=XG8C}
-C {lab_pin.sym} 5790 1390 0 1 {name=l_XG8C_X lab=close_delay}
-C {lab_pin.sym} 5790 1410 0 1 {name=l_XG8C_A lab=close_read}
-C {lab_pin.sym} 5790 1430 0 1 {name=l_XG8C_VDD lab=vdd}
-C {lab_pin.sym} 5790 1450 0 1 {name=l_XG8C_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 6470 1420 0 0 {name=XG9
+C {sg13g2_dlygate4sd1_1.sym} 4360 1420 0 0 {name=XG8A}
+C {lab_pin.sym} 4410 1390 0 1 {name=l_XG8A_X lab=close_wait2}
+C {lab_pin.sym} 4410 1410 0 1 {name=l_XG8A_A lab=close_wait}
+C {lab_pin.sym} 4410 1430 0 1 {name=l_XG8A_VDD lab=vdd}
+C {lab_pin.sym} 4410 1450 0 1 {name=l_XG8A_VSS lab=vss}
+C {sg13g2_buf_1.sym} 5740 1420 0 0 {name=XG8B}
+C {lab_pin.sym} 5790 1390 0 1 {name=l_XG8B_X lab=close_read}
+C {lab_pin.sym} 5790 1410 0 1 {name=l_XG8B_A lab=close_wait2}
+C {lab_pin.sym} 5790 1430 0 1 {name=l_XG8B_VDD lab=vdd}
+C {lab_pin.sym} 5790 1450 0 1 {name=l_XG8B_VSS lab=vss}
+C {sg13g2_dlygate4sd1_1.sym} 6320 1420 0 0 {name=XG8C}
+C {lab_pin.sym} 6370 1390 0 1 {name=l_XG8C_X lab=close_delay}
+C {lab_pin.sym} 6370 1410 0 1 {name=l_XG8C_A lab=close_read}
+C {lab_pin.sym} 6370 1430 0 1 {name=l_XG8C_VDD lab=vdd}
+C {lab_pin.sym} 6370 1450 0 1 {name=l_XG8C_VSS lab=vss}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 7080 1420 0 0 {name=XG9
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 6530 1420 0 1 {name=l_XG9_X lab=done}
-C {lab_pin.sym} 6410 1400 0 0 {name=l_XG9_A lab=close}
-C {lab_pin.sym} 6410 1440 0 0 {name=l_XG9_B lab=close_delay}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 7000 1420 0 0 {name=XG10
+C {lab_pin.sym} 7140 1420 0 1 {name=l_XG9_X lab=done}
+C {lab_pin.sym} 7020 1400 0 0 {name=l_XG9_A lab=close}
+C {lab_pin.sym} 7020 1440 0 0 {name=l_XG9_B lab=close_delay}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 7380 1420 0 0 {name=XG10
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 7040 1420 0 1 {name=l_XG10_Y lab=access_clear_b}
-C {lab_pin.sym} 6960 1420 0 0 {name=l_XG10_A lab=done}
-C {sg13g2_nor2b_1.sym} 7310 1420 0 0 {name=XG11}
-C {lab_pin.sym} 7360 1370 0 1 {name=l_XG11_Y lab=word_enable}
-C {lab_pin.sym} 7360 1390 0 1 {name=l_XG11_A lab=close}
-C {lab_pin.sym} 7360 1410 0 1 {name=l_XG11_B_N lab=open}
-C {lab_pin.sym} 7360 1430 0 1 {name=l_XG11_VDD lab=vdd}
-C {lab_pin.sym} 7360 1450 0 1 {name=l_XG11_VSS lab=vss}
-T {read and write strobes end about 0.25 ns after the word line, since the read inverter settles only after the word line falls, and precharge returns after them so that it cannot overwrite an open read latch} 7280 1300 0 0 0.4 0.4 {}
-C {sg13g2_buf_4.sym} 9810 1420 0 0 {name=XG12}
-C {lab_pin.sym} 9860 1390 0 1 {name=l_XG12_X lab=wlen}
-C {lab_pin.sym} 9860 1410 0 1 {name=l_XG12_A lab=word_enable}
-C {lab_pin.sym} 9860 1430 0 1 {name=l_XG12_VDD lab=vdd}
-C {lab_pin.sym} 9860 1450 0 1 {name=l_XG12_VSS lab=vss}
-C {sg13g2_nor2b_1.sym} 10200 1420 0 0 {name=XG13}
-C {lab_pin.sym} 10250 1370 0 1 {name=l_XG13_Y lab=precharge_off}
-C {lab_pin.sym} 10250 1390 0 1 {name=l_XG13_A lab=close_delay}
-C {lab_pin.sym} 10250 1410 0 1 {name=l_XG13_B_N lab=access}
-C {lab_pin.sym} 10250 1430 0 1 {name=l_XG13_VDD lab=vdd}
-C {lab_pin.sym} 10250 1450 0 1 {name=l_XG13_VSS lab=vss}
-C {sg13g2_buf_4.sym} 30 1630 0 0 {name=XG14}
-C {lab_pin.sym} 80 1600 0 1 {name=l_XG14_X lab=preb}
-C {lab_pin.sym} 80 1620 0 1 {name=l_XG14_A lab=precharge_off}
-C {lab_pin.sym} 80 1640 0 1 {name=l_XG14_VDD lab=vdd}
-C {lab_pin.sym} 80 1660 0 1 {name=l_XG14_VSS lab=vss}
-C {sg13g2_nor2b_1.sym} 440 1630 0 0 {name=XG15}
-C {lab_pin.sym} 490 1580 0 1 {name=l_XG15_Y lab=write_enable}
-C {lab_pin.sym} 490 1600 0 1 {name=l_XG15_A lab=close_read}
-C {lab_pin.sym} 490 1620 0 1 {name=l_XG15_B_N lab=write_pending}
-C {lab_pin.sym} 490 1640 0 1 {name=l_XG15_VDD lab=vdd}
-C {lab_pin.sym} 490 1660 0 1 {name=l_XG15_VSS lab=vss}
-C {sg13g2_buf_4.sym} 1200 1630 0 0 {name=XG16}
-C {lab_pin.sym} 1250 1600 0 1 {name=l_XG16_X lab=wen}
-C {lab_pin.sym} 1250 1620 0 1 {name=l_XG16_A lab=write_enable}
-C {lab_pin.sym} 1250 1640 0 1 {name=l_XG16_VDD lab=vdd}
-C {lab_pin.sym} 1250 1660 0 1 {name=l_XG16_VSS lab=vss}
-C {sg13g2_nor2b_1.sym} 1610 1630 0 0 {name=XG17}
-C {lab_pin.sym} 1660 1580 0 1 {name=l_XG17_Y lab=read_enable}
-C {lab_pin.sym} 1660 1600 0 1 {name=l_XG17_A lab=close_read}
-C {lab_pin.sym} 1660 1620 0 1 {name=l_XG17_B_N lab=read_pending}
-C {lab_pin.sym} 1660 1640 0 1 {name=l_XG17_VDD lab=vdd}
-C {lab_pin.sym} 1660 1660 0 1 {name=l_XG17_VSS lab=vss}
-C {sg13g2_buf_4.sym} 3990 1630 0 0 {name=XG18}
-C {lab_pin.sym} 4040 1600 0 1 {name=l_XG18_X lab=ren}
-C {lab_pin.sym} 4040 1620 0 1 {name=l_XG18_A lab=read_enable}
-C {lab_pin.sym} 4040 1640 0 1 {name=l_XG18_VDD lab=vdd}
-C {lab_pin.sym} 4040 1660 0 1 {name=l_XG18_VSS lab=vss}
-C {sg13g2_inv_4.sym} 4360 1630 0 0 {name=XG19}
-C {lab_pin.sym} 4410 1600 0 1 {name=l_XG19_Y lab=renb}
-C {lab_pin.sym} 4410 1620 0 1 {name=l_XG19_A lab=read_enable}
-C {lab_pin.sym} 4410 1640 0 1 {name=l_XG19_VDD lab=vdd}
-C {lab_pin.sym} 4410 1660 0 1 {name=l_XG19_VSS lab=vss}
-C {sg13g2_buf_2.sym} 5740 1630 0 0 {name=XA0}
-C {lab_pin.sym} 5790 1600 0 1 {name=l_XA0_X lab=at0}
-C {lab_pin.sym} 5790 1620 0 1 {name=l_XA0_A lab=addr0}
-C {lab_pin.sym} 5790 1640 0 1 {name=l_XA0_VDD lab=vdd}
-C {lab_pin.sym} 5790 1660 0 1 {name=l_XA0_VSS lab=vss}
-T {address buffers} 5710 1530 0 0 0.4 0.4 {}
-C {sg13g2_buf_2.sym} 6320 1630 0 0 {name=XA1}
-C {lab_pin.sym} 6370 1600 0 1 {name=l_XA1_X lab=at1}
-C {lab_pin.sym} 6370 1620 0 1 {name=l_XA1_A lab=addr1}
-C {lab_pin.sym} 6370 1640 0 1 {name=l_XA1_VDD lab=vdd}
-C {lab_pin.sym} 6370 1660 0 1 {name=l_XA1_VSS lab=vss}
-C {sg13g2_buf_2.sym} 6930 1630 0 0 {name=XA2}
-C {lab_pin.sym} 6980 1600 0 1 {name=l_XA2_X lab=at2}
-C {lab_pin.sym} 6980 1620 0 1 {name=l_XA2_A lab=addr2}
-C {lab_pin.sym} 6980 1640 0 1 {name=l_XA2_VDD lab=vdd}
-C {lab_pin.sym} 6980 1660 0 1 {name=l_XA2_VSS lab=vss}
-C {sg13g2_buf_2.sym} 7310 1630 0 0 {name=XA3}
-C {lab_pin.sym} 7360 1600 0 1 {name=l_XA3_X lab=at3}
-C {lab_pin.sym} 7360 1620 0 1 {name=l_XA3_A lab=addr3}
-C {lab_pin.sym} 7360 1640 0 1 {name=l_XA3_VDD lab=vdd}
-C {lab_pin.sym} 7360 1660 0 1 {name=l_XA3_VSS lab=vss}
-C {sg13g2_inv_2.sym} 9810 1630 0 0 {name=XB0}
-C {lab_pin.sym} 9860 1600 0 1 {name=l_XB0_Y lab=ab0}
-C {lab_pin.sym} 9860 1620 0 1 {name=l_XB0_A lab=addr0}
-C {lab_pin.sym} 9860 1640 0 1 {name=l_XB0_VDD lab=vdd}
-C {lab_pin.sym} 9860 1660 0 1 {name=l_XB0_VSS lab=vss}
-C {sg13g2_inv_2.sym} 10200 1630 0 0 {name=XB1}
-C {lab_pin.sym} 10250 1600 0 1 {name=l_XB1_Y lab=ab1}
-C {lab_pin.sym} 10250 1620 0 1 {name=l_XB1_A lab=addr1}
-C {lab_pin.sym} 10250 1640 0 1 {name=l_XB1_VDD lab=vdd}
-C {lab_pin.sym} 10250 1660 0 1 {name=l_XB1_VSS lab=vss}
-C {sg13g2_inv_2.sym} 30 1790 0 0 {name=XB2}
-C {lab_pin.sym} 80 1760 0 1 {name=l_XB2_Y lab=ab2}
-C {lab_pin.sym} 80 1780 0 1 {name=l_XB2_A lab=addr2}
-C {lab_pin.sym} 80 1800 0 1 {name=l_XB2_VDD lab=vdd}
-C {lab_pin.sym} 80 1820 0 1 {name=l_XB2_VSS lab=vss}
-C {sg13g2_inv_2.sym} 440 1790 0 0 {name=XB3}
-C {lab_pin.sym} 490 1760 0 1 {name=l_XB3_Y lab=ab3}
-C {lab_pin.sym} 490 1780 0 1 {name=l_XB3_A lab=addr3}
-C {lab_pin.sym} 490 1800 0 1 {name=l_XB3_VDD lab=vdd}
-C {lab_pin.sym} 490 1820 0 1 {name=l_XB3_VSS lab=vss}
+C {lab_pin.sym} 7420 1420 0 1 {name=l_XG10_Y lab=access_clear_b}
+C {lab_pin.sym} 7340 1420 0 0 {name=l_XG10_A lab=done}
+C {sg13g2_nor2b_1.sym} 8050 1420 0 0 {name=XG11}
+C {lab_pin.sym} 8100 1370 0 1 {name=l_XG11_Y lab=word_enable}
+C {lab_pin.sym} 8100 1390 0 1 {name=l_XG11_A lab=close}
+C {lab_pin.sym} 8100 1410 0 1 {name=l_XG11_B_N lab=open}
+C {lab_pin.sym} 8100 1430 0 1 {name=l_XG11_VDD lab=vdd}
+C {lab_pin.sym} 8100 1450 0 1 {name=l_XG11_VSS lab=vss}
+T {read and write strobes end about 0.45 ns after the word line, since the read inverter settles only after the word line falls, and precharge returns after them so that it cannot overwrite an open read latch} 8020 1300 0 0 0.4 0.4 {}
+C {sg13g2_buf_4.sym} 10550 1420 0 0 {name=XG12}
+C {lab_pin.sym} 10600 1390 0 1 {name=l_XG12_X lab=wlen}
+C {lab_pin.sym} 10600 1410 0 1 {name=l_XG12_A lab=word_enable}
+C {lab_pin.sym} 10600 1430 0 1 {name=l_XG12_VDD lab=vdd}
+C {lab_pin.sym} 10600 1450 0 1 {name=l_XG12_VSS lab=vss}
+C {sg13g2_nor2b_1.sym} 30 1630 0 0 {name=XG13}
+C {lab_pin.sym} 80 1580 0 1 {name=l_XG13_Y lab=precharge_off}
+C {lab_pin.sym} 80 1600 0 1 {name=l_XG13_A lab=close_delay}
+C {lab_pin.sym} 80 1620 0 1 {name=l_XG13_B_N lab=access}
+C {lab_pin.sym} 80 1640 0 1 {name=l_XG13_VDD lab=vdd}
+C {lab_pin.sym} 80 1660 0 1 {name=l_XG13_VSS lab=vss}
+C {sg13g2_buf_4.sym} 440 1630 0 0 {name=XG14}
+C {lab_pin.sym} 490 1600 0 1 {name=l_XG14_X lab=preb}
+C {lab_pin.sym} 490 1620 0 1 {name=l_XG14_A lab=precharge_off}
+C {lab_pin.sym} 490 1640 0 1 {name=l_XG14_VDD lab=vdd}
+C {lab_pin.sym} 490 1660 0 1 {name=l_XG14_VSS lab=vss}
+C {sg13g2_nor2b_1.sym} 1200 1630 0 0 {name=XG15}
+C {lab_pin.sym} 1250 1580 0 1 {name=l_XG15_Y lab=write_enable}
+C {lab_pin.sym} 1250 1600 0 1 {name=l_XG15_A lab=close_read}
+C {lab_pin.sym} 1250 1620 0 1 {name=l_XG15_B_N lab=write_pending}
+C {lab_pin.sym} 1250 1640 0 1 {name=l_XG15_VDD lab=vdd}
+C {lab_pin.sym} 1250 1660 0 1 {name=l_XG15_VSS lab=vss}
+C {sg13g2_buf_4.sym} 1610 1630 0 0 {name=XG16}
+C {lab_pin.sym} 1660 1600 0 1 {name=l_XG16_X lab=wen}
+C {lab_pin.sym} 1660 1620 0 1 {name=l_XG16_A lab=write_enable}
+C {lab_pin.sym} 1660 1640 0 1 {name=l_XG16_VDD lab=vdd}
+C {lab_pin.sym} 1660 1660 0 1 {name=l_XG16_VSS lab=vss}
+C {sg13g2_nor2b_1.sym} 3990 1630 0 0 {name=XG17}
+C {lab_pin.sym} 4040 1580 0 1 {name=l_XG17_Y lab=read_enable}
+C {lab_pin.sym} 4040 1600 0 1 {name=l_XG17_A lab=close_read}
+C {lab_pin.sym} 4040 1620 0 1 {name=l_XG17_B_N lab=read_pending}
+C {lab_pin.sym} 4040 1640 0 1 {name=l_XG17_VDD lab=vdd}
+C {lab_pin.sym} 4040 1660 0 1 {name=l_XG17_VSS lab=vss}
+C {sg13g2_buf_4.sym} 4360 1630 0 0 {name=XG18}
+C {lab_pin.sym} 4410 1600 0 1 {name=l_XG18_X lab=ren}
+C {lab_pin.sym} 4410 1620 0 1 {name=l_XG18_A lab=read_enable}
+C {lab_pin.sym} 4410 1640 0 1 {name=l_XG18_VDD lab=vdd}
+C {lab_pin.sym} 4410 1660 0 1 {name=l_XG18_VSS lab=vss}
+C {sg13g2_inv_4.sym} 5740 1630 0 0 {name=XG19}
+C {lab_pin.sym} 5790 1600 0 1 {name=l_XG19_Y lab=renb}
+C {lab_pin.sym} 5790 1620 0 1 {name=l_XG19_A lab=read_enable}
+C {lab_pin.sym} 5790 1640 0 1 {name=l_XG19_VDD lab=vdd}
+C {lab_pin.sym} 5790 1660 0 1 {name=l_XG19_VSS lab=vss}
+C {sg13g2_buf_2.sym} 6320 1630 0 0 {name=XA0}
+C {lab_pin.sym} 6370 1600 0 1 {name=l_XA0_X lab=at0}
+C {lab_pin.sym} 6370 1620 0 1 {name=l_XA0_A lab=addr0}
+C {lab_pin.sym} 6370 1640 0 1 {name=l_XA0_VDD lab=vdd}
+C {lab_pin.sym} 6370 1660 0 1 {name=l_XA0_VSS lab=vss}
+T {address buffers} 6290 1530 0 0 0.4 0.4 {}
+C {sg13g2_buf_2.sym} 6930 1630 0 0 {name=XA1}
+C {lab_pin.sym} 6980 1600 0 1 {name=l_XA1_X lab=at1}
+C {lab_pin.sym} 6980 1620 0 1 {name=l_XA1_A lab=addr1}
+C {lab_pin.sym} 6980 1640 0 1 {name=l_XA1_VDD lab=vdd}
+C {lab_pin.sym} 6980 1660 0 1 {name=l_XA1_VSS lab=vss}
+C {sg13g2_buf_2.sym} 7310 1630 0 0 {name=XA2}
+C {lab_pin.sym} 7360 1600 0 1 {name=l_XA2_X lab=at2}
+C {lab_pin.sym} 7360 1620 0 1 {name=l_XA2_A lab=addr2}
+C {lab_pin.sym} 7360 1640 0 1 {name=l_XA2_VDD lab=vdd}
+C {lab_pin.sym} 7360 1660 0 1 {name=l_XA2_VSS lab=vss}
+C {sg13g2_buf_2.sym} 8050 1630 0 0 {name=XA3}
+C {lab_pin.sym} 8100 1600 0 1 {name=l_XA3_X lab=at3}
+C {lab_pin.sym} 8100 1620 0 1 {name=l_XA3_A lab=addr3}
+C {lab_pin.sym} 8100 1640 0 1 {name=l_XA3_VDD lab=vdd}
+C {lab_pin.sym} 8100 1660 0 1 {name=l_XA3_VSS lab=vss}
+C {sg13g2_inv_2.sym} 10550 1630 0 0 {name=XB0}
+C {lab_pin.sym} 10600 1600 0 1 {name=l_XB0_Y lab=ab0}
+C {lab_pin.sym} 10600 1620 0 1 {name=l_XB0_A lab=addr0}
+C {lab_pin.sym} 10600 1640 0 1 {name=l_XB0_VDD lab=vdd}
+C {lab_pin.sym} 10600 1660 0 1 {name=l_XB0_VSS lab=vss}
+C {sg13g2_inv_2.sym} 30 1790 0 0 {name=XB1}
+C {lab_pin.sym} 80 1760 0 1 {name=l_XB1_Y lab=ab1}
+C {lab_pin.sym} 80 1780 0 1 {name=l_XB1_A lab=addr1}
+C {lab_pin.sym} 80 1800 0 1 {name=l_XB1_VDD lab=vdd}
+C {lab_pin.sym} 80 1820 0 1 {name=l_XB1_VSS lab=vss}
+C {sg13g2_inv_2.sym} 440 1790 0 0 {name=XB2}
+C {lab_pin.sym} 490 1760 0 1 {name=l_XB2_Y lab=ab2}
+C {lab_pin.sym} 490 1780 0 1 {name=l_XB2_A lab=addr2}
+C {lab_pin.sym} 490 1800 0 1 {name=l_XB2_VDD lab=vdd}
+C {lab_pin.sym} 490 1820 0 1 {name=l_XB2_VSS lab=vss}
+C {sg13g2_inv_2.sym} 1200 1790 0 0 {name=XB3}
+C {lab_pin.sym} 1250 1760 0 1 {name=l_XB3_Y lab=ab3}
+C {lab_pin.sym} 1250 1780 0 1 {name=l_XB3_A lab=addr3}
+C {lab_pin.sym} 1250 1800 0 1 {name=l_XB3_VDD lab=vdd}
+C {lab_pin.sym} 1250 1820 0 1 {name=l_XB3_VSS lab=vss}

@@ -76,12 +76,12 @@ def control_ic(prefix="xmacro.xblocks."):
 OPERATING_POINT = ".option gminsteps=0 noopiter"
 
 
-RAMP = 25e-9
-RAMP_FROM, RAMP_TO = 0.25, 0.75
+RAMP = 12e-9
+RAMP_FROM, RAMP_TO = 0.3, 0.7
 
 
 def probe(nodes, start):
-    """Closes a switch from each match line to one source after the last cycle and ramps it at 20 mV/ns, so that
+    """Closes a switch from each match line to one source after the last cycle and ramps it at 33 mV/ns, so that
     each sense inverter's own threshold shows where its output crosses half supply."""
     lines = ["* threshold probe, open until the last cycle has ended", ".model threshold_probe sw vt=0.5 vh=0 ron=1m roff=1e12",
              f"vprobe probe_on 0 pwl(0 0 {start * 1e9:.3f}n 0 {start * 1e9 + 0.1:.3f}n 1)",

@@ -71,7 +71,7 @@ def probe_window(waves, cycles):
     time = column(waves, "time")
     start = stimulus.edge(len(cycles)) + 1.0e-9
     inside = time >= start
-    if time[-1] < start + 20e-9:
+    if time[-1] < start + 10e-9:
         raise BadRun(f"the run ends at {time[-1] * 1e9:.2f} ns, before the threshold ramp")
     return inside
 

@@ -63,7 +63,7 @@ def test_read_waves_refuses_missing_and_garbled_files(tmp_path):
 def array_run(cycles, rows, outputs_of, line_at_close, thresholds):
     """Synthetic array waves: one search-line edge 0.2 ns after each search edge, mloff 1 ns after it."""
     ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
-    end = ramp_start + 25.5e-9
+    end = ramp_start + 12.5e-9
     time = np.arange(0, end, 5e-12)
     waves = {"time": time, "v(clk)": np.zeros_like(time)}
     sl_moments, mloff_moments = [], []
@@ -96,7 +96,7 @@ def array_run(cycles, rows, outputs_of, line_at_close, thresholds):
             closing = stimulus.edge(index) + 1.2e-9 + 25e-12
             line = np.where((time > closing - 0.3e-9) & (time < closing + 0.3e-9), line_at_close(number, row), line)
         waves[f"v(xmacro.xblocks.xarray.ml{row})"] = line
-    force = np.where(time < ramp_start, 0.25, 0.25 + 0.02e9 * (time - ramp_start))
+    force = np.where(time < ramp_start, 0.3, 0.3 + 0.033e9 * (time - ramp_start))
     waves["v(force)"] = force
     for row in range(table.ROWS):
         waves[f"v(xmacro.xblocks.xarray.xrow{row}.sense)"] = VDD - VDD / (1 + np.exp(-(force - thresholds[row]) / 0.005))
@@ -132,15 +132,15 @@ def test_array_figures_count_errors_and_pick_the_worst_margin():
 def test_array_margin_takes_the_lowest_row_in_either_order(low_row):
     rows, cycles, expected = small_case()
     thresholds = [0.45] * table.ROWS
-    thresholds[low_row] = 0.30
+    thresholds[low_row] = 0.35
 
     def lines(number, row):
         return 0.2 if not expected[number][row] else 0.9
 
     waves = array_run(cycles, rows, lambda number, row: expected[number][row], lines, thresholds)
     figures, _ = measure.array_figures(waves, cycles, rows, VDD)
-    assert figures["margin_mv"] == pytest.approx(100, abs=3)
-    assert figures["threshold_min_mv"] == pytest.approx(300, abs=3)
+    assert figures["margin_mv"] == pytest.approx(150, abs=3)
+    assert figures["threshold_min_mv"] == pytest.approx(350, abs=3)
 
 
 def test_array_figures_refuse_a_run_cut_short():
@@ -170,7 +170,7 @@ def word_run(match_level, mismatch_level, late_index=None):
     from tcam import decks
     cycles = decks.word_cycles()
     ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
-    time = np.arange(0, ramp_start + 25.5e-9, 5e-12)
+    time = np.arange(0, ramp_start + 12.5e-9, 5e-12)
     eval_moments, eval_levels, mloff_moments, mloff_levels = [], [], [], []
     line = np.zeros_like(time)
     for index, cycle in enumerate(cycles):
@@ -184,7 +184,7 @@ def word_run(match_level, mismatch_level, late_index=None):
         mloff_levels += [VDD, 0.0]
         level = match_level if cycle.key == decks.WORD else mismatch_level
         line = np.where((time > start + 1.2e-9) & (time < start + 1.8e-9), level, line)
-    force = np.where(time < ramp_start, 0.25, 0.25 + 0.02e9 * (time - ramp_start))
+    force = np.where(time < ramp_start, 0.3, 0.3 + 0.033e9 * (time - ramp_start))
     return cycles, {
         "time": time, "v(eval)": ramp_signal(time, eval_moments, eval_levels), "v(mloff)": ramp_signal(time, mloff_moments, mloff_levels),
         "v(ml)": line, "v(dml)": line, "v(vbp)": np.full_like(time, 0.4), "i(vword)": np.full_like(time, -30e-6),
