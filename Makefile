@@ -10,7 +10,7 @@ all: netlists levels decks
 
 levels: spice/tcam_array.spice spice/tcam_macro.spice
 
-spice/tcam_array.spice spice/tcam_macro.spice: tcam/levels.py
+spice/tcam_array.spice spice/tcam_macro.spice &: tcam/levels.py
 	$(PYTHON) -m tcam.levels spice
 
 decks: tcam/decks.py tcam/stimulus.py tcam/table.py tcam/levels.py

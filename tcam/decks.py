@@ -1,5 +1,3 @@
-"""Writes the macro benches as plain ngspice decks."""
-
 import random
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Writes the array and macro netlists above the leaf cells."""
-
 import sys
 from pathlib import Path
 

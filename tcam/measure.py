@@ -1,5 +1,3 @@
-"""Figures of the macro benches, read from the tables that the decks write with wrdata."""
-
 import math
 
 import numpy as np
@@ -115,19 +113,19 @@ def array_figures(waves, cycles, entries, vdd):
             outputs_done = [last_within(times, start, stop) for times in rising]
             last = max([closing] + [moment for moment in outputs_done if moment is not None])
             delay = last - max(edges)
-            (masked_delays if cycle.care == 0 else full_delays if cycle.care == table.FULL else []).append(delay)
-        margin = None
-        if closing is not None:
+            if cycle.care == table.FULL:
+                full_delays.append(delay)
+            elif cycle.care == 0:
+                masked_delays.append(delay)
+        if closing is None:
+            errors += 1
+        else:
             for row, entry in enumerate(entries):
                 line = value_at(time, match_lines[row], closing)
-                wrong = table.mismatching_bits(entry, cycle.key, cycle.care)
                 if expected[row]:
                     margins.append(line - thresholds[row])
-                elif len(wrong) == 1:
+                elif len(table.mismatching_bits(entry, cycle.key, cycle.care)) == 1:
                     margins.append(thresholds[row] - line)
-            margin = min(margins) if margins else None
-        else:
-            errors += 1
         results.append((index, cycle, expected, seen, delay))
     if not results:
         raise BadRun("the bench holds no search")

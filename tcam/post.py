@@ -1,5 +1,3 @@
-"""Prints a bench's figures as 'name = value' lines from the files that its deck wrote."""
-
 import os
 import sys
 from pathlib import Path

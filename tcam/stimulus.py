@@ -1,5 +1,3 @@
-"""Input waveforms for the macro benches, cycle by cycle at the 200 MHz search clock."""
-
 from dataclasses import dataclass, field
 
 PERIOD = 5e-9

@@ -1,5 +1,3 @@
-"""The searched table, its key set and the ternary match that the macro must give."""
-
 from dataclasses import dataclass
 
 ROWS = 16
