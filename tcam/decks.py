@@ -69,8 +69,8 @@ def control_ic(prefix="xmacro.xblocks."):
     return [".ic " + " ".join(f"v({prefix}{node})=0" for node in nodes)]
 
 
-# gmin stepping never converged on the whole macro and took over ten minutes to give up; source stepping
-# finds the operating point in about three
+# gmin stepping never converged on the whole macro and took over ten minutes to give up, and it failed on the
+# word bench in 4 of 40 mismatch samples at slow_cold; source stepping finds both operating points
 OPERATING_POINT = ".option gminsteps=0 noopiter"
 
 
@@ -173,7 +173,7 @@ def word_deck():
     lines += [""] + probe(["ml"], probe_start(cycles))
     lines += control_ic("")
     saved = ["v(clk)", "v(eval)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vdummy)", "i(vbias)", "v(force)", "v(xword.sense)"]
-    lines += ["", f".tran 100p {tend * 1e9:.3f}n", "", ".control", "save " + " ".join(saved), "run",
+    lines += ["", OPERATING_POINT, f".tran 100p {tend * 1e9:.3f}n", "", ".control", "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
