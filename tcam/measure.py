@@ -154,20 +154,18 @@ def word_figures(waves, cycles, word, vdd):
     word_current, dummy_current, bias_current = (-column(waves, f"i({name})") for name in ("vword", "vdummy", "vbias"))
     dummy_crossing = crossings(time, dummy, vth, +1)
 
-    margins, spans, late, charges, steps, sources, searches = [], [], 0, [], [], [], 0
-    for index, cycle in enumerate(cycles):
-        if cycle.op != "search":
-            continue
-        searches += 1
-        start, stop = stimulus.edge(index), stimulus.edge(index + 1)
-        began = first_after(eval_rise, start, stop)
-        closing = first_after(mloff_rise, start, stop)
-        if began is None or closing is None:
-            raise BadRun(f"search {index} has no eval pulse or no mloff rise within its cycle")
+    # a search held off past its own cycle slips into the next one, so each search takes the next eval pulse in turn
+    searches = [(index, cycle) for index, cycle in enumerate(cycles) if cycle.op == "search"]
+    pulses = eval_rise[(eval_rise > stimulus.edge(0)) & (eval_rise < stimulus.edge(len(cycles)))]
+    margins, spans, late, charges, steps, sources = [], [], 0, [], [], []
+    for (index, cycle), began in zip(searches, pulses):
+        closing = first_after(mloff_rise, began)
+        if closing is None:
+            raise BadRun(f"the eval pulse at {began * 1e9:.2f} ns has no mloff rise after it")
         level = value_at(time, line, closing)
         margins.append(level - vth if cycle.key == word else vth - level)
         ended = first_after(mloff_fall, closing)
-        if ended is None or ended >= stop:
+        if ended is None or ended >= stimulus.edge(index + 1):
             late += 1
         spans.append((ended if ended is not None else time[-1]) - began)
         crossed = first_after(dummy_crossing, began, closing)
@@ -179,6 +177,8 @@ def word_figures(waves, cycles, word, vdd):
         steps.append(np.max(np.abs(bias[inside] - before)))
         if cycle.key != word:
             sources.append(value_at(time, word_current, closing - 0.05e-9))
+    if not margins:
+        raise BadRun("no search of the word bench had an eval pulse")
     quiet = np.zeros_like(time, dtype=bool)
     for index, cycle in enumerate(cycles):
         if cycle.op == "idle":
@@ -186,15 +186,14 @@ def word_figures(waves, cycles, word, vdd):
     if not quiet.any():
         raise BadRun("the word bench has no idle cycle to take the bias current from")
     idle = float(np.mean(bias_current[quiet]))
-    pulses = len(eval_rise[(eval_rise > stimulus.edge(0)) & (eval_rise < stimulus.edge(len(cycles)))])
     return {
         "margin_mv": min(margins) * 1e3,
         "margin_match_mv": margins[0] * 1e3,
         "threshold_mv": vth * 1e3,
         "eval_to_mloff_ns": max(spans) * 1e9,
         "late_searches": late,
-        "eval_pulses": pulses,
-        "searches": searches,
+        "eval_pulses": len(pulses),
+        "searches": len(searches),
         "dummy_charge_fc": float(np.mean(charges)) * 1e15 if charges else math.nan,
         "vbp_step_mv": max(steps) * 1e3,
         "bias_ua": idle * 1e6,
