@@ -76,7 +76,7 @@ search lines low and matches every entry.
 
 | input | setup to clk rise | hold after clk rise |
 |---|---|---|
-| search, write, read | 0.3 ns | 0.2 ns |
+| search, write, read | 4.8 ns as applied (shorter setup not run yet) | 0.2 ns |
 | key, care | 0.3 ns | 0.2 ns |
 | addr, wdata, wcare | 0.7 ns | until clk fall |
 
