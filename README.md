@@ -28,7 +28,30 @@ storage supply drops.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the transistor netlists of the schematics (no layout is drawn yet), simulated in ngspice by
+`signoff run signoff/tcam.toml` on a clean clone of this project (local run of `.ci/run` on 2026-12-21), except
+where a row names a run by hand. A row whose limit is not met, or whose part is not built, stands in
+`signoff/pending`.
+
+| row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
+|---|---|---|---|---|---|---|---|
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | SLOW_COLD_ERR | SF_COLD_ERR | FUNCTION_STATUS |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | SLOW_COLD_POS | SF_COLD_POS | met where run |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.90 | 1.55 | SLOW_COLD_DELAY | SF_COLD_DELAY | DELAY_STATUS |
+| array.delay_masked_ns (fully masked key) | | 0.97 | 0.70 | 1.18 | SLOW_COLD_MASKED | SF_COLD_MASKED | printed |
+| margin: array.margin_mv | 80 mV | 306 | 193 | 227 | SLOW_COLD_MARGIN | SF_COLD_MARGIN | MARGIN_STATUS |
+| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | MISMATCH_FIGURE | | MISMATCH_STATUS |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | STRETCH_FIGURE | | not met, see pending |
+| static_power_ratio: leakage.ratio at 85 C | 0.4 | LEAKAGE_FIGURE | | | | | LEAKAGE_STATUS |
+| search_energy: energy.fj_per_bit | 6 fJ | 9.27 | | | | | not met |
+| readback: readback.errors at 0.76 V storage | 0 | 48 | READBACK_FF | READBACK_FS | READBACK_SS | READBACK_SF | not met |
+| readback_bits: readback.bits | 64 | 64 | BITS_FF | BITS_FS | BITS_SS | BITS_SF | met where run |
+| model_delay, encoder and flow rows | | | | | | | not built |
+
+The energy bench puts each block group on its own supply. At typ a search of random full-care keys costs
+2.37 pJ: 0.95 pJ in the match rows (budget 0.44), 0.68 pJ in the search-line drivers and latches (0.51), 0.46 pJ
+in control (0.20) and 0.28 pJ in the bias (0.12). The word-line drivers, the columns and the storage supply draw
+no measurable energy in search cycles.
 
 ## Sign-off and set-up
 
