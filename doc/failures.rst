@@ -93,3 +93,27 @@ word line, the read inverter's output had reached only 0.47 V when the latch clo
 The read and write strobes now end about 0.45 ns after the word line, and the precharge returns about 0.2 ns
 after them, which read 32 of 32 bits correctly in a one-row readback at typ. The word-line pulse gained one
 delay stage, to about 1 ns at typ, because the column bench needed 1 ns for a safe read there.
+
+Word bench operating point
+--------------------------
+
+In 4 of 40 mismatch samples at slow_cold the word bench stopped with "Transient op failed, timestep too small"
+after gmin stepping failed. The word bench now skips gmin stepping and goes to source stepping, as the macro
+benches do, and sample 14 then ran (margin 378 mV).
+
+Storage leakage ratio
+---------------------
+
+In the column bench one tcam_store drew 1.50 nA from VDDC at 0.8 V and 2.12 nA at 1.2 V (typ, 85 C), a power ratio
+of 0.47 against the 0.4 limit. The kit's minimum-length lv devices show little drain-induced barrier lowering at
+85 C (off-current at 0.8 V is 0.74 to 0.83 of that at 1.2 V), and longer channels leak more, so the cell alone
+cannot reach the limit. This is the first recorded attempt at that row.
+
+Search energy over budget
+-------------------------
+
+The energy bench gave 2.37 pJ a search at typ against the 1.27 pJ of the plan. The match rows draw 0.95 pJ (0.44
+budgeted), because the exact replica puts each source at 32 uA instead of 30 uA and the race and the reset take
+longer than planned. The bias draws 46 uA instead of 20 uA, the search-line drivers and latches 0.68 pJ and the
+control 0.46 pJ, whose eval, lp and master-enable drivers and three flip-flops clocked every cycle cost more than
+the 0.2 pJ allowed.
