@@ -113,7 +113,8 @@ Search energy over budget
 -------------------------
 
 The energy bench gave 2.37 pJ a search at typ against the 1.27 pJ of the plan. The match rows draw 0.95 pJ (0.44
-budgeted), because the exact replica puts each source at 32 uA instead of 30 uA and the race and the reset take
-longer than planned. The bias draws 46 uA instead of 20 uA, the search-line drivers and latches 0.68 pJ and the
-control 0.46 pJ, whose eval, lp and master-enable drivers and three flip-flops clocked every cycle cost more than
-the 0.2 pJ allowed.
+budgeted); how that splits between the sources, the sense inverters and the latches was not measured. The bias
+draws 0.28 pJ (0.12 budgeted), since the exact replica carries a whole stack current, 46 uA at typ in a run by
+hand, against the plan's 20 uA. The search-line drivers and latches take 0.68 pJ (0.51) and the control 0.46 pJ
+(0.20); in the block bench of ctrl and sixteen drivers the eval, lp and master-enable drivers and three
+flip-flops clocked every cycle made most of it.
