@@ -40,12 +40,12 @@ where a row names a run by hand. A row whose limit is not met, or whose part is 
 | search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.90 | 1.55 | SLOW_COLD_DELAY | SF_COLD_DELAY | DELAY_STATUS |
 | array.delay_masked_ns (fully masked key) | | 0.97 | 0.70 | 1.18 | SLOW_COLD_MASKED | SF_COLD_MASKED | printed |
 | margin: array.margin_mv | 80 mV | 306 | 193 | 227 | SLOW_COLD_MARGIN | SF_COLD_MARGIN | MARGIN_STATUS |
-| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | MISMATCH_FIGURE | | MISMATCH_STATUS |
-| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | STRETCH_FIGURE | | not met, see pending |
+| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 290 (355 mean, 21.6 sigma, 34 of 40 samples) | | met on 34 samples; 4 stopped at their operating point and 2 in the measurement of a held-off search, both mended since |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | -278 | | not met, see pending |
 | static_power_ratio: leakage.ratio at 85 C | 0.4 | LEAKAGE_FIGURE | | | | | LEAKAGE_STATUS |
 | search_energy: energy.fj_per_bit | 6 fJ | 9.27 | | | | | not met |
-| readback: readback.errors at 0.76 V storage | 0 | 48 | READBACK_FF | READBACK_FS | READBACK_SS | READBACK_SF | not met |
-| readback_bits: readback.bits | 64 | 64 | BITS_FF | BITS_FS | BITS_SS | BITS_SF | met where run |
+| readback: readback.errors at 0.76 V storage | 0 | 48 | READBACK_FF | 0 | READBACK_SS | READBACK_SF | not met |
+| readback_bits: readback.bits | 64 | 64 | BITS_FF | 64 | BITS_SS | BITS_SF | met where run |
 | model_delay, encoder and flow rows | | | | | | | not built |
 
 The energy bench puts each block group on its own supply. At typ a search of random full-care keys costs
@@ -112,4 +112,18 @@ before its edge, and address and data at clk fall to an already written row with
 
 ## CPU time
 
-CPU_TABLE
+Times are wall-clock minutes of one run on this 8-core machine, first with eight runs sharing the cores (the
+local run of `.ci/run`), then for a run alone (by hand, plain ngspice), against the plan's CPU budget per run.
+
+| bench | runs in CI | budget | in the CI run, eight at once | alone |
+|---|---|---|---|---|
+| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 43 to 44 at typ, fast_hot and fs_hot; ARRAY_SLOW at slow_cold and sf_cold | 8 for a shortened array of three writes and four searches |
+| word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 4 | 0.8 |
+| readback | 5 | 5 | READBACK_TIME | |
+| energy | 1 | 8 | 21 | |
+| leakage (two operating points and two idle runs) | 1 | 3 | over its 30-minute limit, now 90 | LEAK_TIME |
+| planted fault (function_typ, one array run) | 1 | 15 | not run in the local run, which still carried an earlier fault | |
+
+The array bench costs about three times its budget: the whole macro holds about 7,200 transistors, and each
+PSP evaluation costs about 11 us a Newton iteration, so the operating point alone (by source stepping) takes
+about three minutes. The local `.ci/run` took CI_TOTAL minutes in all.
