@@ -25,7 +25,7 @@ First review
      - critical
      - Search-line devices at minimum width, storage-side devices at the bottom, sense
        threshold near 0.45 V, the line budgeted as charge.
-     - Local CI run of the array bench: full-care and fully masked delays are reported apart, 1.33 and 0.97 ns at typ, 0.90 and 0.70 ns at fast_hot, 1.55 and 1.18 ns at fs_hot (slow corners in the README). Word bench at slow_cold, 40 mismatch samples: the dummy draws 27.6 fC from its own supply up to its threshold crossing.
+     - Local CI run of the array bench: full-care and fully masked delays are reported apart, 1.33 and 0.97 ns at typ, 0.90 and 0.70 ns at fast_hot, 1.55 and 1.18 ns at fs_hot, 1.52 and 1.02 ns at sf_cold (slow_cold in the README). Word bench at slow_cold, 40 mismatch samples: the dummy draws 27.6 fC from its own supply up to its threshold crossing.
    * - R2
      - Four replica stacks copied from the compare stack draw about 240 uA, 1.44 pJ a search.
      - critical
@@ -58,7 +58,7 @@ First review
      - minor
      - Key and care load only in search cycles, and the search-line wire loads carry 2.7 fF to
        the sensed bit lines.
-     - Readback bench at 0.76 V storage, with a new random key in every read cycle and 2.7 fF from each search line to its sensed bit line: the reads fail at typ for another cause (see the failures), so this row is not shown yet.
+     - Readback bench at 0.76 V storage, with a new random key in every read cycle and 2.7 fF from each search line to its sensed bit line: 0 of 64 bits wrong at fs_hot, 8 at fast_hot and 48 at typ, where every read returns 0. The typ failure is open, so the coupling is not yet shown harmless.
    * - R7
      - At 0.7 V storage in slow_cold, mloff can rise after the next clk rise, and the next key
        and eval would be lost.
@@ -85,11 +85,11 @@ Second review
      - Master latches for key and care close at clk rise (open while clk is low before a search
        edge), and a slave latch feeds the search lines after the hold-off. Key hold is the delay
        of clk into the master enable.
-     - Array bench at every corner, key and care changing 0.2 ns after the previous edge to a random value and 0.3 ns before the search edge to the search key: no match error at typ, fast_hot and fs_hot.
+     - Array bench at every corner, key and care changing 0.2 ns after the previous edge to a random value and 0.3 ns before the search edge to the search key: no match error at typ, fast_hot, fs_hot and sf_cold.
    * - S2
      - An address change at clk fall while a word line is still on can write another row.
      - major
      - The word-line pulse is self-timed from clk rise and ends before clk fall. The array and
        readback benches move address and data at clk fall to an already written row with
        inverted data.
-     - Array bench at every corner, with sixteen writes in the order 3, 8, 13, ... and address and data moved at clk fall to the row written before with inverted data: every later search was right at typ, fast_hot and fs_hot.
+     - Array bench at every corner, with sixteen writes in the order 3, 8, 13, ... and address and data moved at clk fall to the row written before with inverted data: every later search was right at typ, fast_hot, fs_hot and sf_cold.

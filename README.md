@@ -35,17 +35,17 @@ where a row names a run by hand. A row whose limit is not met, or whose part is 
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | SLOW_COLD_ERR | SF_COLD_ERR | FUNCTION_STATUS |
-| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | SLOW_COLD_POS | SF_COLD_POS | met where run |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.90 | 1.55 | SLOW_COLD_DELAY | SF_COLD_DELAY | DELAY_STATUS |
-| array.delay_masked_ns (fully masked key) | | 0.97 | 0.70 | 1.18 | SLOW_COLD_MASKED | SF_COLD_MASKED | printed |
-| margin: array.margin_mv | 80 mV | 306 | 193 | 227 | SLOW_COLD_MARGIN | SF_COLD_MARGIN | MARGIN_STATUS |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | SLOW_COLD_ERR | 0 | FUNCTION_STATUS |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | SLOW_COLD_POS | 16, 16 | met where run |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.90 | 1.55 | SLOW_COLD_DELAY | 1.52 | DELAY_STATUS |
+| array.delay_masked_ns (fully masked key) | | 0.97 | 0.70 | 1.18 | SLOW_COLD_MASKED | 1.02 | printed |
+| margin: array.margin_mv | 80 mV | 306 | 193 | 227 | SLOW_COLD_MARGIN | 216 | MARGIN_STATUS |
 | margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 290 (355 mean, 21.6 sigma, 34 of 40 samples) | | met on 34 samples; 4 stopped at their operating point and 2 in the measurement of a held-off search, both mended since |
 | margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | -278 | | not met, see pending |
 | static_power_ratio: leakage.ratio at 85 C | 0.4 | LEAKAGE_FIGURE | | | | | LEAKAGE_STATUS |
 | search_energy: energy.fj_per_bit | 6 fJ | 9.27 | | | | | not met |
-| readback: readback.errors at 0.76 V storage | 0 | 48 | READBACK_FF | 0 | READBACK_SS | READBACK_SF | not met |
-| readback_bits: readback.bits | 64 | 64 | BITS_FF | 64 | BITS_SS | BITS_SF | met where run |
+| readback: readback.errors at 0.76 V storage | 0 | 48 | 8 | 0 | READBACK_SS | READBACK_SF | not met |
+| readback_bits: readback.bits | 64 | 64 | 64 | 64 | BITS_SS | BITS_SF | met where run |
 | model_delay, encoder and flow rows | | | | | | | not built |
 
 The energy bench puts each block group on its own supply. At typ a search of random full-care keys costs
