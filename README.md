@@ -29,23 +29,24 @@ storage supply drops.
 ## Results
 
 Figures come from the transistor netlists of the schematics (no layout is drawn yet), simulated in ngspice by
-`signoff run signoff/tcam.toml` on a clean clone of this project (local run of `.ci/run` on 2026-12-21), except
-where a row names a run by hand. A row whose limit is not met, or whose part is not built, stands in
-`signoff/pending`.
+`signoff run signoff/tcam.toml` on a clean clone of this project (a local run of `.ci/run` on 2026-12-21). That run
+had not finished the slow_cold array and the slow_cold and sf_cold readback runs after 80 minutes, when this table
+was written, and its leakage run stopped at the 30-minute limit that the configuration then had. A row whose limit
+is not met, or whose part is not built, stands in `signoff/pending`.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | SLOW_COLD_ERR | 0 | FUNCTION_STATUS |
-| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | SLOW_COLD_POS | 16, 16 | met where run |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.90 | 1.55 | SLOW_COLD_DELAY | 1.52 | DELAY_STATUS |
-| array.delay_masked_ns (fully masked key) | | 0.97 | 0.70 | 1.18 | SLOW_COLD_MASKED | 1.02 | printed |
-| margin: array.margin_mv | 80 mV | 306 | 193 | 227 | SLOW_COLD_MARGIN | 216 | MARGIN_STATUS |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | not finished | 0 | met where run |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | not finished | 16, 16 | met where run |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.90 | 1.55 | not finished | 1.52 | met where run |
+| array.delay_masked_ns (fully masked key) | | 0.97 | 0.70 | 1.18 | not finished | 1.02 | printed |
+| margin: array.margin_mv | 80 mV | 306 | 193 | 227 | not finished | 216 | met where run |
 | margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 290 (355 mean, 21.6 sigma, 34 of 40 samples) | | met on 34 samples; 4 stopped at their operating point and 2 in the measurement of a held-off search, both mended since |
 | margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | -278 | | not met, see pending |
 | static_power_ratio: leakage.ratio at 85 C | 0.4 | LEAKAGE_FIGURE | | | | | LEAKAGE_STATUS |
 | search_energy: energy.fj_per_bit | 6 fJ | 9.27 | | | | | not met |
-| readback: readback.errors at 0.76 V storage | 0 | 48 | 8 | 0 | READBACK_SS | READBACK_SF | not met |
-| readback_bits: readback.bits | 64 | 64 | 64 | 64 | BITS_SS | BITS_SF | met where run |
+| readback: readback.errors at 0.76 V storage | 0 | 48 | 8 | 0 | not finished | not finished | not met |
+| readback_bits: readback.bits | 64 | 64 | 64 | 64 | not finished | not finished | met where run |
 | model_delay, encoder and flow rows | | | | | | | not built |
 
 The energy bench puts each block group on its own supply. At typ a search of random full-care keys costs
@@ -117,13 +118,13 @@ local run of `.ci/run`), then for a run alone (by hand, plain ngspice), against 
 
 | bench | runs in CI | budget | in the CI run, eight at once | alone |
 |---|---|---|---|---|
-| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 43 to 44 at typ, fast_hot and fs_hot; ARRAY_SLOW at slow_cold and sf_cold | 8 for a shortened array of three writes and four searches |
+| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 43 to 44 at typ, fast_hot and fs_hot, 72 at sf_cold, over 80 at slow_cold | 8 for a shortened array of three writes and four searches |
 | word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 4 | 0.8 |
-| readback | 5 | 5 | READBACK_TIME | |
+| readback | 5 | 5 | 15 to 24 at typ, fs_hot and fast_hot, over 30 at slow_cold and sf_cold | |
 | energy | 1 | 8 | 21 | |
 | leakage (two operating points and two idle runs) | 1 | 3 | over its 30-minute limit, now 90 | LEAK_TIME |
 | planted fault (function_typ, one array run) | 1 | 15 | not run in the local run, which still carried an earlier fault | |
 
 The array bench costs about three times its budget: the whole macro holds about 7,200 transistors, and each
 PSP evaluation costs about 11 us a Newton iteration, so the operating point alone (by source stepping) takes
-about three minutes. The local `.ci/run` took CI_TOTAL minutes in all.
+about three minutes. The local `.ci/run` had run for 80 minutes when this was written and had not finished, with the planted fault still to come, so the whole run is expected near 100 minutes on this machine, inside the 120-minute CI limit but far over the plan's 240 CPU minutes, and it would not fit on two cores.
