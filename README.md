@@ -43,7 +43,7 @@ is not met, or whose part is not built, stands in `signoff/pending`.
 | margin: array.margin_mv | 80 mV | 306 | 193 | 227 | not finished | 216 | met where run |
 | margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 290 (355 mean, 21.6 sigma, 34 of 40 samples) | | met on 34 samples; 4 stopped at their operating point and 2 in the measurement of a held-off search, both mended since |
 | margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | -278 | | not met, see pending |
-| static_power_ratio: leakage.ratio at 85 C | 0.4 | LEAKAGE_FIGURE | | | | | LEAKAGE_STATUS |
+| static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.47 for one cell (column bench by hand); macro run not finished | | | | | not met |
 | search_energy: energy.fj_per_bit | 6 fJ | 9.27 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | 48 | 8 | 0 | not finished | not finished | not met |
 | readback_bits: readback.bits | 64 | 64 | 64 | 64 | not finished | not finished | met where run |
@@ -122,7 +122,7 @@ local run of `.ci/run`), then for a run alone (by hand, plain ngspice), against 
 | word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 4 | 0.8 |
 | readback | 5 | 5 | 15 to 24 at typ, fs_hot and fast_hot, over 30 at slow_cold and sf_cold | |
 | energy | 1 | 8 | 21 | |
-| leakage (two operating points and two idle runs) | 1 | 3 | over its 30-minute limit, now 90 | LEAK_TIME |
+| leakage (two operating points and two idle runs) | 1 | 3 | over its 30-minute limit, now 90 | over 18 in its first operating point |
 | planted fault (function_typ, one array run) | 1 | 15 | not run in the local run, which still carried an earlier fault | |
 
 The array bench costs about three times its budget: the whole macro holds about 7,200 transistors, and each
