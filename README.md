@@ -31,7 +31,7 @@ storage supply drops.
 Figures come from the transistor netlists of the schematics (no layout is drawn yet), simulated in ngspice by
 `signoff run signoff/tcam.toml` on a clean clone of this project (a local run of `.ci/run` on 2026-12-21). That run
 had not finished the slow_cold array and the slow_cold and sf_cold readback runs after 80 minutes, when this table
-was written, and its leakage run stopped at the 30-minute limit that the configuration then had. A row whose limit
+was written, and its leakage run stopped at the 30-minute limit that the configuration then had (now 45). A row whose limit
 is not met, or whose part is not built, stands in `signoff/pending`.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
@@ -122,7 +122,7 @@ local run of `.ci/run`), then for a run alone (by hand, plain ngspice), against 
 | word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 4 | 0.8 |
 | readback | 5 | 5 | 15 to 24 at typ, fs_hot and fast_hot, over 30 at slow_cold and sf_cold | |
 | energy | 1 | 8 | 21 | |
-| leakage (two operating points and two idle runs) | 1 | 3 | over its 30-minute limit, now 90 | over 18 in its first operating point |
+| leakage (two operating points and two idle runs) | 1 | 3 | over its 30-minute limit, now 45 | over 18 in its first operating point |
 | planted fault (function_typ, one array run) | 1 | 15 | not run in the local run, which still carried an earlier fault | |
 
 The array bench costs about three times its budget: the whole macro holds about 7,200 transistors, and each
