@@ -51,7 +51,9 @@ First review
      - major
      - The circuit fault is aimed at function_typ, a row of one corner, so its rerun is one
        array run.
-     - The fault rerun is one array run at typ. The CPU time of each bench and of the whole run is in the README.
+     - Open. In the local CI run the array bench took 43 to over 88 minutes a corner with eight runs sharing the
+       cores, three to six times the plan, so the fault's extra array run would not fit in CI and the fault is not
+       yet listed. The times are in the README.
    * - R6
      - Key latches loaded in every cycle move the search lines during a read, and the coupling
        can pull a floating bit line to the read inverter's trip point.
