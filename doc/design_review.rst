@@ -51,7 +51,7 @@ First review
      - major
      - The circuit fault is aimed at function_typ, a row of one corner, so its rerun is one
        array run.
-     - Open. In the local CI run the array bench took 43 to over 88 minutes a corner with eight runs sharing the
+     - Open. In the local CI run the array bench took 43 to over 97 minutes a corner with eight runs sharing the
        cores, three to six times the plan, so the fault's extra array run would not fit in CI and the fault is not
        yet listed. The times are in the README.
    * - R6

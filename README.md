@@ -30,7 +30,7 @@ storage supply drops.
 
 Figures come from the transistor netlists of the schematics (no layout is drawn yet), simulated in ngspice by
 `signoff run signoff/tcam.toml` on a clean clone of this project (a local run of `.ci/run` on 2026-12-21). That run
-had not finished the slow_cold array and the slow_cold readback run after 88 minutes, when this table
+had not finished the slow_cold array and the slow_cold readback run after 97 minutes, when this table
 was written, and its leakage run stopped at the 30-minute limit that the configuration then had (now 45). A row whose limit
 is not met, or whose part is not built, stands in `signoff/pending`.
 
@@ -118,7 +118,7 @@ local run of `.ci/run`), then for a run alone (by hand, plain ngspice), against 
 
 | bench | runs in CI | budget | in the CI run, eight at once | alone |
 |---|---|---|---|---|
-| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 43 to 44 at typ, fast_hot and fs_hot, 72 at sf_cold, over 88 at slow_cold | 8 for a shortened array of three writes and four searches |
+| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 43 to 44 at typ, fast_hot and fs_hot, 72 at sf_cold, over 97 at slow_cold | 8 for a shortened array of three writes and four searches |
 | word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 4 | 0.8 |
 | readback | 5 | 5 | 15 to 24 at typ, fs_hot and fast_hot, over 30 at slow_cold and sf_cold | |
 | energy | 1 | 8 | 21 | |
@@ -127,7 +127,7 @@ local run of `.ci/run`), then for a run alone (by hand, plain ngspice), against 
 
 The array bench costs about three times its budget: the whole macro holds about 7,200 transistors, and each
 PSP evaluation costs about 11 us a Newton iteration, so the operating point alone (by source stepping) takes
-about three minutes. The local `.ci/run` had run for 88 minutes when this was written and had not finished its slow_cold array. The
+about three minutes. The local `.ci/run` had run for 97 minutes when this was written and had not finished its slow_cold array. The
 planted circuit fault (`tests/faults/compare_storage_swapped.patch`) would add one array run at typ after that,
 which would take the run past the 120-minute CI limit, so it is not yet listed as a `[[fault]]`. The whole run is far
 over the plan's 240 CPU minutes and would not fit on two cores.
