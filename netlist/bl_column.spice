@@ -1,10 +1,10 @@
 * generated from schematic/bl_column.sch by make netlists (xschem); do not edit
 .subckt bl_column bl1 bl1b bl0 bl0b wdata wcare wen preb ren renb rdata rcare vdd vddc vss
-XMPC1 bl1 preb vddc vddc sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMPC1B bl1b preb vddc vddc sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMPC1 bl1 preb vddc vddc sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XMPC1B bl1b preb vddc vddc sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 XMPE1 bl1 preb bl1b vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMPC0 bl0 preb vddc vddc sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMPC0B bl0b preb vddc vddc sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMPC0 bl0 preb vddc vddc sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XMPC0B bl0b preb vddc vddc sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 XMPE0 bl0 preb bl0b vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMPWD wdatab wdata vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMNWD wdatab wdata vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -52,14 +52,14 @@ XMWP0 bl0 p_bl0 vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMWN0 bl0 n_bl0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 XMWP0B bl0b p_bl0b vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMWN0B bl0b n_bl0b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-XMRH1 head1 renb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMRP1 read1b bl1b head1 vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 m=1
-XMRN1 read1b bl1b foot1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMRF1 foot1 ren vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMRH0 head0 renb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMRP0 read0b bl0b head0 vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 m=1
-XMRN0 read0b bl0b foot0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMRF0 foot0 ren vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+XMRH1 head1 renb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMRP1 read1b bl1b head1 vdd sg13_lv_pmos w=1u l=0.4u ng=1 m=1
+XMRN1 read1b bl1b foot1 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMRF1 foot1 ren vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMRH0 head0 renb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMRP0 read0b bl0b head0 vdd sg13_lv_pmos w=1u l=0.4u ng=1 m=1
+XMRN0 read0b bl0b foot0 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMRF0 foot0 ren vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 XMLP1 read1 read1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMLN1 read1 read1b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMKP1 keep1p read1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1

@@ -70,28 +70,23 @@ XM63 eval_mid eval_state vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM64 eval eval_mid vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 XM65 eval eval_mid vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 XG1 access write_pending read_pending vdd vss sg13g2_or2_1
-XG2 access_delay access vdd vss sg13g2_buf_1
-XG3 open access access_delay vdd vss sg13g2_and2_1
-XG4 open_delay1 open vdd vss sg13g2_dlygate4sd3_1
-XG5 open_delay2 open_delay1 vdd vss sg13g2_dlygate4sd3_1
-XG6 open_delay3 open_delay2 vdd vss sg13g2_dlygate4sd1_1
-XG6B open_delay4 open_delay3 vdd vss sg13g2_dlygate4sd1_1
-XG7 close open open_delay4 vdd vss sg13g2_and2_1
-XG8 close_wait close vdd vss sg13g2_dlygate4sd1_1
-XG8A close_wait2 close_wait vdd vss sg13g2_dlygate4sd1_1
-XG8B close_read close_wait2 vdd vss sg13g2_buf_1
-XG8C close_delay close_read vdd vss sg13g2_dlygate4sd1_1
-XG9 done close close_delay vdd vss sg13g2_and2_1
+XG4 access_delay1 access vdd vss sg13g2_dlygate4sd3_1
+XG5 access_delay2 access_delay1 vdd vss sg13g2_dlygate4sd3_1
+XG6 access_delay3 access_delay2 vdd vss sg13g2_dlygate4sd2_1
+XG7 close_b access access_delay3 vdd vss sg13g2_nand2_1
+XG11 word_enable_b access close_b vdd vss sg13g2_nand2_2
+XG12 wlen word_enable_b vdd vss sg13g2_inv_8
+XG8 close_read clk close_b vdd vss sg13g2_nor2_1
+XG8C close_delay close_read vdd vss sg13g2_dlygate4sd3_1
+XG9 done close_b close_delay vdd vss sg13g2_nor2b_1
 XG10 access_clear_b done vdd vss sg13g2_inv_1
-XG11 word_enable close open vdd vss sg13g2_nor2b_1
-XG12 wlen word_enable vdd vss sg13g2_buf_4
 XG13 precharge_off close_delay access vdd vss sg13g2_nor2b_1
 XG14 preb precharge_off vdd vss sg13g2_buf_4
-XG15 write_enable close_read write_pending vdd vss sg13g2_nor2b_1
+XG15 write_enable write_pending close_b vdd vss sg13g2_and2_1
 XG16 wen write_enable vdd vss sg13g2_buf_4
 XG17 read_enable close_read read_pending vdd vss sg13g2_nor2b_1
-XG18 ren read_enable vdd vss sg13g2_buf_4
-XG19 renb read_enable vdd vss sg13g2_inv_4
+XG18 ren read_enable vdd vss sg13g2_buf_8
+XG19 renb read_enable vdd vss sg13g2_inv_8
 XA0 at0 addr0 vdd vss sg13g2_buf_2
 XA1 at1 addr1 vdd vss sg13g2_buf_2
 XA2 at2 addr2 vdd vss sg13g2_buf_2

@@ -12,10 +12,10 @@ XMPSA selectp high32 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMPSB select high10 selectp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMNSA select high32 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMNSB select high10 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMPGA gate select vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMPGB gate wlen vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMNGA gate wlen gatemid vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMNGB gatemid select vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
-XMPW wl gate vddc vddc sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XMNW wl gate vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 m=1
+XMPGA gate select vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMPGB gate wlen vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMNGA gate wlen gatemid vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XMNGB gatemid select vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XMPW wl gate vddc vddc sg13_lv_pmos w=10u l=0.13u ng=2 m=1
+XMNW wl gate vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 .ends

@@ -21,7 +21,7 @@ C {iopin.sym} -130 360 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -130 390 0 0 {name=p14 lab=vddc}
 C {iopin.sym} -130 420 0 0 {name=p15 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 100 0 0 {name=MPC1
-w=0.8u
+w=1.6u
 l=0.13u
 ng=1
 m=1
@@ -30,10 +30,10 @@ C {lab_pin.sym} 100 130 0 1 {name=l_MPC1_D lab=bl1}
 C {lab_pin.sym} 60 100 0 0 {name=l_MPC1_G lab=preb}
 C {lab_pin.sym} 100 70 0 1 {name=l_MPC1_S lab=vddc}
 C {lab_pin.sym} 100 100 0 1 {name=l_MPC1_B lab=vddc}
-T {restores 35 ff within 0.3 ns} 57.5 140.5 0 0 0.25 0.25 {}
+T {restores a written bit line in 1.2 ns at slow_cold} 57.5 140.5 0 0 0.25 0.25 {}
 T {precharge and equalize} 57.5 17.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 100 0 0 {name=MPC1B
-w=0.8u
+w=1.6u
 l=0.13u
 ng=1
 m=1
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1240 130 0 1 {name=l_MPC1B_D lab=bl1b}
 C {lab_pin.sym} 1200 100 0 0 {name=l_MPC1B_G lab=preb}
 C {lab_pin.sym} 1240 70 0 1 {name=l_MPC1B_S lab=vddc}
 C {lab_pin.sym} 1240 100 0 1 {name=l_MPC1B_B lab=vddc}
-T {restores 35 ff within 0.3 ns} 1197.5 140.5 0 0 0.25 0.25 {}
+T {restores a written bit line in 1.2 ns at slow_cold} 1197.5 140.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 100 0 0 {name=MPE1
 w=0.3u
 l=0.13u
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1560 70 0 1 {name=l_MPE1_S lab=bl1b}
 C {lab_pin.sym} 1560 100 0 1 {name=l_MPE1_B lab=vddc}
 T {equalizer, small to keep bit-line load down} 1517.5 140.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1890 100 0 0 {name=MPC0
-w=0.8u
+w=1.6u
 l=0.13u
 ng=1
 m=1
@@ -64,9 +64,9 @@ C {lab_pin.sym} 1910 130 0 1 {name=l_MPC0_D lab=bl0}
 C {lab_pin.sym} 1870 100 0 0 {name=l_MPC0_G lab=preb}
 C {lab_pin.sym} 1910 70 0 1 {name=l_MPC0_S lab=vddc}
 C {lab_pin.sym} 1910 100 0 1 {name=l_MPC0_B lab=vddc}
-T {restores 35 ff within 0.3 ns} 1867.5 140.5 0 0 0.25 0.25 {}
+T {restores a written bit line in 1.2 ns at slow_cold} 1867.5 140.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 100 0 0 {name=MPC0B
-w=0.8u
+w=1.6u
 l=0.13u
 ng=1
 m=1
@@ -75,7 +75,7 @@ C {lab_pin.sym} 2270 130 0 1 {name=l_MPC0B_D lab=bl0b}
 C {lab_pin.sym} 2230 100 0 0 {name=l_MPC0B_G lab=preb}
 C {lab_pin.sym} 2270 70 0 1 {name=l_MPC0B_S lab=vddc}
 C {lab_pin.sym} 2270 100 0 1 {name=l_MPC0B_B lab=vddc}
-T {restores 35 ff within 0.3 ns} 2227.5 140.5 0 0 0.25 0.25 {}
+T {restores a written bit line in 1.2 ns at slow_cold} 2227.5 140.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2570 100 0 0 {name=MPE0
 w=0.3u
 l=0.13u
@@ -597,7 +597,7 @@ C {lab_pin.sym} 3810 870 0 1 {name=l_MWN0B_S lab=vss}
 C {lab_pin.sym} 3810 840 0 1 {name=l_MWN0B_B lab=vss}
 T {2x access, bit line low within 0.1 ns} 3767.5 880.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 840 0 0 {name=MRH1
-w=0.6u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -609,8 +609,8 @@ C {lab_pin.sym} 4120 840 0 1 {name=l_MRH1_B lab=vdd}
 T {header, 2x the input pmos} 4077.5 880.5 0 0 0.25 0.25 {}
 T {read inverters on vdd, clocked by ren the bit line high level is only vddc, so the header and foot cut the pull-up leak outside a read} 4077.5 757.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5800 840 0 0 {name=MRP1
-w=0.3u
-l=0.6u
+w=1u
+l=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos}
@@ -618,9 +618,9 @@ C {lab_pin.sym} 5820 870 0 1 {name=l_MRP1_D lab=read1b}
 C {lab_pin.sym} 5780 840 0 0 {name=l_MRP1_G lab=bl1b}
 C {lab_pin.sym} 5820 810 0 1 {name=l_MRP1_S lab=head1}
 C {lab_pin.sym} 5820 840 0 1 {name=l_MRP1_B lab=vdd}
-T {long, trip near 0.5 v against the nmos} 5777.5 880.5 0 0 0.25 0.25 {}
+T {trip 0.39 to 0.57 v over the corners} 5777.5 880.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6150 840 0 0 {name=MRN1
-w=1.2u
+w=2.4u
 l=0.13u
 ng=1
 m=1
@@ -629,9 +629,9 @@ C {lab_pin.sym} 6170 810 0 1 {name=l_MRN1_D lab=read1b}
 C {lab_pin.sym} 6130 840 0 0 {name=l_MRN1_G lab=bl1b}
 C {lab_pin.sym} 6170 870 0 1 {name=l_MRN1_S lab=foot1}
 C {lab_pin.sym} 6170 840 0 1 {name=l_MRN1_B lab=vss}
-T {holds the output low at vddc against the pmos} 6127.5 880.5 0 0 0.25 0.25 {}
+T {2x for a fast output at slow_cold} 6127.5 880.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 70 1050 0 0 {name=MRF1
-w=1.2u
+w=2.4u
 l=0.13u
 ng=1
 m=1
@@ -642,7 +642,7 @@ C {lab_pin.sym} 90 1080 0 1 {name=l_MRF1_S lab=vss}
 C {lab_pin.sym} 90 1050 0 1 {name=l_MRF1_B lab=vss}
 T {foot, matches the input nmos} 47.5 1090.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 1050 0 0 {name=MRH0
-w=0.6u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -653,8 +653,8 @@ C {lab_pin.sym} 1240 1020 0 1 {name=l_MRH0_S lab=vdd}
 C {lab_pin.sym} 1240 1050 0 1 {name=l_MRH0_B lab=vdd}
 T {header, 2x the input pmos} 1197.5 1090.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1050 0 0 {name=MRP0
-w=0.3u
-l=0.6u
+w=1u
+l=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos}
@@ -662,9 +662,9 @@ C {lab_pin.sym} 1560 1080 0 1 {name=l_MRP0_D lab=read0b}
 C {lab_pin.sym} 1520 1050 0 0 {name=l_MRP0_G lab=bl0b}
 C {lab_pin.sym} 1560 1020 0 1 {name=l_MRP0_S lab=head0}
 C {lab_pin.sym} 1560 1050 0 1 {name=l_MRP0_B lab=vdd}
-T {long, trip near 0.5 v against the nmos} 1517.5 1090.5 0 0 0.25 0.25 {}
+T {trip 0.39 to 0.57 v over the corners} 1517.5 1090.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1890 1050 0 0 {name=MRN0
-w=1.2u
+w=2.4u
 l=0.13u
 ng=1
 m=1
@@ -673,9 +673,9 @@ C {lab_pin.sym} 1910 1020 0 1 {name=l_MRN0_D lab=read0b}
 C {lab_pin.sym} 1870 1050 0 0 {name=l_MRN0_G lab=bl0b}
 C {lab_pin.sym} 1910 1080 0 1 {name=l_MRN0_S lab=foot0}
 C {lab_pin.sym} 1910 1050 0 1 {name=l_MRN0_B lab=vss}
-T {holds the output low at vddc against the pmos} 1867.5 1090.5 0 0 0.25 0.25 {}
+T {2x for a fast output at slow_cold} 1867.5 1090.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1050 0 0 {name=MRF0
-w=1.2u
+w=2.4u
 l=0.13u
 ng=1
 m=1

@@ -786,86 +786,69 @@ C {lab_pin.sym} 6980 1160 0 1 {name=l_XG1_B lab=read_pending}
 C {lab_pin.sym} 6980 1180 0 1 {name=l_XG1_VDD lab=vdd}
 C {lab_pin.sym} 6980 1200 0 1 {name=l_XG1_VSS lab=vss}
 T {write and read sequence} 6900 1050 0 0 0.4 0.4 {}
-C {sg13g2_buf_1.sym} 7310 1170 0 0 {name=XG2}
-C {lab_pin.sym} 7360 1140 0 1 {name=l_XG2_X lab=access_delay}
-C {lab_pin.sym} 7360 1160 0 1 {name=l_XG2_A lab=access}
-C {lab_pin.sym} 7360 1180 0 1 {name=l_XG2_VDD lab=vdd}
-C {lab_pin.sym} 7360 1200 0 1 {name=l_XG2_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 8210 1170 0 0 {name=XG3
-VDD=vdd
-VSS=vss}
-C {lab_pin.sym} 8270 1170 0 1 {name=l_XG3_X lab=open}
-C {lab_pin.sym} 8150 1150 0 0 {name=l_XG3_A lab=access}
-C {lab_pin.sym} 8150 1190 0 0 {name=l_XG3_B lab=access_delay}
 C {sg13g2_dlygate4sd3_1.sym} 10550 1170 0 0 {name=XG4}
-C {lab_pin.sym} 10600 1140 0 1 {name=l_XG4_X lab=open_delay1}
-C {lab_pin.sym} 10600 1160 0 1 {name=l_XG4_A lab=open}
+C {lab_pin.sym} 10600 1140 0 1 {name=l_XG4_X lab=access_delay1}
+C {lab_pin.sym} 10600 1160 0 1 {name=l_XG4_A lab=access}
 C {lab_pin.sym} 10600 1180 0 1 {name=l_XG4_VDD lab=vdd}
 C {lab_pin.sym} 10600 1200 0 1 {name=l_XG4_VSS lab=vss}
+T {word-line pulse} 10520 1090 0 0 0.4 0.4 {}
 C {sg13g2_dlygate4sd3_1.sym} 30 1420 0 0 {name=XG5}
-C {lab_pin.sym} 80 1390 0 1 {name=l_XG5_X lab=open_delay2}
-C {lab_pin.sym} 80 1410 0 1 {name=l_XG5_A lab=open_delay1}
+C {lab_pin.sym} 80 1390 0 1 {name=l_XG5_X lab=access_delay2}
+C {lab_pin.sym} 80 1410 0 1 {name=l_XG5_A lab=access_delay1}
 C {lab_pin.sym} 80 1430 0 1 {name=l_XG5_VDD lab=vdd}
 C {lab_pin.sym} 80 1450 0 1 {name=l_XG5_VSS lab=vss}
-C {sg13g2_dlygate4sd1_1.sym} 440 1420 0 0 {name=XG6}
-C {lab_pin.sym} 490 1390 0 1 {name=l_XG6_X lab=open_delay3}
-C {lab_pin.sym} 490 1410 0 1 {name=l_XG6_A lab=open_delay2}
-C {lab_pin.sym} 490 1430 0 1 {name=l_XG6_VDD lab=vdd}
-C {lab_pin.sym} 490 1450 0 1 {name=l_XG6_VSS lab=vss}
-C {sg13g2_dlygate4sd1_1.sym} 1200 1420 0 0 {name=XG6B}
-C {lab_pin.sym} 1250 1390 0 1 {name=l_XG6B_X lab=open_delay4}
-C {lab_pin.sym} 1250 1410 0 1 {name=l_XG6B_A lab=open_delay3}
-C {lab_pin.sym} 1250 1430 0 1 {name=l_XG6B_VDD lab=vdd}
-C {lab_pin.sym} 1250 1450 0 1 {name=l_XG6B_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1760 1420 0 0 {name=XG7
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 440 1420 0 0 {name=XG6
 VDD=vdd
 VSS=vss}
-C {lab_pin.sym} 1820 1420 0 1 {name=l_XG7_X lab=close}
-C {lab_pin.sym} 1700 1400 0 0 {name=l_XG7_A lab=open}
-C {lab_pin.sym} 1700 1440 0 0 {name=l_XG7_B lab=open_delay4}
-C {sg13g2_dlygate4sd1_1.sym} 3990 1420 0 0 {name=XG8}
-C {lab_pin.sym} 4040 1390 0 1 {name=l_XG8_X lab=close_wait}
-C {lab_pin.sym} 4040 1410 0 1 {name=l_XG8_A lab=close}
-C {lab_pin.sym} 4040 1430 0 1 {name=l_XG8_VDD lab=vdd}
-C {lab_pin.sym} 4040 1450 0 1 {name=l_XG8_VSS lab=vss}
-C {sg13g2_dlygate4sd1_1.sym} 4360 1420 0 0 {name=XG8A}
-C {lab_pin.sym} 4410 1390 0 1 {name=l_XG8A_X lab=close_wait2}
-C {lab_pin.sym} 4410 1410 0 1 {name=l_XG8A_A lab=close_wait}
-C {lab_pin.sym} 4410 1430 0 1 {name=l_XG8A_VDD lab=vdd}
-C {lab_pin.sym} 4410 1450 0 1 {name=l_XG8A_VSS lab=vss}
-C {sg13g2_buf_1.sym} 5740 1420 0 0 {name=XG8B}
-C {lab_pin.sym} 5790 1390 0 1 {name=l_XG8B_X lab=close_read}
-C {lab_pin.sym} 5790 1410 0 1 {name=l_XG8B_A lab=close_wait2}
-C {lab_pin.sym} 5790 1430 0 1 {name=l_XG8B_VDD lab=vdd}
-C {lab_pin.sym} 5790 1450 0 1 {name=l_XG8B_VSS lab=vss}
-C {sg13g2_dlygate4sd1_1.sym} 6320 1420 0 0 {name=XG8C}
+C {lab_pin.sym} 480 1420 0 1 {name=l_XG6_X lab=access_delay3}
+C {lab_pin.sym} 400 1420 0 0 {name=l_XG6_A lab=access_delay2}
+T {word line off 0.17 ns before clk fall at slow_cold} 410 1460 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1760 1420 0 0 {name=XG7
+VDD=vdd
+VSS=vss}
+C {lab_pin.sym} 1820 1420 0 1 {name=l_XG7_Y lab=close_b}
+C {lab_pin.sym} 1700 1400 0 0 {name=l_XG7_A lab=access}
+C {lab_pin.sym} 1700 1440 0 0 {name=l_XG7_B lab=access_delay3}
+T {local load} 1730 1470 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 2600 1420 0 0 {name=XG11
+VDD=vdd
+VSS=vss}
+C {lab_pin.sym} 2660 1420 0 1 {name=l_XG11_Y lab=word_enable_b}
+C {lab_pin.sym} 2540 1400 0 0 {name=l_XG11_A lab=access}
+C {lab_pin.sym} 2540 1440 0 0 {name=l_XG11_B lab=close_b}
+T {drives the inv_8} 2570 1470 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 3100 1420 0 0 {name=XG12
+VDD=vdd
+VSS=vss}
+C {lab_pin.sym} 3140 1420 0 1 {name=l_XG12_Y lab=wlen}
+C {lab_pin.sym} 3060 1420 0 0 {name=l_XG12_A lab=word_enable_b}
+T {16 word-line drivers, 80 um of gates} 3070 1460 0 0 0.25 0.25 {}
+T {the read strobe ends at clk fall, because at the cold corners the read inverter settles well after the word line. wen ends with the word line, so that the write drivers do not follow data that changes at clk fall} 3900 1300 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 3990 1420 0 0 {name=XG8
+VDD=vdd
+VSS=vss}
+C {lab_pin.sym} 4050 1420 0 1 {name=l_XG8_Y lab=close_read}
+C {lab_pin.sym} 3930 1400 0 0 {name=l_XG8_A lab=clk}
+C {lab_pin.sym} 3930 1440 0 0 {name=l_XG8_B lab=close_b}
+T {local load} 3960 1470 0 0 0.25 0.25 {}
+C {sg13g2_dlygate4sd3_1.sym} 6320 1420 0 0 {name=XG8C}
 C {lab_pin.sym} 6370 1390 0 1 {name=l_XG8C_X lab=close_delay}
 C {lab_pin.sym} 6370 1410 0 1 {name=l_XG8C_A lab=close_read}
 C {lab_pin.sym} 6370 1430 0 1 {name=l_XG8C_VDD lab=vdd}
 C {lab_pin.sym} 6370 1450 0 1 {name=l_XG8C_VSS lab=vss}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 7080 1420 0 0 {name=XG9
-VDD=vdd
-VSS=vss}
-C {lab_pin.sym} 7140 1420 0 1 {name=l_XG9_X lab=done}
-C {lab_pin.sym} 7020 1400 0 0 {name=l_XG9_A lab=close}
-C {lab_pin.sym} 7020 1440 0 0 {name=l_XG9_B lab=close_delay}
+T {precharge 0.3 ns after the strobe closes} 6290 1480 0 0 0.25 0.25 {}
+C {sg13g2_nor2b_1.sym} 7080 1420 0 0 {name=XG9}
+C {lab_pin.sym} 7130 1370 0 1 {name=l_XG9_Y lab=done}
+C {lab_pin.sym} 7130 1390 0 1 {name=l_XG9_A lab=close_b}
+C {lab_pin.sym} 7130 1410 0 1 {name=l_XG9_B_N lab=close_delay}
+C {lab_pin.sym} 7130 1430 0 1 {name=l_XG9_VDD lab=vdd}
+C {lab_pin.sym} 7130 1450 0 1 {name=l_XG9_VSS lab=vss}
+T {local load} 7050 1480 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 7380 1420 0 0 {name=XG10
 VDD=vdd
 VSS=vss}
 C {lab_pin.sym} 7420 1420 0 1 {name=l_XG10_Y lab=access_clear_b}
 C {lab_pin.sym} 7340 1420 0 0 {name=l_XG10_A lab=done}
-C {sg13g2_nor2b_1.sym} 8050 1420 0 0 {name=XG11}
-C {lab_pin.sym} 8100 1370 0 1 {name=l_XG11_Y lab=word_enable}
-C {lab_pin.sym} 8100 1390 0 1 {name=l_XG11_A lab=close}
-C {lab_pin.sym} 8100 1410 0 1 {name=l_XG11_B_N lab=open}
-C {lab_pin.sym} 8100 1430 0 1 {name=l_XG11_VDD lab=vdd}
-C {lab_pin.sym} 8100 1450 0 1 {name=l_XG11_VSS lab=vss}
-T {read and write strobes end about 0.45 ns after the word line, since the read inverter settles only after the word line falls, and precharge returns after them so that it cannot overwrite an open read latch} 8020 1300 0 0 0.4 0.4 {}
-C {sg13g2_buf_4.sym} 10550 1420 0 0 {name=XG12}
-C {lab_pin.sym} 10600 1390 0 1 {name=l_XG12_X lab=wlen}
-C {lab_pin.sym} 10600 1410 0 1 {name=l_XG12_A lab=word_enable}
-C {lab_pin.sym} 10600 1430 0 1 {name=l_XG12_VDD lab=vdd}
-C {lab_pin.sym} 10600 1450 0 1 {name=l_XG12_VSS lab=vss}
 C {sg13g2_nor2b_1.sym} 30 1630 0 0 {name=XG13}
 C {lab_pin.sym} 80 1580 0 1 {name=l_XG13_Y lab=precharge_off}
 C {lab_pin.sym} 80 1600 0 1 {name=l_XG13_A lab=close_delay}
@@ -877,12 +860,13 @@ C {lab_pin.sym} 490 1600 0 1 {name=l_XG14_X lab=preb}
 C {lab_pin.sym} 490 1620 0 1 {name=l_XG14_A lab=precharge_off}
 C {lab_pin.sym} 490 1640 0 1 {name=l_XG14_VDD lab=vdd}
 C {lab_pin.sym} 490 1660 0 1 {name=l_XG14_VSS lab=vss}
-C {sg13g2_nor2b_1.sym} 1200 1630 0 0 {name=XG15}
-C {lab_pin.sym} 1250 1580 0 1 {name=l_XG15_Y lab=write_enable}
-C {lab_pin.sym} 1250 1600 0 1 {name=l_XG15_A lab=close_read}
-C {lab_pin.sym} 1250 1620 0 1 {name=l_XG15_B_N lab=write_pending}
-C {lab_pin.sym} 1250 1640 0 1 {name=l_XG15_VDD lab=vdd}
-C {lab_pin.sym} 1250 1660 0 1 {name=l_XG15_VSS lab=vss}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1200 1630 0 0 {name=XG15
+VDD=vdd
+VSS=vss}
+C {lab_pin.sym} 1260 1630 0 1 {name=l_XG15_X lab=write_enable}
+C {lab_pin.sym} 1140 1610 0 0 {name=l_XG15_A lab=write_pending}
+C {lab_pin.sym} 1140 1650 0 0 {name=l_XG15_B lab=close_b}
+T {local load} 1170 1680 0 0 0.25 0.25 {}
 C {sg13g2_buf_4.sym} 1610 1630 0 0 {name=XG16}
 C {lab_pin.sym} 1660 1600 0 1 {name=l_XG16_X lab=wen}
 C {lab_pin.sym} 1660 1620 0 1 {name=l_XG16_A lab=write_enable}
@@ -894,16 +878,18 @@ C {lab_pin.sym} 4040 1600 0 1 {name=l_XG17_A lab=close_read}
 C {lab_pin.sym} 4040 1620 0 1 {name=l_XG17_B_N lab=read_pending}
 C {lab_pin.sym} 4040 1640 0 1 {name=l_XG17_VDD lab=vdd}
 C {lab_pin.sym} 4040 1660 0 1 {name=l_XG17_VSS lab=vss}
-C {sg13g2_buf_4.sym} 4360 1630 0 0 {name=XG18}
-C {lab_pin.sym} 4410 1600 0 1 {name=l_XG18_X lab=ren}
-C {lab_pin.sym} 4410 1620 0 1 {name=l_XG18_A lab=read_enable}
-C {lab_pin.sym} 4410 1640 0 1 {name=l_XG18_VDD lab=vdd}
-C {lab_pin.sym} 4410 1660 0 1 {name=l_XG18_VSS lab=vss}
-C {sg13g2_inv_4.sym} 5740 1630 0 0 {name=XG19}
-C {lab_pin.sym} 5790 1600 0 1 {name=l_XG19_Y lab=renb}
-C {lab_pin.sym} 5790 1620 0 1 {name=l_XG19_A lab=read_enable}
-C {lab_pin.sym} 5790 1640 0 1 {name=l_XG19_VDD lab=vdd}
-C {lab_pin.sym} 5790 1660 0 1 {name=l_XG19_VSS lab=vss}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 4400 1630 0 0 {name=XG18
+VDD=vdd
+VSS=vss}
+C {lab_pin.sym} 4440 1630 0 1 {name=l_XG18_X lab=ren}
+C {lab_pin.sym} 4360 1630 0 0 {name=l_XG18_A lab=read_enable}
+T {16 columns, 77 um of foot gates} 4370 1670 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 5740 1630 0 0 {name=XG19
+VDD=vdd
+VSS=vss}
+C {lab_pin.sym} 5780 1630 0 1 {name=l_XG19_Y lab=renb}
+C {lab_pin.sym} 5700 1630 0 0 {name=l_XG19_A lab=read_enable}
+T {16 columns, 64 um of header gates} 5710 1670 0 0 0.25 0.25 {}
 C {sg13g2_buf_2.sym} 6320 1630 0 0 {name=XA0}
 C {lab_pin.sym} 6370 1600 0 1 {name=l_XA0_X lab=at0}
 C {lab_pin.sym} 6370 1620 0 1 {name=l_XA0_A lab=addr0}

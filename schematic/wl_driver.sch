@@ -149,7 +149,7 @@ C {lab_pin.sym} 450 550 0 1 {name=l_MNSB_S lab=vss}
 C {lab_pin.sym} 450 520 0 1 {name=l_MNSB_B lab=vss}
 T {off the wlen path, small} 407.5 560.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 520 0 0 {name=MPGA
-w=1u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -158,10 +158,10 @@ C {lab_pin.sym} 1600 550 0 1 {name=l_MPGA_D lab=gate}
 C {lab_pin.sym} 1560 520 0 0 {name=l_MPGA_G lab=select}
 C {lab_pin.sym} 1600 490 0 1 {name=l_MPGA_S lab=vdd}
 C {lab_pin.sym} 1600 520 0 1 {name=l_MPGA_B lab=vdd}
-T {lets the word line fall within 0.1 ns} 1557.5 560.5 0 0 0.25 0.25 {}
+T {gate up within 0.12 ns at slow_cold} 1557.5 560.5 0 0 0.25 0.25 {}
 T {gate with wlen} 1557.5 437.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1910 520 0 0 {name=MPGB
-w=1u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -170,9 +170,9 @@ C {lab_pin.sym} 1930 550 0 1 {name=l_MPGB_D lab=gate}
 C {lab_pin.sym} 1890 520 0 0 {name=l_MPGB_G lab=wlen}
 C {lab_pin.sym} 1930 490 0 1 {name=l_MPGB_S lab=vdd}
 C {lab_pin.sym} 1930 520 0 1 {name=l_MPGB_B lab=vdd}
-T {lets the word line fall within 0.1 ns} 1887.5 560.5 0 0 0.25 0.25 {}
+T {gate up within 0.12 ns at slow_cold} 1887.5 560.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 520 0 0 {name=MNGA
-w=1.6u
+w=3u
 l=0.13u
 ng=1
 m=1
@@ -181,9 +181,9 @@ C {lab_pin.sym} 2240 490 0 1 {name=l_MNGA_D lab=gate}
 C {lab_pin.sym} 2200 520 0 0 {name=l_MNGA_G lab=wlen}
 C {lab_pin.sym} 2240 550 0 1 {name=l_MNGA_S lab=gatemid}
 C {lab_pin.sym} 2240 520 0 1 {name=l_MNGA_B lab=vss}
-T {series pair into 11 ff of final gates} 2197.5 560.5 0 0 0.25 0.25 {}
+T {series pair into 26 ff of final gates} 2197.5 560.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 730 0 0 {name=MNGB
-w=1.6u
+w=3u
 l=0.13u
 ng=1
 m=1
@@ -192,21 +192,21 @@ C {lab_pin.sym} 120 700 0 1 {name=l_MNGB_D lab=gatemid}
 C {lab_pin.sym} 80 730 0 0 {name=l_MNGB_G lab=select}
 C {lab_pin.sym} 120 760 0 1 {name=l_MNGB_S lab=vss}
 C {lab_pin.sym} 120 730 0 1 {name=l_MNGB_B lab=vss}
-T {series pair into 11 ff of final gates} 77.5 770.5 0 0 0.25 0.25 {}
+T {series pair into 26 ff of final gates} 77.5 770.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 410 730 0 0 {name=MPW
-w=4u
+w=10u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos}
 C {lab_pin.sym} 430 760 0 1 {name=l_MPW_D lab=wl}
 C {lab_pin.sym} 390 730 0 0 {name=l_MPW_G lab=gate}
 C {lab_pin.sym} 430 700 0 1 {name=l_MPW_S lab=vddc}
 C {lab_pin.sym} 430 730 0 1 {name=l_MPW_B lab=vddc}
-T {60 ff word line in about 0.1 ns at 0.76 v} 387.5 770.5 0 0 0.25 0.25 {}
+T {word line rises in 0.35 ns at slow_cold} 387.5 770.5 0 0 0.25 0.25 {}
 T {word line on vddc the gate swings to vdd, so the pull-up is held off with 0.4 v to spare} 387.5 647.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 730 0 0 {name=MNW
-w=1.6u
+w=3u
 l=0.13u
 ng=1
 m=1
@@ -215,4 +215,4 @@ C {lab_pin.sym} 1580 700 0 1 {name=l_MNW_D lab=wl}
 C {lab_pin.sym} 1540 730 0 0 {name=l_MNW_G lab=gate}
 C {lab_pin.sym} 1580 760 0 1 {name=l_MNW_S lab=vss}
 C {lab_pin.sym} 1580 730 0 1 {name=l_MNW_B lab=vss}
-T {holds unselected rows low against coupling} 1537.5 770.5 0 0 0.25 0.25 {}
+T {word line off within 0.22 ns at slow_cold} 1537.5 770.5 0 0 0.25 0.25 {}
