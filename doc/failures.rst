@@ -98,8 +98,9 @@ Word bench operating point
 --------------------------
 
 In 4 of 40 mismatch samples at slow_cold the word bench stopped with "Transient op failed, timestep too small"
-after gmin stepping failed. The word bench now skips gmin stepping and goes to source stepping, as the macro
-benches do, and sample 14 then ran (margin 378 mV).
+after gmin stepping failed. Skipping gmin stepping for source stepping let sample 14 run (margin 378 mV), but in a
+later run source stepping failed in samples 9, 20, 23 and 33. With its match latches started by ``.ic`` and the
+operating point taken from a transient, as in the macro benches, all four ran by hand.
 
 Storage leakage ratio
 ---------------------
@@ -118,3 +119,32 @@ draws 0.28 pJ (0.12 budgeted), since the exact replica carries a whole stack cur
 hand, against the plan's 20 uA. The search-line drivers and latches take 0.68 pJ (0.51) and the control 0.46 pJ
 (0.20); in the block bench of ctrl and sixteen drivers the eval, lp and master-enable drivers and three
 flip-flops clocked every cycle made most of it.
+
+Macro runs past the CI time limit
+---------------------------------
+
+The whole ``signoff run`` did not finish in its 120 minutes. Each macro run found its operating point by source
+stepping, which took about 6,000 Newton iterations at about 0.1 s each on one thread (7 minutes at typ, 11 minutes
+with seven runs sharing the machine), and the array bench's transient took about 130 iterations a nanosecond.
+Earlier timings by hand had let ngspice use several threads and looked four times shorter. Direct Newton and gmin
+stepping did not converge, because about a hundred latches (the key and care masters and slaves, the match-output
+latches and the read keepers) had no initial condition and sat at their balance points. Every latch now starts from
+an ``.ic`` at its idle state, and the operating point comes from ngspice's transient operating point (``optran``,
+4 ns steps for 400 ns), which took about 600 iterations and set vbp to within 10 uV of the source-stepping value at
+typ. Gear integration with reltol 2e-3 took a fifth fewer transient iterations than with the default 1e-3, and the
+first clock edge moved from 5 ns to 2 ns. The figures come from runs by hand of the array bench cut to 25 ns at typ.
+
+False operating point with trapezoidal steps
+--------------------------------------------
+
+With trapezoidal integration the transient operating point at 4 ns steps ended with 89 uA drawn from VDD against
+46 uA, and about 1 uA flowing in each 500 ohm input, so the latches started from a state that no real circuit
+holds. Trapezoidal steps that long ring on the stiff latch nodes. The macro benches use gear.
+
+Leakage bench lost its operating-point method
+---------------------------------------------
+
+The leakage bench changes the storage supply with ``alterparam`` and ``reset`` between its two runs. The reset also
+dropped the ``optran`` setting, so the second operating point went back to gmin stepping and did not finish, and
+the first run's power was gone with its plot. The bench now repeats ``optran`` after the reset and keeps the first
+figure in a control variable.

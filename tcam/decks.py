@@ -69,17 +69,34 @@ def control_ic(prefix="xmacro.xblocks."):
     return [".ic " + " ".join(f"v({prefix}{node})=0" for node in nodes)]
 
 
-# gmin stepping never converged on the whole macro and took over ten minutes to give up, and it failed on the
-# word bench in 4 of 40 mismatch samples at slow_cold; source stepping finds both operating points
-OPERATING_POINT = ".option gminsteps=0 noopiter"
+def latch_ic(prefix="xmacro.xblocks."):
+    """Idle state of the key, care, match and read latches: search lines low, match outputs low, read nodes reset."""
+    lines = []
+    for bit in range(BITS):
+        nodes = {"key_master": 0, "key_master_b": 1, "care_master": 0, "care_master_b": 1, "sl_slave": 0, "sl_slave_b": 1, "slb_slave": 0, "slb_slave_b": 1}
+        lines.append(".ic " + " ".join(f"v({prefix}xsearch{bit}.{node})={'{vdd}' if high else 0}" for node, high in nodes.items()))
+    for bit in range(BITS):
+        nodes = {"read1b": 0, "read1": 1, "read0b": 0, "read0": 1}
+        lines.append(".ic " + " ".join(f"v({prefix}xcolumn{bit}.{node})={'{vdd}' if high else 0}" for node, high in nodes.items()))
+    rows = [f"xrow{row}" for row in range(ROWS)] + ["xdummy"]
+    lines.append(".ic " + " ".join(f"v({prefix}xarray.{row}.hold)=0 v({prefix}xarray.{row}.holdb)={{vdd}}" for row in rows))
+    return lines
 
 
-RAMP = 12e-9
-RAMP_FROM, RAMP_TO = 0.3, 0.7
+# the operating point comes from a transient with every latch started by .ic, at 4 ns steps for 400 ns so that vbp
+# settles on its decoupling. On the macro, direct and gmin stepping never converged and source stepping cost about
+# 6,000 Newton iterations against 600; on the word bench, source stepping failed in 4 of 40 mismatch samples at
+# slow_cold. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3 saves a
+# fifth of the transient's iterations.
+OPTIONS = ".option method=gear reltol=2e-3"
+OPERATING_POINT = "optran 0 0 0 4n 400n 0"
+
+
+RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
 
 
 def probe(nodes, start):
-    """Closes a switch from each match line to one source after the last cycle and ramps it at 33 mV/ns, so that
+    """Closes a switch from each match line to one source after the last cycle and ramps it at 67 mV/ns, so that
     each sense inverter's own threshold shows where its output crosses half supply."""
     lines = ["* threshold probe, open until the last cycle has ended", ".model threshold_probe sw vt=0.5 vh=0 ron=1m roff=1e12",
              f"vprobe probe_on 0 pwl(0 0 {start * 1e9:.3f}n 0 {start * 1e9 + 0.1:.3f}n 1)",
@@ -99,11 +116,11 @@ def array_deck():
     lines = head("* haaf-match array bench: sixteen writes, then directed searches", tend)
     lines += ["", "* inputs through 500 ohm"] + sources(cycles, SEED) + [""] + macro_instance()
     lines += [""] + probe([f"xmacro.xblocks.xarray.ml{row}" for row in range(ROWS)], start)
-    lines += ["", "* power-up state: every entry x"] + storage_ic(lambda row, column: (0, 0)) + control_ic()
-    saved = ["v(clk)", "v(xmacro.xblocks.mloff)", "v(xmacro.xblocks.xarray.dml)", "v(force)"] + [f"v(match{row})" for row in range(ROWS)]
+    lines += ["", "* power-up state: every entry x"] + storage_ic(lambda row, column: (0, 0)) + control_ic() + latch_ic()
+    saved = ["v(clk)", "v(xmacro.xblocks.mloff)", "v(xmacro.xblocks.xarray.dml)", "v(xmacro.xblocks.vbp)", "v(force)"] + [f"v(match{row})" for row in range(ROWS)]
     saved += [f"v(xmacro.xblocks.xarray.ml{row})" for row in range(ROWS)] + [f"v(xmacro.xblocks.xarray.xrow{row}.sense)" for row in range(ROWS)]
     saved += [f"v(xmacro.xblocks.sl{bit})" for bit in range(BITS)] + [f"v(xmacro.xblocks.slb{bit})" for bit in range(BITS)]
-    lines += ["", OPERATING_POINT, f".tran 100p {tend * 1e9:.3f}n", "", ".control", "save " + " ".join(saved), "run",
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata array.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -171,9 +188,9 @@ def word_deck():
     lines += LOAD_SOURCE.split("\n")
     lines += [f"xload{index} vbp evalb mloff vdd vddc 0 row_source_load" for index in range(15)]
     lines += [""] + probe(["ml"], probe_start(cycles))
-    lines += control_ic("")
+    lines += control_ic("") + [".ic " + " ".join(f"v({row}.hold)=0 v({row}.holdb)={{vdd}}" for row in ("xword", "xdummy"))]
     saved = ["v(clk)", "v(eval)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vdummy)", "i(vbias)", "v(force)", "v(xword.sense)"]
-    lines += ["", OPERATING_POINT, f".tran 100p {tend * 1e9:.3f}n", "", ".control", "save " + " ".join(saved), "run",
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -202,9 +219,9 @@ def readback_deck():
     opposite = ~PATTERN & table.FULL
     lines += ["", "* other rows hold the first row's data inverted"]
     lines += storage_ic(lambda row, column: (opposite >> column & 1, 1 - (opposite >> column & 1)) if row not in READ_ROWS else (0, 0))
-    lines += control_ic()
+    lines += control_ic() + latch_ic()
     saved = ["v(clk)"] + [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(rcare{bit})" for bit in range(BITS)]
-    lines += ["", OPERATING_POINT, f".tran 100p {tend * 1e9:.3f}n", "", ".control", "save " + " ".join(saved), "run",
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata readback.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -218,13 +235,14 @@ def leakage_deck():
     lines += ["", "* inputs through 500 ohm, all low"] + sources([Cycle("idle")], SEED + 2) + [""] + macro_instance()
     lines += ["", "* the searched table"]
     lines += storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))
-    lines += control_ic()
-    lines += ["", OPERATING_POINT, f".tran 100p {tend * 1e9:.3f}n", "", ".control", "save i(vddc) v(vddc_supply)", "run",
+    lines += control_ic() + latch_ic()
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save i(vddc) v(vddc_supply)", "run",
               f"meas tran idle_low avg i(vddc) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
               f"meas tran storage_low avg v(vddc_supply) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              "let power_low = -idle_low * storage_low", "alterparam vddc = 1.2", "reset", "run",
+              "let power_low = -idle_low * storage_low", "* reset starts a new plot, so the first figure is kept as a variable",
+              'set power_low = "$&power_low"', "alterparam vddc = 1.2", "reset", OPERATING_POINT, "run",
               f"meas tran idle_high avg i(vddc) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              "let power_high = -idle_high * 1.2", "let ratio = power_low / power_high",
+              "let power_high = -idle_high * 1.2", "let power_low = $power_low", "let ratio = power_low / power_high",
               "print power_low power_high ratio", ".endc", ".end"]
     return lines
 
@@ -255,10 +273,10 @@ def energy_deck():
     lines += [f"c{name} {name} 0 {OUTPUT_LOAD}" for name in [f"match{row}" for row in range(ROWS)] + [f"rdata{bit}" for bit in range(BITS)] + [f"rcare{bit}" for bit in range(BITS)]]
     lines += ["", "* the searched table"]
     lines += [line.replace("xmacro.xblocks.", "xmacro.") for line in storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))]
-    lines += control_ic("xmacro.")
+    lines += control_ic("xmacro.") + latch_ic("xmacro.")
     supplies = levels.SUPPLIES + ["vddc"]
     currents = " ".join("i(vddc)" if name == "vddc" else f"i(v{name})" for name in supplies)
-    lines += ["", OPERATING_POINT, f".tran 100p {tend * 1e9:.3f}n", "", ".control", f"save {currents} v(vddc_supply) v(vdd_control)", "run"]
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, f"save {currents} v(vddc_supply) v(vdd_control)", "run"]
     for name in supplies:
         source = "vddc" if name == "vddc" else f"v{name}"
         lines.append(f"meas tran charge_{name} integ i({source}) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")

@@ -69,7 +69,7 @@ def probe_window(waves, cycles):
     time = column(waves, "time")
     start = stimulus.edge(len(cycles)) + 1.0e-9
     inside = time >= start
-    if time[-1] < start + 10e-9:
+    if time[-1] < start + stimulus.RAMP:
         raise BadRun(f"the run ends at {time[-1] * 1e9:.2f} ns, before the threshold ramp")
     return inside
 
@@ -85,9 +85,10 @@ def array_figures(waves, cycles, entries, vdd):
     outputs = [column(waves, f"v(match{row})") for row in range(table.ROWS)]
     rising = [crossings(time, output, half, +1) for output in outputs]
     match_lines = [column(waves, f"v(xmacro.xblocks.xarray.ml{row})") for row in range(table.ROWS)]
+    bias = column(waves, "v(xmacro.xblocks.vbp)")
 
     errors, checked_positions, results = 0, set(), []
-    full_delays, masked_delays, margins = [], [], []
+    full_delays, masked_delays, margins, steps = [], [], [], []
     for index, cycle in enumerate(cycles):
         if cycle.op != "search":
             continue
@@ -120,6 +121,8 @@ def array_figures(waves, cycles, entries, vdd):
         if closing is None:
             errors += 1
         else:
+            inside = (time >= start) & (time <= closing)
+            steps.append(np.max(np.abs(bias[inside] - value_at(time, bias, start))))
             for row, entry in enumerate(entries):
                 line = value_at(time, match_lines[row], closing)
                 if expected[row]:
@@ -138,6 +141,7 @@ def array_figures(waves, cycles, entries, vdd):
         "margin_mv": min(margins) * 1e3 if margins else math.nan,
         "threshold_min_mv": min(thresholds) * 1e3,
         "threshold_max_mv": max(thresholds) * 1e3,
+        "vbp_step_mv": max(steps) * 1e3 if steps else math.nan,
     }
     return figures, results
 

@@ -1,12 +1,14 @@
 from dataclasses import dataclass, field
 
 PERIOD = 5e-9
-FIRST_EDGE = 5e-9
+FIRST_EDGE = 2e-9
 EDGE = 60e-12
 HOLD = 0.2e-9
 KEY_SETUP = 0.3e-9
 SETUP = 0.7e-9
 SOURCE_OHMS = 500
+RAMP = 6e-9
+RAMP_FROM, RAMP_TO = 0.3, 0.7
 
 
 @dataclass

@@ -60,8 +60,9 @@ def test_read_waves_refuses_missing_and_garbled_files(tmp_path):
         measure.read_waves(short)
 
 
-def array_run(cycles, rows, outputs_of, line_at_close, thresholds):
-    """Synthetic array waves: one search-line edge 0.2 ns after each search edge, mloff 1 ns after it."""
+def array_run(cycles, rows, outputs_of, line_at_close, thresholds, dips=None):
+    """Synthetic array waves: one search-line edge 0.2 ns after each search edge, mloff 1 ns after it, and vbp
+    dipping by the given volts between 0.5 and 0.9 ns after each search edge."""
     ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
     end = ramp_start + 12.5e-9
     time = np.arange(0, end, 5e-12)
@@ -84,6 +85,11 @@ def array_run(cycles, rows, outputs_of, line_at_close, thresholds):
     waves["v(xmacro.xblocks.mloff)"] = ramp_signal(time, mloff_times, mloff_levels)
     waves["v(xmacro.xblocks.xarray.dml)"] = np.zeros_like(time)
     searches = [index for index, cycle in enumerate(cycles) if cycle.op == "search"]
+    bias = np.full_like(time, 0.4)
+    for number, index in enumerate(searches):
+        dip = dips[number] if dips else 0.0
+        bias = np.where((time > stimulus.edge(index) + 0.5e-9) & (time < stimulus.edge(index) + 0.9e-9), 0.4 - dip, bias)
+    waves["v(xmacro.xblocks.vbp)"] = bias
     for row in range(table.ROWS):
         levels, moments, lines = [], [], []
         for number, index in enumerate(searches):
@@ -209,3 +215,11 @@ def test_word_counts_a_search_whose_mloff_ends_in_the_next_cycle():
     from tcam import decks
     cycles, waves = word_run(0.8, 0.2, late_index=3)
     assert measure.word_figures(waves, cycles, decks.WORD, VDD)["late_searches"] == 1
+
+
+@pytest.mark.parametrize("dips", [(0.012, 0.004, 0.002), (0.002, 0.004, 0.012)])
+def test_array_vbp_step_is_the_largest_dip(dips):
+    rows, cycles, expected = small_case()
+    waves = array_run(cycles, rows, lambda number, row: expected[number][row], lambda number, row: 0.2 if not expected[number][row] else 0.7,
+                      [0.45] * table.ROWS, dips)
+    assert measure.array_figures(waves, cycles, rows, VDD)[0]["vbp_step_mv"] == pytest.approx(12, abs=0.1)
