@@ -100,7 +100,9 @@ Word bench operating point
 In 4 of 40 mismatch samples at slow_cold the word bench stopped with "Transient op failed, timestep too small"
 after gmin stepping failed. Skipping gmin stepping for source stepping let sample 14 run (margin 378 mV), but in a
 later run source stepping failed in samples 9, 20, 23 and 33. With its match latches started by ``.ic`` and the
-operating point taken from a transient, as in the macro benches, all four ran by hand.
+operating point taken from a transient at 4 ns steps, as in the macro benches, all four ran by hand, but sample 6
+at typ then failed with "timestep too small". The word bench now tries source stepping first and falls back to a
+transient at 1 ns steps, which ran all five samples by hand.
 
 Storage leakage ratio
 ---------------------
@@ -148,3 +150,19 @@ The leakage bench changes the storage supply with ``alterparam`` and ``reset`` b
 dropped the ``optran`` setting, so the second operating point went back to gmin stepping and did not finish, and
 the first run's power was gone with its plot. The bench now repeats ``optran`` after the reset and keeps the first
 figure in a control variable.
+
+Reads at 0.76 V storage
+-----------------------
+
+With the strobes ending 0.45 ns after the word line, the readback bench at 0.76 V storage read every bit as 0 at
+typ and sf_cold and missed 8 bits at fast_hot. A column bench (ctrl, the sixteen word-line drivers and one column)
+showed the causes. At typ the word line rose slowly and stayed above half supply for only 0.76 ns, so the bit line
+fell to 0.35 V and the long read PMOS raised its output to 0.14 V before the strobe closed. At sf_cold the
+delay-timed pulse was shortest (0.58 ns) while the cell was weakest, and the bit line stopped at 0.59 V, above the
+0.55 V trip point. At fast_hot the strobe closed 0.15 ns after the word line, before read0b had reached the
+latch's trip point. At slow_cold the word line was still on 0.30 ns after clk fall. The word line now rises from a
+10 um pull-up and starts one gate earlier, the read inverters are wider (PMOS 1.0/0.4 um, NMOS 2.4 um, trip 0.39
+to 0.57 V over the corners), the read strobe ends at clk fall and precharge one delay gate later, and the write
+enable ends with the word line so that the write drivers do not follow data that changes at clk fall. The column
+bench then read every bit at all five corners, with the word line off 0.17 ns before clk fall at slow_cold, and
+the readback bench read 0 of 64 bits wrong at all five corners by ``signoff sim``.

@@ -83,13 +83,15 @@ def latch_ic(prefix="xmacro.xblocks."):
     return lines
 
 
-# the operating point comes from a transient with every latch started by .ic, at 4 ns steps for 400 ns so that vbp
-# settles on its decoupling. On the macro, direct and gmin stepping never converged and source stepping cost about
-# 6,000 Newton iterations against 600; on the word bench, source stepping failed in 4 of 40 mismatch samples at
-# slow_cold. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3 saves a
-# fifth of the transient's iterations.
+# the operating point comes from a transient with every latch started by .ic, for 400 ns so that vbp settles on its
+# decoupling. On the macro, direct and gmin stepping never converged and source stepping cost about 6,000 Newton
+# iterations against 600 at 4 ns steps. The word bench tries source stepping first, which failed in 4 of 40 mismatch
+# samples at slow_cold, and 4 ns steps failed in one sample at typ, so its transient takes 1 ns steps. Gear, because
+# trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3 saves a fifth of the transient's
+# iterations.
 OPTIONS = ".option method=gear reltol=2e-3"
 OPERATING_POINT = "optran 0 0 0 4n 400n 0"
+WORD_OPERATING_POINT = "optran 0 0 1 1n 400n 0"
 
 
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
@@ -190,7 +192,7 @@ def word_deck():
     lines += [""] + probe(["ml"], probe_start(cycles))
     lines += control_ic("") + [".ic " + " ".join(f"v({row}.hold)=0 v({row}.holdb)={{vdd}}" for row in ("xword", "xdummy"))]
     saved = ["v(clk)", "v(eval)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vdummy)", "i(vbias)", "v(force)", "v(xword.sense)"]
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", WORD_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 

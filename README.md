@@ -29,30 +29,36 @@ storage supply drops.
 ## Results
 
 Figures come from the transistor netlists of the schematics (no layout is drawn yet), simulated in ngspice by
-`signoff run signoff/tcam.toml` on a clean clone of this project (a local run of `.ci/run` on 2026-12-21). That run
-had not finished the slow_cold array and the slow_cold readback run after 97 minutes, when this table
-was written, and its leakage run stopped at the 30-minute limit that the configuration then had (now 45). A row whose limit
-is not met, or whose part is not built, stands in `signoff/pending`.
+`signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone on 2026-12-22, except the word bench's
+rows, which come from `signoff sim signoff/tcam.toml word --corner slow_cold` after its operating point was mended
+(in that CI run 6 of the 40 mismatch samples stopped in their operating point). A row whose limit is not met, or
+whose part is not built, stands in `signoff/pending`.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | not finished | 0 | met where run |
-| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | not finished | 16, 16 | met where run |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.90 | 1.55 | not finished | 1.52 | met where run |
-| array.delay_masked_ns (fully masked key) | | 0.97 | 0.70 | 1.18 | not finished | 1.02 | printed |
-| margin: array.margin_mv | 80 mV | 306 | 193 | 227 | not finished | 216 | met where run |
-| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 290 (355 mean, 21.6 sigma, 34 of 40 samples) | | met on 34 samples; 4 stopped at their operating point and 2 in the measurement of a held-off search, both mended since |
-| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | -278 | | not met, see pending |
-| static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.47 for one cell (column bench by hand); macro run not finished | | | | | not met |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.34 | 0.89 | 1.55 | 2.42 | 1.49 | met |
+| array.delay_masked_ns (fully masked key) | | 0.99 | 0.67 | 1.20 | 1.76 | 0.99 | printed |
+| margin: array.margin_mv | 80 mV | 318 | 206 | 240 | 370 | 206 | met |
+| array.threshold_min_mv (sense threshold) | | 508 | 443 | 408 | 565 | 602 | printed |
+| array.vbp_step_mv | | 10.3 | 12.3 | 10.8 | 7.9 | 8.2 | printed |
+| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 173 (330 mean, 52 sigma, 40 samples) | | met |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | -267 | | not met, see pending |
+| static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.407 | | | | | not met |
 | search_energy: energy.fj_per_bit | 6 fJ | 9.27 | | | | | not met |
-| readback: readback.errors at 0.76 V storage | 0 | 48 | 8 | 0 | not finished | 48 | not met |
-| readback_bits: readback.bits | 64 | 64 | 64 | 64 | not finished | 64 | met where run |
+| readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| readback_bits: readback.bits | 64 | 64 | 64 | 64 | 64 | 64 | met |
 | model_delay, encoder and flow rows | | | | | | | not built |
 
+The planted circuit fault (`tests/faults/read_strobe_swapped.patch`, the read inverter's strobes swapped) was
+caught by the readback row in the same run (32 of 64 bits wrong at typ in a run by `signoff sim`).
+
 The energy bench puts each block group on its own supply. At typ a search of random full-care keys costs
-2.37 pJ: 0.95 pJ in the match rows (budget 0.44), 0.68 pJ in the search-line drivers and latches (0.51), 0.46 pJ
-in control (0.20) and 0.28 pJ in the bias (0.12). The word-line drivers, the columns and the storage supply draw
-no measurable energy in search cycles.
+2.37 pJ: 0.96 pJ in the match rows (budget 0.44), 0.68 pJ in the search-line drivers and latches (0.51), 0.47 pJ
+in control (0.20) and 0.27 pJ in the bias (0.12). The word-line drivers, the columns and the storage supply draw
+no measurable energy in search cycles. From the storage supply the idle macro draws 0.32 uW at 0.8 V and 0.78 uW
+at 1.2 V (typ, 85 C).
 
 ## Sign-off and set-up
 
@@ -92,7 +98,7 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | key[15:0], care[15:0] | in | VDD | search key and global mask, captured at clk rise of a search |
 | addr[3:0], wdata[15:0], wcare[15:0] | in | VDD | write and read address and data |
 | match[15:0] | out | VDD | match vector, valid one search delay after the search-line edge until the next search's eval |
-| rdata[15:0], rcare[15:0] | out | VDD | read data (rdata = s1, rcare = s1 xor s0), valid before clk fall until the next read |
+| rdata[15:0], rcare[15:0] | out | VDD | read data (rdata = s1, rcare = s1 xor s0), valid from shortly after clk fall (about 0.55 ns at the slow corners) until the next read |
 | vdd, vddc, vss | supply | | periphery and sensing, storage, ground |
 
 Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
@@ -107,27 +113,28 @@ search lines low and matches every entry.
 Key and care pass through master latches that are open while clk is low before a search edge and close at clk
 rise, so a key launched by a flip-flop on the same clk edge is not captured. Slave latches then drive the search
 lines once the previous search has ended (eval and mloff low). The word-line pulse is timed from clk rise and ends
-before clk fall, so address and data may change at clk fall. The array and readback benches change every input at
+before clk fall (0.17 ns before it at slow_cold in a column bench), so address and data may change at clk fall. The
+write drivers turn off with the word line, and the read latches close at clk fall. The array and readback benches change every input at
 these limits: operations and a random key one hold time after the previous edge, the search key one setup time
 before its edge, and address and data at clk fall to an already written row with inverted data.
 
 ## CPU time
 
-Times are wall-clock minutes of one run on this 8-core machine, first with eight runs sharing the cores (the
-local run of `.ci/run`), then for a run alone (by hand, plain ngspice), against the plan's CPU budget per run.
+Every bench runs on one thread. The local `.ci/run` of 2026-12-22 took 56 minutes on this 8-core machine and 248
+CPU minutes (user time of all its processes), with up to eight runs sharing the cores. The table gives each run's
+wall-clock minutes in that run against the plan's CPU budget per run.
 
-| bench | runs in CI | budget | in the CI run, eight at once | alone |
-|---|---|---|---|---|
-| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 43 to 44 at typ, fast_hot and fs_hot, 72 at sf_cold, over 97 at slow_cold | 8 for a shortened array of three writes and four searches |
-| word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 4 | 0.8 |
-| readback | 5 | 5 | 15 to 24 at typ, fs_hot and fast_hot, over 30 at slow_cold and sf_cold | |
-| energy | 1 | 8 | 21 | |
-| leakage (two operating points and two idle runs) | 1 | 3 | over its 30-minute limit, now 45 | over 18 in its first operating point |
-| planted fault (function_typ, one array run) | 1 | 15 | not listed in the configuration yet, see pending | |
+| bench | runs in CI | budget | minutes a run in the CI run |
+|---|---|---|---|
+| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 41 to 48 |
+| word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 2 |
+| readback | 5 | 5 | 7 to 13 |
+| energy | 1 | 8 | 21 |
+| leakage (two operating points and two idle runs) | 1 | 3 | 7 |
+| planted fault (readback at five corners) | 5 | 25 in all | 7 for all five together |
 
-The array bench costs about three times its budget: the whole macro holds about 7,200 transistors, and each
-PSP evaluation costs about 11 us a Newton iteration, so the operating point alone (by source stepping) takes
-about three minutes. The local `.ci/run` had run for 97 minutes when this was written and had not finished its slow_cold array. The
-planted circuit fault (`tests/faults/compare_storage_swapped.patch`) would add one array run at typ after that,
-which would take the run past the 120-minute CI limit, so it is not yet listed as a `[[fault]]`. The whole run is far
-over the plan's 240 CPU minutes and would not fit on two cores.
+The whole macro holds about 7,200 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
+in the PSP model evaluations. Each macro run takes its operating point from a transient (about 600 iterations),
+and the array's transient takes about 110 iterations a nanosecond, so the array bench costs about three times its
+budget. The whole run is over the plan's 240 CPU minutes and would not fit on a 2-core machine within the
+120-minute CI limit. On this machine it takes about half of that limit.
