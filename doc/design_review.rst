@@ -51,8 +51,8 @@ First review
      - major
      - The circuit fault is aimed at the readback row, whose five corners rerun side by side
        in a few minutes each.
-     - Local CI run of 2026-12-22 with the fault: 56 minutes on 8 cores and 248 CPU minutes, over the plan's 240, so
-       a 2-core machine would not finish within the limit (open). The fault's five readback runs took 7 minutes
+     - Local CI run of 2026-12-22 with the fault: 38 minutes on 8 cores and 261 CPU minutes, over the plan's 240, so
+       a 2-core machine would not finish within the limit (open). The fault's five readback runs took 6 minutes
        together. The times of each bench are in the README.
    * - R6
      - Key latches loaded in every cycle move the search lines during a read, and the coupling

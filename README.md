@@ -29,10 +29,8 @@ storage supply drops.
 ## Results
 
 Figures come from the transistor netlists of the schematics (no layout is drawn yet), simulated in ngspice by
-`signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone on 2026-12-22, except the word bench's
-rows, which come from `signoff sim signoff/tcam.toml word --corner slow_cold` after its operating point was mended
-(in that CI run 6 of the 40 mismatch samples stopped in their operating point). A row whose limit is not met, or
-whose part is not built, stands in `signoff/pending`.
+`signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN.
+A row whose limit is not met, or whose part is not built, stands in `signoff/pending`.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -120,9 +118,10 @@ before its edge, and address and data at clk fall to an already written row with
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of 2026-12-22 took 56 minutes on this 8-core machine and 248
-CPU minutes (user time of all its processes), with up to eight runs sharing the cores. The table gives each run's
-wall-clock minutes in that run against the plan's CPU budget per run.
+Every bench runs on one thread. The local `.ci/run` of 2026-12-22 took 38 minutes on this 8-core machine and 261
+CPU minutes (user time of all its processes), with up to eight runs sharing the cores. An earlier run of the same
+benches, with other runs by hand beside it, took 56 minutes. The table gives each run's wall-clock minutes in that
+earlier run against the plan's CPU budget per run.
 
 | bench | runs in CI | budget | minutes a run in the CI run |
 |---|---|---|---|
@@ -131,10 +130,14 @@ wall-clock minutes in that run against the plan's CPU budget per run.
 | readback | 5 | 5 | 7 to 13 |
 | energy | 1 | 8 | 21 |
 | leakage (two operating points and two idle runs) | 1 | 3 | 7 |
-| planted fault (readback at five corners) | 5 | 25 in all | 7 for all five together |
+| planted fault (readback at five corners) | 5 | 25 in all | 6 to 7 for all five together |
 
 The whole macro holds about 7,200 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
-in the PSP model evaluations. Each macro run takes its operating point from a transient (about 600 iterations),
-and the array's transient takes about 110 iterations a nanosecond, so the array bench costs about three times its
-budget. The whole run is over the plan's 240 CPU minutes and would not fit on a 2-core machine within the
-120-minute CI limit. On this machine it takes about half of that limit.
+in the PSP model evaluations. Each macro run takes its operating point from a transient of 400 ns (about 600
+iterations, against about 6,000 for source stepping), and the array's transient takes about 110 iterations a
+nanosecond, so the array bench costs about three times its budget. `signoff` notes that an operating point found by
+a transient may leave a node unsettled. Every latch starts from its idle state by `.ic`, and at typ the transient
+set vbp, the slowest node, within 10 uV of the source-stepping value (runs by hand).
+
+The whole run is over the plan's 240 CPU minutes and would not fit on a 2-core machine within the 120-minute CI
+limit. On this machine it takes about a third of that limit.
