@@ -793,6 +793,7 @@ C {lab_pin.sym} 10600 1180 0 1 {name=l_XG4_VDD lab=vdd}
 C {lab_pin.sym} 10600 1200 0 1 {name=l_XG4_VSS lab=vss}
 T {word-line pulse} 10520 1090 0 0 0.4 0.4 {}
 C {sg13g2_dlygate4sd3_1.sym} 30 1420 0 0 {name=XG5}
+T {second sd3 of the pulse delay} 0 1460 0 0 0.25 0.25 {}
 C {lab_pin.sym} 80 1390 0 1 {name=l_XG5_X lab=access_delay2}
 C {lab_pin.sym} 80 1410 0 1 {name=l_XG5_A lab=access_delay1}
 C {lab_pin.sym} 80 1430 0 1 {name=l_XG5_VDD lab=vdd}
@@ -847,15 +848,18 @@ T {local load} 7050 1480 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 7380 1420 0 0 {name=XG10
 VDD=vdd
 VSS=vss}
+T {two flip-flop resets} 7350 1460 0 0 0.25 0.25 {}
 C {lab_pin.sym} 7420 1420 0 1 {name=l_XG10_Y lab=access_clear_b}
 C {lab_pin.sym} 7340 1420 0 0 {name=l_XG10_A lab=done}
 C {sg13g2_nor2b_1.sym} 30 1630 0 0 {name=XG13}
+T {local load} 0 1670 0 0 0.25 0.25 {}
 C {lab_pin.sym} 80 1580 0 1 {name=l_XG13_Y lab=precharge_off}
 C {lab_pin.sym} 80 1600 0 1 {name=l_XG13_A lab=close_delay}
 C {lab_pin.sym} 80 1620 0 1 {name=l_XG13_B_N lab=access}
 C {lab_pin.sym} 80 1640 0 1 {name=l_XG13_VDD lab=vdd}
 C {lab_pin.sym} 80 1660 0 1 {name=l_XG13_VSS lab=vss}
 C {sg13g2_buf_4.sym} 440 1630 0 0 {name=XG14}
+T {16 columns, 112 um of precharge gates} 410 1670 0 0 0.25 0.25 {}
 C {lab_pin.sym} 490 1600 0 1 {name=l_XG14_X lab=preb}
 C {lab_pin.sym} 490 1620 0 1 {name=l_XG14_A lab=precharge_off}
 C {lab_pin.sym} 490 1640 0 1 {name=l_XG14_VDD lab=vdd}
@@ -868,11 +872,13 @@ C {lab_pin.sym} 1140 1610 0 0 {name=l_XG15_A lab=write_pending}
 C {lab_pin.sym} 1140 1650 0 0 {name=l_XG15_B lab=close_b}
 T {local load} 1170 1680 0 0 0.25 0.25 {}
 C {sg13g2_buf_4.sym} 1610 1630 0 0 {name=XG16}
+T {16 columns, 58 um of write-driver gates} 1580 1670 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1660 1600 0 1 {name=l_XG16_X lab=wen}
 C {lab_pin.sym} 1660 1620 0 1 {name=l_XG16_A lab=write_enable}
 C {lab_pin.sym} 1660 1640 0 1 {name=l_XG16_VDD lab=vdd}
 C {lab_pin.sym} 1660 1660 0 1 {name=l_XG16_VSS lab=vss}
 C {sg13g2_nor2b_1.sym} 3990 1630 0 0 {name=XG17}
+T {drives the buf_8 and inv_8} 3960 1670 0 0 0.25 0.25 {}
 C {lab_pin.sym} 4040 1580 0 1 {name=l_XG17_Y lab=read_enable}
 C {lab_pin.sym} 4040 1600 0 1 {name=l_XG17_A lab=close_read}
 C {lab_pin.sym} 4040 1620 0 1 {name=l_XG17_B_N lab=read_pending}

@@ -78,9 +78,12 @@ def latch_ic(prefix="xmacro.xblocks."):
     for bit in range(BITS):
         nodes = {"read1b": 0, "read1": 1, "read0b": 0, "read0": 1}
         lines.append(".ic " + " ".join(f"v({prefix}xcolumn{bit}.{node})={'{vdd}' if high else 0}" for node, high in nodes.items()))
-    rows = [f"xrow{row}" for row in range(ROWS)] + ["xdummy"]
-    lines.append(".ic " + " ".join(f"v({prefix}xarray.{row}.hold)=0 v({prefix}xarray.{row}.holdb)={{vdd}}" for row in rows))
+    lines.append(match_latch_ic([f"{prefix}xarray.xrow{row}" for row in range(ROWS)] + [f"{prefix}xarray.xdummy"]))
     return lines
+
+
+def match_latch_ic(rows):
+    return ".ic " + " ".join(f"v({row}.hold)=0 v({row}.holdb)={{vdd}}" for row in rows)
 
 
 # the operating point comes from a transient with every latch started by .ic, for 400 ns so that vbp settles on its
@@ -190,7 +193,7 @@ def word_deck():
     lines += LOAD_SOURCE.split("\n")
     lines += [f"xload{index} vbp evalb mloff vdd vddc 0 row_source_load" for index in range(15)]
     lines += [""] + probe(["ml"], probe_start(cycles))
-    lines += control_ic("") + [".ic " + " ".join(f"v({row}.hold)=0 v({row}.holdb)={{vdd}}" for row in ("xword", "xdummy"))]
+    lines += control_ic("") + [match_latch_ic(["xword", "xdummy"])]
     saved = ["v(clk)", "v(eval)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vdummy)", "i(vbias)", "v(force)", "v(xword.sense)"]
     lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", WORD_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
@@ -244,7 +247,8 @@ def leakage_deck():
               "let power_low = -idle_low * storage_low", "* reset starts a new plot, so the first figure is kept as a variable",
               'set power_low = "$&power_low"', "alterparam vddc = 1.2", "reset", OPERATING_POINT, "run",
               f"meas tran idle_high avg i(vddc) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              "let power_high = -idle_high * 1.2", "let power_low = $power_low", "let ratio = power_low / power_high",
+              f"meas tran storage_high avg v(vddc_supply) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
+              "let power_high = -idle_high * storage_high", "let power_low = $power_low", "let ratio = power_low / power_high",
               "print power_low power_high ratio", ".endc", ".end"]
     return lines
 

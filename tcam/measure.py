@@ -64,6 +64,12 @@ def value_at(time, value, when):
     return float(np.interp(when, time, value))
 
 
+def largest_excursion(time, value, start, stop):
+    """The largest distance of value from its level at start, over start to stop."""
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(value[inside] - value_at(time, value, start))))
+
+
 def probe_window(waves, cycles):
     """The slow ramp that the deck applies to the match lines after its last cycle."""
     time = column(waves, "time")
@@ -121,8 +127,7 @@ def array_figures(waves, cycles, entries, vdd):
         if closing is None:
             errors += 1
         else:
-            inside = (time >= start) & (time <= closing)
-            steps.append(np.max(np.abs(bias[inside] - value_at(time, bias, start))))
+            steps.append(largest_excursion(time, bias, start, closing))
             for row, entry in enumerate(entries):
                 line = value_at(time, match_lines[row], closing)
                 if expected[row]:
@@ -176,9 +181,7 @@ def word_figures(waves, cycles, word, vdd):
         if crossed is not None:
             inside = (time >= began) & (time <= crossed)
             charges.append(np.trapezoid(dummy_current[inside], time[inside]))
-        before = value_at(time, bias, began - 0.05e-9)
-        inside = (time >= began) & (time <= closing)
-        steps.append(np.max(np.abs(bias[inside] - before)))
+        steps.append(largest_excursion(time, bias, began - 0.05e-9, closing))
         if cycle.key != word:
             sources.append(value_at(time, word_current, closing - 0.05e-9))
     if not margins:
