@@ -1,6 +1,6 @@
 * generated from schematic/ctrl.sch by make netlists (xschem); do not edit
-.subckt ctrl clk search write read mloff addr0 addr1 addr2 addr3 men menb lp lpb eval evalb wlen preb wen ren renb at0 at1 at2 at3
-+ ab0 ab1 ab2 ab3 vdd vss
+.subckt ctrl clk search write read mloff addr0 addr1 addr2 addr3 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0
++ ab1 ab2 ab3 vdd vss
 XFS search_pending clk search search_clear_b vdd vss sg13g2_dfrbpq_1
 XFW write_pending clk write access_clear_b vdd vss sg13g2_dfrbpq_1
 XFR read_pending clk read access_clear_b vdd vss sg13g2_dfrbpq_1
@@ -65,10 +65,6 @@ XM58 eval_state_stack mloff vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XM59 eval_state eval_hold eval_state_stack vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XM60 evalb eval_state vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 XM61 evalb eval_state vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
-XM62 eval_mid eval_state vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM63 eval_mid eval_state vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM64 eval eval_mid vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-XM65 eval eval_mid vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 XG1 access write_pending read_pending vdd vss sg13g2_or2_1
 XG4 access_delay1 access vdd vss sg13g2_dlygate4sd3_1
 XG5 access_delay2 access_delay1 vdd vss sg13g2_dlygate4sd3_1

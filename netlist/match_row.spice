@@ -22,7 +22,7 @@ Xswitch top enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xsource ml vbp top vdd sg13_lv_pmos w=3u l=0.5u ng=3 m=1
 Xreset ml evalb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 Xsensep sense ml vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-Xsensen sense ml vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+Xsensen sense ml vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 Xhitp hit sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 Xhitn hit sense vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 Xnorpa norm evalb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

@@ -18,7 +18,6 @@ C {iopin.sym} -280 270 0 0 {name=p10 lab=men}
 C {iopin.sym} -280 300 0 0 {name=p11 lab=menb}
 C {iopin.sym} -280 330 0 0 {name=p12 lab=lp}
 C {iopin.sym} -280 360 0 0 {name=p13 lab=lpb}
-C {iopin.sym} -280 390 0 0 {name=p14 lab=eval}
 C {iopin.sym} -280 420 0 0 {name=p15 lab=evalb}
 C {iopin.sym} -280 450 0 0 {name=p16 lab=wlen}
 C {iopin.sym} -280 480 0 0 {name=p17 lab=preb}
@@ -722,8 +721,8 @@ C {lab_pin.sym} 1320 1140 0 1 {name=l_M60_D lab=evalb}
 C {lab_pin.sym} 1280 1170 0 0 {name=l_M60_G lab=eval_state}
 C {lab_pin.sym} 1320 1200 0 1 {name=l_M60_S lab=vss}
 C {lab_pin.sym} 1320 1170 0 1 {name=l_M60_B lab=vss}
-T {17 row loads and wire} 1277.5 1210.5 0 0 0.25 0.25 {}
-T {eval and evalb drivers} 1277.5 1087.5 0 0 0.4 0.4 {}
+T {17 rows, ml_delay and wire} 1277.5 1210.5 0 0 0.25 0.25 {}
+T {evalb driver} 1277.5 1087.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1710 1170 0 0 {name=M61
 w=1.6u
 l=0.13u
@@ -734,51 +733,7 @@ C {lab_pin.sym} 1730 1200 0 1 {name=l_M61_D lab=evalb}
 C {lab_pin.sym} 1690 1170 0 0 {name=l_M61_G lab=eval_state}
 C {lab_pin.sym} 1730 1140 0 1 {name=l_M61_S lab=vdd}
 C {lab_pin.sym} 1730 1170 0 1 {name=l_M61_B lab=vdd}
-T {17 row loads and wire} 1687.5 1210.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4090 1170 0 0 {name=M62
-w=0.3u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 4110 1140 0 1 {name=l_M62_D lab=eval_mid}
-C {lab_pin.sym} 4070 1170 0 0 {name=l_M62_G lab=eval_state}
-C {lab_pin.sym} 4110 1200 0 1 {name=l_M62_S lab=vss}
-C {lab_pin.sym} 4110 1170 0 1 {name=l_M62_B lab=vss}
-T {fanout 4 into the eval driver} 4067.5 1210.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4460 1170 0 0 {name=M63
-w=0.6u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 4480 1200 0 1 {name=l_M63_D lab=eval_mid}
-C {lab_pin.sym} 4440 1170 0 0 {name=l_M63_G lab=eval_state}
-C {lab_pin.sym} 4480 1140 0 1 {name=l_M63_S lab=vdd}
-C {lab_pin.sym} 4480 1170 0 1 {name=l_M63_B lab=vdd}
-T {fanout 4 into the eval driver} 4437.5 1210.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5820 1170 0 0 {name=M64
-w=0.8u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 5840 1140 0 1 {name=l_M64_D lab=eval}
-C {lab_pin.sym} 5800 1170 0 0 {name=l_M64_G lab=eval_mid}
-C {lab_pin.sym} 5840 1200 0 1 {name=l_M64_S lab=vss}
-C {lab_pin.sym} 5840 1170 0 1 {name=l_M64_B lab=vss}
-T {17 row loads and wire} 5797.5 1210.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 1170 0 0 {name=M65
-w=1.6u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 6420 1200 0 1 {name=l_M65_D lab=eval}
-C {lab_pin.sym} 6380 1170 0 0 {name=l_M65_G lab=eval_mid}
-C {lab_pin.sym} 6420 1140 0 1 {name=l_M65_S lab=vdd}
-C {lab_pin.sym} 6420 1170 0 1 {name=l_M65_B lab=vdd}
-T {17 row loads and wire} 6377.5 1210.5 0 0 0.25 0.25 {}
+T {17 rows, ml_delay and wire} 1687.5 1210.5 0 0 0.25 0.25 {}
 C {sg13g2_or2_1.sym} 6930 1170 0 0 {name=XG1}
 C {lab_pin.sym} 6980 1120 0 1 {name=l_XG1_X lab=access}
 C {lab_pin.sym} 6980 1140 0 1 {name=l_XG1_A lab=write_pending}

@@ -48,9 +48,6 @@ T {lp} 45 -96 0 1 0.2 0.2 {}
 L 4 50 -70 70 -70 {}
 B 5 67.5 -72.5 72.5 -67.5 {name=lpb dir=inout}
 T {lpb} 45 -76 0 1 0.2 0.2 {}
-L 4 50 -50 70 -50 {}
-B 5 67.5 -52.5 72.5 -47.5 {name=eval dir=inout}
-T {eval} 45 -56 0 1 0.2 0.2 {}
 L 4 50 -30 70 -30 {}
 B 5 67.5 -32.5 72.5 -27.5 {name=evalb dir=inout}
 T {evalb} 45 -36 0 1 0.2 0.2 {}

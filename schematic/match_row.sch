@@ -212,7 +212,7 @@ C {lab_pin.sym} 460 500 0 1 {name=l_source_D lab=ml}
 C {lab_pin.sym} 420 470 0 0 {name=l_source_G lab=vbp}
 C {lab_pin.sym} 460 440 0 1 {name=l_source_S lab=top}
 C {lab_pin.sym} 460 470 0 1 {name=l_source_B lab=vdd}
-T {3 fingers of 1u/0.5u against 5 in the bias diode; small gate area limits the kick into vbp} 417.5 510.5 0 0 0.25 0.25 {}
+T {3 fingers of 1u/0.5u against 1.6u in the bias diode; small gate area limits the kick into vbp} 417.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1090 470 0 0 {name=reset
 w=0.3u
 l=0.13u
@@ -234,10 +234,10 @@ C {lab_pin.sym} 1420 500 0 1 {name=l_sensep_D lab=sense}
 C {lab_pin.sym} 1380 470 0 0 {name=l_sensep_G lab=ml}
 C {lab_pin.sym} 1420 440 0 1 {name=l_sensep_S lab=vdd}
 C {lab_pin.sym} 1420 470 0 1 {name=l_sensep_B lab=vdd}
-T {weak long pull-up puts the threshold near 0.45 V} 1377.5 510.5 0 0 0.25 0.25 {}
+T {weak long pull-up puts the threshold near 0.47 V at typ} 1377.5 510.5 0 0 0.25 0.25 {}
 T {sense amplifier} 1377.5 387.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1770 470 0 0 {name=sensen
-w=0.6u
+w=1.0u
 l=0.13u
 ng=1
 m=1
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1790 440 0 1 {name=l_sensen_D lab=sense}
 C {lab_pin.sym} 1750 470 0 0 {name=l_sensen_G lab=ml}
 C {lab_pin.sym} 1790 500 0 1 {name=l_sensen_S lab=vss}
 C {lab_pin.sym} 1790 470 0 1 {name=l_sensen_B lab=vss}
-T {strong input device, 0.078 um2 for a small offset} 1747.5 510.5 0 0 0.25 0.25 {}
+T {wide input device lowers the threshold; 0.13 um2, about 11 mV sigma} 1747.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 470 0 0 {name=hitp
 w=0.3u
 l=0.13u

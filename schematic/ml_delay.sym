@@ -12,6 +12,9 @@ P 4 5 -40 -50 40 -50 40 30 -40 30 -40 -50 {}
 L 4 -60 -30 -40 -30 {}
 B 5 -62.5 -32.5 -57.5 -27.5 {name=dhit dir=in}
 T {dhit} -35 -36 0 0 0.2 0.2 {}
+L 4 -60 -10 -40 -10 {}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=evalb dir=in}
+T {evalb} -35 -16 0 0 0.2 0.2 {}
 L 4 40 -30 60 -30 {}
 B 5 57.5 -32.5 62.5 -27.5 {name=mloff dir=inout}
 T {mloff} 35 -36 0 1 0.2 0.2 {}

@@ -26,3 +26,8 @@ c1b bl1b vss 20f
 c0 bl0 vss 20f
 c0b bl0b vss 20f
 .ends
+
+.subckt control_wire net vss
+* 80 um of metal 2 along the array or its periphery
+cwire net vss 12f
+.ends

@@ -64,9 +64,18 @@ def storage_ic(value_of):
 
 
 def control_ic(prefix="xmacro.xblocks."):
-    """Power-up state of the operation flip-flops and the eval latch, which have no reset pin."""
-    nodes = ["xctrl.search_pending", "xctrl.write_pending", "xctrl.read_pending", "xctrl.eval_state", "mloff"]
-    return [".ic " + " ".join(f"v({prefix}{node})=0" for node in nodes)]
+    """Power-up state of the operation flip-flops, every storage node of them, and the eval latch, which have no
+    reset pin. Each flip-flop starts holding 0 with its clock and data low."""
+    nodes = {"xctrl.search_pending": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "xctrl.eval_state": 0, "mloff": 0}
+    for flop in ("xfs", "xfw", "xfr"):
+        for node, high in FLOP_IDLE.items():
+            nodes[f"xctrl.{flop}.{node}"] = high
+    return [".ic " + " ".join(f"v({prefix}{node})={'{vdd}' if high else 0}" for node, high in nodes.items())]
+
+
+# sg13g2_dfrbpq_1 holding 0 with clk and d low: master transparent on db, slave closed on net5
+FLOP_IDLE = {"net5": 0, "net1": 1, "net2": 1, "net12": 0, "net3": 0, "db": 1, "net6": 1, "net4": 0, "net7": 1, "net8": 0, "net9": 0,
+             "net10": 0, "net11": 0, "clkneg": 1, "clkpos": 0}
 
 
 def latch_ic(prefix="xmacro.xblocks."):
@@ -88,13 +97,13 @@ def match_latch_ic(rows):
 
 # the operating point comes from a transient with every latch started by .ic, for 400 ns so that vbp settles on its
 # decoupling. On the macro, direct and gmin stepping never converged and source stepping cost about 6,000 Newton
-# iterations against 600 at 4 ns steps. The word bench tries source stepping first, which failed in 4 of 40 mismatch
-# samples at slow_cold, and 4 ns steps failed in one sample at typ, so its transient takes 1 ns steps. Gear, because
+# iterations against 600 at 4 ns steps. The word bench takes 1 ns steps, since 4 ns steps failed in one sample at
+# typ; source stepping there took four minutes once the loaded rows and the charge probe were in. Gear, because
 # trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3 saves a fifth of the transient's
 # iterations.
 OPTIONS = ".option method=gear reltol=2e-3"
 OPERATING_POINT = "optran 0 0 0 4n 400n 0"
-WORD_OPERATING_POINT = "optran 0 0 1 1n 400n 0"
+WORD_OPERATING_POINT = "optran 0 0 0 4n 400n 0"
 
 
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
@@ -133,6 +142,8 @@ def array_deck():
 WORD = 0xA5C3
 IDLE_GAP = 2
 SEARCH_LINE_DELAY = 0.3e-9
+CHARGE_RAMP = 4e-9
+CHARGE_RAMP_TO = 0.7
 
 
 def word_cycles():
@@ -141,60 +152,75 @@ def word_cycles():
     cycles += [Cycle("idle", note="idle") for _ in range(IDLE_GAP)]
     cycles += [Cycle("search", key=WORD ^ 1 << 7, care=table.FULL, note="one-bit mismatch at bit 7 after an idle gap")]
     cycles += [Cycle("search", key=WORD, care=table.FULL, note="match after a mismatch")]
+    cycles += [Cycle("search", key=0, care=0, note="fully masked key, every row matches")]
     return cycles
 
 
-LOAD_SOURCE = """* copies of a row's source path, standing for the 15 rows that this bench leaves out
-.subckt row_source_load vbp evalb mloff vdd vddc vss
-xswitch top enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsource ml vbp top vdd sg13_lv_pmos w=3u l=0.5u ng=3 m=1
-xreset ml evalb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xnorpa norm evalb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xnorpb en mloff norm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xnorna en evalb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xnornb en mloff vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xenbp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xtop ml vdd mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-xbottom mid vddc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-cline ml vss 30f
-.ends"""
+def stored_pins(entry):
+    s1 = " ".join("vddc" if entry.care >> bit & entry.data >> bit & 1 else "0" for bit in range(BITS))
+    s0 = " ".join("vddc" if entry.care >> bit & ~entry.data >> bit & 1 else "0" for bit in range(BITS))
+    return s1, s0
+
+
+def charge_probe():
+    """A spare row on the word's search pattern, its source off and its reset open, whose line a source ramps twice:
+    with every search line low (the fixed load) and with the word's key (every care bit's stack riding on the line)."""
+    lines = ["* charge probe: a row whose match line is ramped, first with every search line low, then with the word's key"]
+    masked, keyed = (0.5e-9, 0.5e-9 + CHARGE_RAMP), (1.0e-9 + CHARGE_RAMP, 1.0e-9 + 2 * CHARGE_RAMP)
+    lines.append(f"vramp qml 0 pwl(0 0 {masked[0] * 1e9:.3f}n 0 {masked[1] * 1e9:.3f}n {CHARGE_RAMP_TO} {masked[1] * 1e9 + 0.1:.3f}n 0 "
+                 f"{keyed[0] * 1e9:.3f}n 0 {keyed[1] * 1e9:.3f}n {CHARGE_RAMP_TO} {keyed[1] * 1e9 + 0.1:.3f}n 0)")
+    change = (masked[1] + keyed[0]) / 2
+    for bit in range(BITS):
+        for name, level in ((f"qsl{bit}", WORD >> bit & 1), (f"qslb{bit}", 1 - (WORD >> bit & 1))):
+            line = stimulus.Pin(name)
+            line.set(change, level)
+            lines.append(line.source())
+    search = " ".join([f"qsl{bit}" for bit in range(BITS)] + [f"qslb{bit}" for bit in range(BITS)])
+    s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
+    lines += [f"xprobe qml qmatch qhit {search} {s1} {s0} vdd 0 vdd vdd 0 match_row", "xprobewire qml 0 ml_wire"]
+    return lines, masked, keyed
 
 
 def word_deck():
     cycles = word_cycles()
     tend = probe_start(cycles) + RAMP + 1e-9
-    lines = ["* haaf-match word bench: one word, its dummy and sensing, with the full load on vbp",
+    lines = ["* haaf-match word bench: one word, its dummy and sensing, fifteen loaded rows on vbp and the search lines",
              ".include ../spice/wires.spice"] + [f".include ../netlist/{leaf}.spice" for leaf in ["tcam_cmp", "match_row", "ml_delay", "ml_bias", "ctrl"]]
     lines += ["", "* defaults for a run by hand; the corner's values come later and win", ".param vdd=1.2 vddc=0.8", "",
               "vddc vddc 0 {vddc}", "vdd vdd 0 {vdd}", "vword vdd_word 0 {vdd}", "vdummy vdd_dummy 0 {vdd}", "vbias vdd_bias 0 {vdd}", ""]
     named = stimulus.pins(cycles, garbage(SEED))
     lines += ["* clock and operation through 500 ohm"] + [named[name].source() for name in ("clk", "search")]
     lines += ["", "* search lines from the bench, switching before eval as the drivers would",
-              "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb eval evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
+              "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
     lines += [f"c{name} {name} 0 40f" for name in ("men", "menb", "lp", "lpb")]
+    lines += [f"x{net}wire {net} 0 control_wire" for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "vbp", "men", "menb", "lp", "lpb")]
     for bit in range(BITS):
-        for name, level_of in ((f"sl{bit}", lambda key: key >> bit & 1), (f"slb{bit}", lambda key: 1 - (key >> bit & 1))):
+        for name, level_of in ((f"sl{bit}", lambda cycle: cycle.care >> bit & cycle.key >> bit & 1),
+                               (f"slb{bit}", lambda cycle: cycle.care >> bit & ~cycle.key >> bit & 1)):
             line = stimulus.Pin(name)
             for index, cycle in enumerate(cycles):
                 if cycle.op == "search":
-                    line.set(stimulus.edge(index) + SEARCH_LINE_DELAY, level_of(cycle.key))
+                    line.set(stimulus.edge(index) + SEARCH_LINE_DELAY, level_of(cycle))
             lines.append(line.source())
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
-        lines.append(f"csl{bit} sl{bit} 0 4.5f")
-        lines.append(f"cslb{bit} slb{bit} 0 4.5f")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
-    s1 = " ".join("vddc" if WORD >> bit & 1 else "0" for bit in range(BITS))
-    s0 = " ".join("0" if WORD >> bit & 1 else "vddc" for bit in range(BITS))
+    s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
     lines += ["", "* the word, its dummy, bias and delay element",
               f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd_word 0 match_row", "xwordwire ml 0 ml_wire", "cmatch match 0 5f",
               f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd_dummy 0 match_row", "xdummywire dml 0 ml_wire",
-              "xdelay dhit mloff vdd 0 ml_delay", "xbias vbp vdd_bias vddc 0 ml_bias", ""]
-    lines += LOAD_SOURCE.split("\n")
-    lines += [f"xload{index} vbp evalb mloff vdd vddc 0 row_source_load" for index in range(15)]
+              "xdelay dhit evalb mloff vdd 0 ml_delay", "xbias vbp vdd_bias vddc 0 ml_bias"]
+    lines += ["", "* the other fifteen rows, holding the array bench's table"]
+    rows = table.entries()
+    for row in range(1, ROWS):
+        s1, s0 = stored_pins(rows[row])
+        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp evalb mloff vdd 0 match_row")
+        lines.append(f"xloadwire{row} lml{row} 0 ml_wire")
+    probe_lines, _, _ = charge_probe()
+    lines += [""] + probe_lines
     lines += [""] + probe(["ml"], probe_start(cycles))
-    lines += control_ic("") + [match_latch_ic(["xword", "xdummy"])]
-    saved = ["v(clk)", "v(eval)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vdummy)", "i(vbias)", "v(force)", "v(xword.sense)"]
+    lines += control_ic("") + [match_latch_ic(["xword", "xdummy", "xprobe"] + [f"xload{row}" for row in range(1, ROWS)])]
+    saved = ["v(clk)", "v(evalb)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vbias)", "v(force)", "v(xword.sense)",
+             "v(qml)", "i(vramp)"]
     lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", WORD_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
     return lines

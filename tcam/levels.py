@@ -46,12 +46,17 @@ def macro_ports(supplies=("vdd_pin",), storage="vddc_pin"):
             + bus("match", ROWS) + bus("rdata") + bus("rcare") + list(supplies) + [storage, "vss"])
 
 
+# nets that run the length of the array or its periphery
+CONTROL_NETS = ["evalb", "mloff", "vbp", "lp", "lpb", "men", "menb", "wlen", "preb", "ren", "renb", "wen"]
+
+
 def blocks():
     """The macro with each group of blocks on its own periphery supply, so that a bench can weigh their energy apart."""
     lines = [".subckt tcam_blocks " + " ".join(macro_ports(SUPPLIES, "vddc_cells")), "", "* control"]
-    lines.append("xctrl clk search write read mloff addr0 addr1 addr2 addr3 men menb lp lpb eval evalb wlen preb wen ren renb "
+    lines.append("xctrl clk search write read mloff addr0 addr1 addr2 addr3 men menb lp lpb evalb wlen preb wen ren renb "
                  "at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd_control vss ctrl")
-    lines.append("xdelay dhit mloff vdd_control vss ml_delay")
+    lines.append("xdelay dhit evalb mloff vdd_control vss ml_delay")
+    lines += [f"x{net}wire {net} vss control_wire" for net in CONTROL_NETS]
     lines.append("xbias vbp vdd_bias vddc_cells vss ml_bias")
     lines += ["", "* search lines"]
     for column in range(BITS):

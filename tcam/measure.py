@@ -151,41 +151,57 @@ def array_figures(waves, cycles, entries, vdd):
     return figures, results
 
 
-def word_figures(waves, cycles, word, vdd):
+def ramp_charge(time, volts, current, start, stop, level):
+    """Charge that a ramp source delivered from start until its voltage reached level."""
+    inside = (time >= start) & (time <= stop)
+    reached = crossings(time[inside], volts[inside], level, +1)
+    if reached.size == 0:
+        raise BadRun(f"the charge ramp from {start * 1e9:.2f} ns never reached {level:.3f} V")
+    upto = inside & (time <= reached[0])
+    return float(np.trapezoid(current[upto], time[upto]))
+
+
+def word_figures(waves, cycles, word, vdd, charge_ramps=None):
     time = column(waves, "time")
     half = vdd / 2
     window = probe_window(waves, cycles)
     vth = threshold(column(waves, "v(force)")[window], column(waves, "v(xword.sense)")[window], half)
     mloff = column(waves, "v(mloff)")
     mloff_rise, mloff_fall = crossings(time, mloff, half, +1), crossings(time, mloff, half, -1)
-    eval_rise = crossings(time, column(waves, "v(eval)"), half, +1)
-    line, dummy, bias = column(waves, "v(ml)"), column(waves, "v(dml)"), column(waves, "v(vbp)")
-    word_current, dummy_current, bias_current = (-column(waves, f"i({name})") for name in ("vword", "vdummy", "vbias"))
-    dummy_crossing = crossings(time, dummy, vth, +1)
+    eval_rise = crossings(time, column(waves, "v(evalb)"), half, -1)
+    line, bias = column(waves, "v(ml)"), column(waves, "v(vbp)")
+    word_current, bias_current = (-column(waves, f"i({name})") for name in ("vword", "vbias"))
+
+    searches = [(index, cycle) for index, cycle in enumerate(cycles) if cycle.op == "search"]
+    early = eval_rise[eval_rise < stimulus.edge(0)]
+    if early.size:
+        raise BadRun(f"eval rose at {early[0] * 1e9:.2f} ns, before the first clock edge")
+    pulses = eval_rise[eval_rise < stimulus.edge(len(cycles))]
+    if len(pulses) != len(searches):
+        raise BadRun(f"{len(pulses)} eval pulses for {len(searches)} searches")
 
     # a search held off past its own cycle slips into the next one, so each search takes the next eval pulse in turn
-    searches = [(index, cycle) for index, cycle in enumerate(cycles) if cycle.op == "search"]
-    pulses = eval_rise[(eval_rise > stimulus.edge(0)) & (eval_rise < stimulus.edge(len(cycles)))]
-    margins, spans, late, charges, steps, sources = [], [], 0, [], [], []
+    margins, spans, slacks, late, steps, sources, matched_steps = [], [], [], 0, [], [], []
     for (index, cycle), began in zip(searches, pulses):
         closing = first_after(mloff_rise, began)
         if closing is None:
             raise BadRun(f"the eval pulse at {began * 1e9:.2f} ns has no mloff rise after it")
+        matching = (cycle.key ^ word) & cycle.care == 0
         level = value_at(time, line, closing)
-        margins.append(level - vth if cycle.key == word else vth - level)
+        margins.append(level - vth if matching else vth - level)
         ended = first_after(mloff_fall, closing)
-        if ended is None or ended >= stimulus.edge(index + 1):
+        if ended is None:
+            raise BadRun(f"mloff rose at {closing * 1e9:.2f} ns and never fell")
+        slacks.append(stimulus.edge(index + 1) - ended)
+        if ended >= stimulus.edge(index + 1):
             late += 1
-        spans.append((ended if ended is not None else time[-1]) - began)
-        crossed = first_after(dummy_crossing, began, closing)
-        if crossed is not None:
-            inside = (time >= began) & (time <= crossed)
-            charges.append(np.trapezoid(dummy_current[inside], time[inside]))
-        steps.append(largest_excursion(time, bias, began - 0.05e-9, closing))
-        if cycle.key != word:
+        spans.append(ended - began)
+        step = largest_excursion(time, bias, began - 0.05e-9, closing)
+        steps.append(step)
+        if cycle.care == 0:
+            matched_steps.append(step)
+        if not matching:
             sources.append(value_at(time, word_current, closing - 0.05e-9))
-    if not margins:
-        raise BadRun("no search of the word bench had an eval pulse")
     quiet = np.zeros_like(time, dtype=bool)
     for index, cycle in enumerate(cycles):
         if cycle.op == "idle":
@@ -193,20 +209,26 @@ def word_figures(waves, cycles, word, vdd):
     if not quiet.any():
         raise BadRun("the word bench has no idle cycle to take the bias current from")
     idle = float(np.mean(bias_current[quiet]))
-    return {
+    figures = {
         "margin_mv": min(margins) * 1e3,
         "margin_match_mv": margins[0] * 1e3,
         "threshold_mv": vth * 1e3,
         "eval_to_mloff_ns": max(spans) * 1e9,
         "late_searches": late,
-        "eval_pulses": len(pulses),
-        "searches": len(searches),
-        "dummy_charge_fc": float(np.mean(charges)) * 1e15 if charges else math.nan,
+        "cycle_slack_ns": min(slacks) * 1e9,
         "vbp_step_mv": max(steps) * 1e3,
+        "vbp_step_match_mv": max(matched_steps) * 1e3 if matched_steps else math.nan,
         "bias_ua": idle * 1e6,
         "source_ua": float(np.mean(sources)) * 1e6 if sources else math.nan,
         "source_to_stack": float(np.mean(sources)) / idle if sources and idle > 0 else math.nan,
     }
+    if charge_ramps:
+        masked, keyed = charge_ramps
+        volts, current = column(waves, "v(qml)"), -column(waves, "i(vramp)")
+        fixed = ramp_charge(time, volts, current, *masked, vth)
+        race = ramp_charge(time, volts, current, *keyed, vth)
+        figures.update({"race_charge_fc": race * 1e15, "fixed_charge_fc": fixed * 1e15, "stack_charge_fc": (race - fixed) * 1e15})
+    return figures
 
 
 def readback_figures(waves, cycles, vdd):

@@ -17,7 +17,8 @@ def array(folder, vdd):
 
 
 def word(folder, vdd):
-    return measure.word_figures(measure.read_waves(folder / "word.txt"), decks.word_cycles(), decks.WORD, vdd)
+    _, masked, keyed = decks.charge_probe()
+    return measure.word_figures(measure.read_waves(folder / "word.txt"), decks.word_cycles(), decks.WORD, vdd, (masked, keyed))
 
 
 def readback(folder, vdd):

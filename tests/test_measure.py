@@ -172,29 +172,33 @@ def test_readback_counts_each_wrong_bit():
         measure.readback_figures(waves, [Cycle("read", addr=4)], VDD)
 
 
-def word_run(match_level, mismatch_level, late_index=None):
+def word_run(match_level, mismatch_level, late_index=None, skipped_index=None, early=False):
     from tcam import decks
     cycles = decks.word_cycles()
     ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
     time = np.arange(0, ramp_start + 12.5e-9, 5e-12)
-    eval_moments, eval_levels, mloff_moments, mloff_levels = [], [], [], []
+    evalb_moments, evalb_levels, mloff_moments, mloff_levels = [], [], [], []
+    if early:
+        evalb_moments += [1.0e-9, 1.5e-9]
+        evalb_levels += [0.0, VDD]
     line = np.zeros_like(time)
     for index, cycle in enumerate(cycles):
-        if cycle.op != "search":
+        if cycle.op != "search" or index == skipped_index:
             continue
         start = stimulus.edge(index)
         fall = 2.0e-9 if index != late_index else 5.5e-9
-        eval_moments += [start + 0.5e-9, start + 1.6e-9]
-        eval_levels += [VDD, 0.0]
+        evalb_moments += [start + 0.5e-9, start + 1.6e-9]
+        evalb_levels += [0.0, VDD]
         mloff_moments += [start + 1.5e-9, start + fall]
         mloff_levels += [VDD, 0.0]
-        level = match_level if cycle.key == decks.WORD else mismatch_level
+        level = match_level if (cycle.key ^ decks.WORD) & cycle.care == 0 else mismatch_level
         line = np.where((time > start + 1.2e-9) & (time < start + 1.8e-9), level, line)
     force = np.where(time < ramp_start, 0.3, 0.3 + 0.033e9 * (time - ramp_start))
+    evalb = VDD - ramp_signal(time, evalb_moments, [VDD - level for level in evalb_levels])
     return cycles, {
-        "time": time, "v(eval)": ramp_signal(time, eval_moments, eval_levels), "v(mloff)": ramp_signal(time, mloff_moments, mloff_levels),
-        "v(ml)": line, "v(dml)": line, "v(vbp)": np.full_like(time, 0.4), "i(vword)": np.full_like(time, -30e-6),
-        "i(vdummy)": np.full_like(time, -30e-6), "i(vbias)": np.full_like(time, -50e-6), "v(force)": force,
+        "time": time, "v(evalb)": evalb, "v(mloff)": ramp_signal(time, mloff_moments, mloff_levels),
+        "v(ml)": line, "v(vbp)": np.full_like(time, 0.4), "i(vword)": np.full_like(time, -30e-6),
+        "i(vbias)": np.full_like(time, -50e-6), "v(force)": force,
         "v(xword.sense)": VDD - VDD / (1 + np.exp(-(force - 0.5) / 0.005)),
     }
 
@@ -206,15 +210,39 @@ def test_word_margin_takes_the_worse_side(match_level, mismatch_level, worst):
     figures = measure.word_figures(waves, cycles, decks.WORD, VDD)
     assert figures["margin_mv"] == pytest.approx(worst, abs=3)
     assert figures["threshold_mv"] == pytest.approx(500, abs=3)
-    assert figures["eval_pulses"] == figures["searches"] == 19
     assert figures["late_searches"] == 0
+    assert figures["cycle_slack_ns"] == pytest.approx(2.975, abs=0.01)
     assert figures["source_to_stack"] == pytest.approx(0.6, rel=0.01)
 
 
 def test_word_counts_a_search_whose_mloff_ends_in_the_next_cycle():
     from tcam import decks
     cycles, waves = word_run(0.8, 0.2, late_index=3)
-    assert measure.word_figures(waves, cycles, decks.WORD, VDD)["late_searches"] == 1
+    figures = measure.word_figures(waves, cycles, decks.WORD, VDD)
+    assert figures["late_searches"] == 1
+    assert figures["cycle_slack_ns"] == pytest.approx(-0.525, abs=0.01)
+
+
+@pytest.mark.parametrize("case", [{"skipped_index": 5}, {"early": True}])
+def test_word_refuses_a_lost_or_early_eval_pulse(case):
+    from tcam import decks
+    cycles, waves = word_run(0.8, 0.2, **case)
+    with pytest.raises(measure.BadRun):
+        measure.word_figures(waves, cycles, decks.WORD, VDD)
+
+
+def test_word_charge_is_the_ramp_current_up_to_threshold():
+    from tcam import decks
+    cycles, waves = word_run(0.8, 0.2)
+    time = waves["time"]
+    # 20 fF ramped at 0.2 V/ns from 1 ns, then 45 fF from 6 ns: 10 fC and 22.5 fC at the 0.5 V threshold
+    volts = np.where(time < 1e-9, 0.0, np.where(time < 5e-9, 0.2e9 * (time - 1e-9), np.where(time < 6e-9, 0.0, 0.2e9 * (time - 6e-9))))
+    current = np.where((time > 1e-9) & (time < 5e-9), 20e-15 * 0.2e9, np.where(time > 6e-9, 45e-15 * 0.2e9, 0.0))
+    waves["v(qml)"], waves["i(vramp)"] = np.minimum(volts, 0.8), -current
+    figures = measure.word_figures(waves, cycles, decks.WORD, VDD, ((1e-9, 5e-9), (6e-9, 10e-9)))
+    assert figures["fixed_charge_fc"] == pytest.approx(10, rel=0.01)
+    assert figures["race_charge_fc"] == pytest.approx(22.5, rel=0.01)
+    assert figures["stack_charge_fc"] == pytest.approx(12.5, rel=0.02)
 
 
 @pytest.mark.parametrize("dips", [(0.012, 0.004, 0.002), (0.002, 0.004, 0.012)])
