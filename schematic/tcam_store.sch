@@ -12,8 +12,9 @@ C {iopin.sym} -120 90 0 0 {name=p4 lab=bl0b}
 C {ipin.sym} -120 120 0 0 {name=p5 lab=wl}
 C {iopin.sym} -120 150 0 0 {name=p6 lab=s1}
 C {iopin.sym} -120 180 0 0 {name=p7 lab=s0}
-C {iopin.sym} -120 210 0 0 {name=p8 lab=vddc}
-C {iopin.sym} -120 240 0 0 {name=p9 lab=vss}
+C {iopin.sym} -120 210 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -120 240 0 0 {name=p9 lab=vddc}
+C {iopin.sym} -120 270 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 70 100 0 0 {name=MU1
 w=0.15u
 l=0.13u
@@ -23,7 +24,7 @@ model=sg13_lv_pmos}
 C {lab_pin.sym} 90 130 0 1 {name=l_MU1_D lab=s1}
 C {lab_pin.sym} 50 100 0 0 {name=l_MU1_G lab=s1b}
 C {lab_pin.sym} 90 70 0 1 {name=l_MU1_S lab=vddc}
-C {lab_pin.sym} 90 100 0 1 {name=l_MU1_B lab=vddc}
+C {lab_pin.sym} 90 100 0 1 {name=l_MU1_B lab=vdd}
 T {minimum, weakest against access for write} 47.5 140.5 0 0 0.25 0.25 {}
 T {cell 1} 47.5 17.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 410 100 0 0 {name=MU1B
@@ -35,7 +36,7 @@ model=sg13_lv_pmos}
 C {lab_pin.sym} 430 130 0 1 {name=l_MU1B_D lab=s1b}
 C {lab_pin.sym} 390 100 0 0 {name=l_MU1B_G lab=s1}
 C {lab_pin.sym} 430 70 0 1 {name=l_MU1B_S lab=vddc}
-C {lab_pin.sym} 430 100 0 1 {name=l_MU1B_B lab=vddc}
+C {lab_pin.sym} 430 100 0 1 {name=l_MU1B_B lab=vdd}
 T {minimum, weakest against access for write} 387.5 140.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=MD1
 w=1.5u
@@ -90,9 +91,10 @@ model=sg13_lv_pmos}
 C {lab_pin.sym} 780 340 0 1 {name=l_MU0_D lab=s0}
 C {lab_pin.sym} 740 310 0 0 {name=l_MU0_G lab=s0b}
 C {lab_pin.sym} 780 280 0 1 {name=l_MU0_S lab=vddc}
-C {lab_pin.sym} 780 310 0 1 {name=l_MU0_B lab=vddc}
+C {lab_pin.sym} 780 310 0 1 {name=l_MU0_B lab=vdd}
 T {minimum, weakest against access for write} 737.5 350.5 0 0 0.25 0.25 {}
 T {cell 0} 737.5 227.5 0 0 0.4 0.4 {}
+T {pmos n-wells on vdd, 0.4 v of reverse body bias at 0.8 v storage} 37.5 567.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 310 0 0 {name=MU0B
 w=0.15u
 l=0.13u
@@ -102,7 +104,7 @@ model=sg13_lv_pmos}
 C {lab_pin.sym} 1120 340 0 1 {name=l_MU0B_D lab=s0b}
 C {lab_pin.sym} 1080 310 0 0 {name=l_MU0B_G lab=s0}
 C {lab_pin.sym} 1120 280 0 1 {name=l_MU0B_S lab=vddc}
-C {lab_pin.sym} 1120 310 0 1 {name=l_MU0B_B lab=vddc}
+C {lab_pin.sym} 1120 310 0 1 {name=l_MU0B_B lab=vdd}
 T {minimum, weakest against access for write} 1077.5 350.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 70 470 0 0 {name=MD0
 w=1.5u

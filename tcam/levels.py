@@ -22,7 +22,7 @@ def array():
     lines = [".subckt tcam_array " + " ".join(array_ports()), "", "* storage"]
     for row in range(ROWS):
         for column in range(BITS):
-            lines.append(f"xstore{row}_{column} {' '.join(column_nets(column))} wl{row} s1_{row}_{column} s0_{row}_{column} vddc_cells vss tcam_store")
+            lines.append(f"xstore{row}_{column} {' '.join(column_nets(column))} wl{row} s1_{row}_{column} s0_{row}_{column} vdd_rows vddc_cells vss tcam_store")
     lines += ["", "* match rows"]
     search = " ".join(bus("sl") + bus("slb"))
     for row in range(ROWS):
