@@ -231,25 +231,32 @@ def readback_deck():
     return lines
 
 
+def idle_power(level, start, stop):
+    window = f"from={start * 1e9:.3f}n to={stop * 1e9:.3f}n"
+    return [f"meas tran idle_{level} avg i(vddc) {window}", f"meas tran storage_{level} avg v(vddc_supply) {window}",
+            f"meas tran periphery_idle_{level} avg i(vdd) {window}", f"meas tran periphery_{level} avg v(vdd_supply) {window}",
+            f"let power_{level} = -idle_{level} * storage_{level}",
+            f"let power_total_{level} = power_{level} - periphery_idle_{level} * periphery_{level}"]
+
+
 def leakage_deck():
-    """The macro idle with a written table, first at the corner's storage supply and then at 1.2 V."""
+    """The macro idle with a written table, first at the corner's storage supply and then at 1.2 V. Beside the storage
+    figures, the total idle power from both supplies, so that a cut in storage power cannot hide a rise on vdd."""
     cycles = [Cycle("idle")] * 2
     tend = stimulus.edge(len(cycles))
     rows = table.entries()
+    kept = ("power_low", "power_total_low")
     lines = head("* haaf-match leakage bench: idle storage current at two storage supplies", tend)
     lines += ["", "* inputs through 500 ohm, all low"] + sources([Cycle("idle")], SEED + 2) + [""] + macro_instance()
     lines += ["", "* the searched table"]
     lines += storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))
     lines += control_ic() + latch_ic()
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save i(vddc) v(vddc_supply)", "run",
-              f"meas tran idle_low avg i(vddc) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              f"meas tran storage_low avg v(vddc_supply) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              "let power_low = -idle_low * storage_low", "* reset starts a new plot, so the first figure is kept as a variable",
-              'set power_low = "$&power_low"', "alterparam vddc = 1.2", "reset", OPERATING_POINT, "run",
-              f"meas tran idle_high avg i(vddc) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              f"meas tran storage_high avg v(vddc_supply) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              "let power_high = -idle_high * storage_high", "let power_low = $power_low", "let ratio = power_low / power_high",
-              "print power_low power_high ratio", ".endc", ".end"]
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save i(vddc) i(vdd) v(vddc_supply) v(vdd_supply)", "run"]
+    lines += idle_power("low", tend * 0.5, tend)
+    lines += ["* reset starts a new plot, so the first figures are kept as variables"] + [f'set {name} = "$&{name}"' for name in kept]
+    lines += ["alterparam vddc = 1.2", "reset", OPERATING_POINT, "run"] + idle_power("high", tend * 0.5, tend)
+    lines += [f"let {name} = ${name}" for name in kept]
+    lines += ["let ratio = power_low / power_high", "print power_low power_high ratio power_total_low power_total_high", ".endc", ".end"]
     return lines
 
 
