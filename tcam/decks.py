@@ -200,30 +200,43 @@ def word_deck():
     return lines
 
 
-READ_ROWS = (5, 10)
+READ_ROWS = (5, 10, 15)
 PATTERN = 0xC35A
 
 
+def readback_words():
+    """Row k holds code (column + k) mod 3 of 1, 0 and x in each column, so that every column reads all three codes
+    and both outputs of every column take both levels. An x bit carries the data bit of PATTERN, which the write must
+    ignore."""
+    words = []
+    for index in range(len(READ_ROWS)):
+        data = care = 0
+        for column in range(BITS):
+            code = (column + index) % 3
+            if code < 2:
+                care |= 1 << column
+            if code == 0 or code == 2 and PATTERN >> column & 1:
+                data |= 1 << column
+        words.append((data, care))
+    return words
+
+
 def readback_cycles():
-    first, second = READ_ROWS
-    return [
-        Cycle("write", addr=first, wdata=PATTERN, wcare=table.FULL, note=f"write row {first}"),
-        Cycle("write", addr=second, wdata=~PATTERN & table.FULL, wcare=table.FULL, note=f"write row {second}"),
-        Cycle("read", addr=first, note=f"read row {first}"),
-        Cycle("read", addr=second, note=f"read row {second}"),
-        Cycle("idle", note="idle"),
-    ]
+    cycles = [Cycle("write", addr=row, wdata=data, wcare=care, note=f"write row {row}") for row, (data, care) in zip(READ_ROWS, readback_words())]
+    return cycles + [Cycle("read", addr=row, note=f"read row {row}") for row in READ_ROWS]
 
 
 def readback_deck():
-    """Both rows take complementary data in both cells; every other row starts with the data opposite to the first."""
+    """Each read row starts at full care with its written data inverted, so that every stored x is written over a
+    care code; every other row holds the first row's data inverted."""
     cycles = readback_cycles()
     tend = stimulus.edge(len(cycles)) + 0.5e-9
-    lines = head("* haaf-match readback bench: two writes and two reads at low storage supply", tend)
+    lines = head("* haaf-match readback bench: writes with mixed care and their reads at low storage supply", tend)
     lines += ["", "* inputs through 500 ohm"] + sources(cycles, SEED + 1) + [""] + macro_instance()
-    opposite = ~PATTERN & table.FULL
-    lines += ["", "* other rows hold the first row's data inverted"]
-    lines += storage_ic(lambda row, column: (opposite >> column & 1, 1 - (opposite >> column & 1)) if row not in READ_ROWS else (0, 0))
+    start = {cycle.addr: ~cycle.wdata & table.FULL for cycle in cycles if cycle.op == "write"}
+    other = start[READ_ROWS[0]]
+    lines += ["", "* read rows hold their data inverted, other rows the first row's"]
+    lines += storage_ic(lambda row, column: (start.get(row, other) >> column & 1, 1 - (start.get(row, other) >> column & 1)))
     lines += control_ic() + latch_ic()
     saved = ["v(clk)"] + [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(rcare{bit})" for bit in range(BITS)]
     lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",

@@ -172,6 +172,48 @@ def test_readback_counts_each_wrong_bit():
         measure.readback_figures(waves, [Cycle("read", addr=4)], VDD)
 
 
+def readback_waves(cycles, outputs):
+    """outputs[k] gives (data, care) of read k; each holds from its own clk rise until the next."""
+    time = np.arange(0, stimulus.edge(len(cycles) + 1), 10e-12)
+    waves = {"time": time}
+    reads = [index for index, cycle in enumerate(cycles) if cycle.op == "read"]
+    for bit in range(16):
+        for name, pick in (("rdata", 0), ("rcare", 1)):
+            level = np.zeros_like(time)
+            for index, value in zip(reads, outputs):
+                level = np.where(time >= stimulus.edge(index), VDD * (value[pick] >> bit & 1), level)
+            waves[f"v({name}{bit})"] = level
+    return waves
+
+
+def test_readback_checks_stored_x_on_both_outputs():
+    cycles = [Cycle("write", addr=2, wdata=0x0FF0, wcare=0x3C3C), Cycle("read", addr=2)]
+    right = (0x0FF0 & 0x3C3C, 0x3C3C)
+    assert measure.readback_figures(readback_waves(cycles, [right]), cycles, VDD) == {"errors": 0, "bits": 32}
+    care_stuck = readback_waves(cycles, [(right[0], 0xFFFF)])
+    assert measure.readback_figures(care_stuck, cycles, VDD)["errors"] == 8
+    data_of_x = readback_waves(cycles, [(0x0FF0, right[1])])
+    assert measure.readback_figures(data_of_x, cycles, VDD)["errors"] == 4
+
+
+def test_readback_stimulus_reads_every_code_in_every_column():
+    from tcam import decks
+    cycles = decks.readback_cycles()
+    written = {cycle.addr: (cycle.wdata, cycle.wcare) for cycle in cycles if cycle.op == "write"}
+    reads = [cycle.addr for cycle in cycles if cycle.op == "read"]
+    assert set(reads) <= set(written) and 2 * table.BITS * len(reads) >= 64
+    x_data = set()
+    for column in range(table.BITS):
+        codes = set()
+        for row in reads:
+            data, care = (word >> column & 1 for word in written[row])
+            codes.add(data if care else "x")
+            if not care:
+                x_data.add(data)
+        assert codes == {0, 1, "x"}
+    assert x_data == {0, 1}
+
+
 def word_run(match_level, mismatch_level, late_index=None):
     from tcam import decks
     cycles = decks.word_cycles()
