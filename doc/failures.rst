@@ -166,3 +166,22 @@ to 0.57 V over the corners), the read strobe ends at clk fall and precharge one 
 enable ends with the word line so that the write drivers do not follow data that changes at clk fall. The column
 bench then read every bit at all five corners, with the word line off 0.17 ns before clk fall at slow_cold, and
 the readback bench read 0 of 64 bits wrong at all five corners by ``signoff sim``.
+
+Storage pull-ups on the storage supply's wells
+----------------------------------------------
+
+The whole macro drew 0.32 uW from VDDC at 0.8 V and 0.78 uW at 1.2 V (typ, 85 C), a ratio of 0.407. Block runs at
+the same corner split one tcam_store's 1.50 nA (2.12 nA at 1.2 V) into its two off pull-downs, 0.45 nA each (0.59),
+the two access devices on the low side of each cell, 0.27 nA each (0.36) from the precharged bit lines, the two off
+pull-ups, 31 pA each (41), and about 13 pA of gate leakage (140). Junction leakage stays under 1 pA. Each column
+adds 0.87 nA (1.44), 0.81 nA (1.07) of it through the four write-driver pull-downs on the precharged bit lines, and
+each word-line pull-up leaks 46 pA at 0.8 V against 4.93 nA at 1.2 V, where its gate at VDD no longer sits above its
+source. The pull-downs and access devices hold the read and the write at minimum length, so the pull-ups were the
+path left to cut. Their n-wells now sit on VDD, 0.4 V above their sources at 0.8 V storage, which cuts an off
+pull-up to 5.4 pA and leaves the 1.2 V figures alone. The leakage bench by ``signoff sim`` at typ and 85 C then gave
+0.308 uW against 0.782 uW, a ratio of 0.393, with 54.5 uW and 63.2 uW from both supplies, nearly all of it the bias
+replica's 45 to 52 uA on VDD. In butterfly runs by hand the cell's read margin fell by 8 to 19 mV over the five
+corners (110 mV at fs_hot) and its write trip rose by 14 to 29 mV, and the readback bench read 96 of 96 bits right
+at typ, slow_cold and fs_hot. VDD must not drop below VDDC by a diode drop, at power-up included, or the pull-up
+sources forward-bias into their wells, and the drawn cells need their wells apart from the VDDC wells of the
+precharge, write and word-line pull-ups.
