@@ -226,30 +226,43 @@ def word_deck():
     return lines
 
 
-READ_ROWS = (5, 10)
+READ_ROWS = (5, 10, 15)
 PATTERN = 0xC35A
 
 
+def readback_words():
+    """Row k holds code (column + k) mod 3 of 1, 0 and x in each column, so that every column reads all three codes
+    and both outputs of every column take both levels. An x bit carries the data bit of PATTERN, which the write must
+    ignore."""
+    words = []
+    for index in range(len(READ_ROWS)):
+        data = care = 0
+        for column in range(BITS):
+            code = (column + index) % 3
+            if code < 2:
+                care |= 1 << column
+            if code == 0 or code == 2 and PATTERN >> column & 1:
+                data |= 1 << column
+        words.append((data, care))
+    return words
+
+
 def readback_cycles():
-    first, second = READ_ROWS
-    return [
-        Cycle("write", addr=first, wdata=PATTERN, wcare=table.FULL, note=f"write row {first}"),
-        Cycle("write", addr=second, wdata=~PATTERN & table.FULL, wcare=table.FULL, note=f"write row {second}"),
-        Cycle("read", addr=first, note=f"read row {first}"),
-        Cycle("read", addr=second, note=f"read row {second}"),
-        Cycle("idle", note="idle"),
-    ]
+    cycles = [Cycle("write", addr=row, wdata=data, wcare=care, note=f"write row {row}") for row, (data, care) in zip(READ_ROWS, readback_words())]
+    return cycles + [Cycle("read", addr=row, note=f"read row {row}") for row in READ_ROWS]
 
 
 def readback_deck():
-    """Both rows take complementary data in both cells; every other row starts with the data opposite to the first."""
+    """Each read row starts at full care with its written data inverted, so that every stored x is written over a
+    care code; every other row holds the first row's data inverted."""
     cycles = readback_cycles()
     tend = stimulus.edge(len(cycles)) + 0.5e-9
-    lines = head("* haaf-match readback bench: two writes and two reads at low storage supply", tend)
+    lines = head("* haaf-match readback bench: writes with mixed care and their reads at low storage supply", tend)
     lines += ["", "* inputs through 500 ohm"] + sources(cycles, SEED + 1) + [""] + macro_instance()
-    opposite = ~PATTERN & table.FULL
-    lines += ["", "* other rows hold the first row's data inverted"]
-    lines += storage_ic(lambda row, column: (opposite >> column & 1, 1 - (opposite >> column & 1)) if row not in READ_ROWS else (0, 0))
+    start = {cycle.addr: ~cycle.wdata & table.FULL for cycle in cycles if cycle.op == "write"}
+    other = start[READ_ROWS[0]]
+    lines += ["", "* read rows hold their data inverted, other rows the first row's"]
+    lines += storage_ic(lambda row, column: (start.get(row, other) >> column & 1, 1 - (start.get(row, other) >> column & 1)))
     lines += control_ic() + latch_ic()
     saved = ["v(clk)"] + [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(rcare{bit})" for bit in range(BITS)]
     lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
@@ -257,25 +270,32 @@ def readback_deck():
     return lines
 
 
+def idle_power(level, start, stop):
+    window = f"from={start * 1e9:.3f}n to={stop * 1e9:.3f}n"
+    return [f"meas tran idle_{level} avg i(vddc) {window}", f"meas tran storage_{level} avg v(vddc_supply) {window}",
+            f"meas tran periphery_idle_{level} avg i(vdd) {window}", f"meas tran periphery_{level} avg v(vdd_supply) {window}",
+            f"let power_{level} = -idle_{level} * storage_{level}",
+            f"let power_total_{level} = power_{level} - periphery_idle_{level} * periphery_{level}"]
+
+
 def leakage_deck():
-    """The macro idle with a written table, first at the corner's storage supply and then at 1.2 V."""
+    """The macro idle with a written table, first at the corner's storage supply and then at 1.2 V. Beside the storage
+    figures, the total idle power from both supplies, so that a cut in storage power cannot hide a rise on vdd."""
     cycles = [Cycle("idle")] * 2
     tend = stimulus.edge(len(cycles))
     rows = table.entries()
+    kept = ("power_low", "power_total_low")
     lines = head("* haaf-match leakage bench: idle storage current at two storage supplies", tend)
     lines += ["", "* inputs through 500 ohm, all low"] + sources([Cycle("idle")], SEED + 2) + [""] + macro_instance()
     lines += ["", "* the searched table"]
     lines += storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))
     lines += control_ic() + latch_ic()
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save i(vddc) v(vddc_supply)", "run",
-              f"meas tran idle_low avg i(vddc) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              f"meas tran storage_low avg v(vddc_supply) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              "let power_low = -idle_low * storage_low", "* reset starts a new plot, so the first figure is kept as a variable",
-              'set power_low = "$&power_low"', "alterparam vddc = 1.2", "reset", OPERATING_POINT, "run",
-              f"meas tran idle_high avg i(vddc) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              f"meas tran storage_high avg v(vddc_supply) from={tend * 0.5e9:.3f}n to={tend * 1e9:.3f}n",
-              "let power_high = -idle_high * storage_high", "let power_low = $power_low", "let ratio = power_low / power_high",
-              "print power_low power_high ratio", ".endc", ".end"]
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save i(vddc) i(vdd) v(vddc_supply) v(vdd_supply)", "run"]
+    lines += idle_power("low", tend * 0.5, tend)
+    lines += ["* reset starts a new plot, so the first figures are kept as variables"] + [f'set {name} = "$&{name}"' for name in kept]
+    lines += ["alterparam vddc = 1.2", "reset", OPERATING_POINT, "run"] + idle_power("high", tend * 0.5, tend)
+    lines += [f"let {name} = ${name}" for name in kept]
+    lines += ["let ratio = power_low / power_high", "print power_low power_high ratio power_total_low power_total_high", ".endc", ".end"]
     return lines
 
 
