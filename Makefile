@@ -1,17 +1,30 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
 CONFIG := signoff/tcam.toml
+CORE := signoff/core.toml
 
 include netlists.mk
 
-.PHONY: all levels decks sim test signoff clean
+.PHONY: all levels decks layout picture sim test signoff clean
 
-all: netlists levels decks
+all: netlists levels decks layout
 
 levels: spice/tcam_array.spice spice/tcam_macro.spice
 
 spice/tcam_array.spice spice/tcam_macro.spice &: tcam/levels.py
 	$(PYTHON) -m tcam.levels spice
+
+# match_row and ml_delay in Magic, with their GDS
+layout: build/layout/match_row.mag build/layout/ml_delay.mag
+
+build/layout/match_row.mag build/layout/ml_delay.mag &: layout/core.tcl netlist/match_row.spice netlist/ml_delay.spice
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl \
+		< /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/match_row.gds doc/core_layout.png
 
 decks: tcam/decks.py tcam/stimulus.py tcam/table.py tcam/levels.py
 	$(PYTHON) -m tcam.decks benches
@@ -28,6 +41,7 @@ test:
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 clean: clean-netlists
 	rm -rf build
