@@ -1,10 +1,5 @@
 * estimated wire loads, kept out of the leaves so that a drawn leaf can drop them
 
-.subckt ml_wire ml vss
-* 60 um of metal 1 along the row
-cwire ml vss 10f
-.ends
-
 .subckt sl_wire sl slb bl1b bl0b vss
 * 70 um of metal 2 down 17 rows
 csl sl vss 15f

@@ -187,8 +187,8 @@ def word_deck():
     s1 = " ".join("vddc" if WORD >> bit & 1 else "0" for bit in range(BITS))
     s0 = " ".join("0" if WORD >> bit & 1 else "vddc" for bit in range(BITS))
     lines += ["", "* the word, its dummy, bias and delay element",
-              f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd_word 0 match_row", "xwordwire ml 0 ml_wire", "cmatch match 0 5f",
-              f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd_dummy 0 match_row", "xdummywire dml 0 ml_wire",
+              f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd_word 0 match_row", "cmatch match 0 5f",
+              f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd_dummy 0 match_row",
               "xdelay dhit mloff vdd 0 ml_delay", "xbias vbp vdd_bias vddc 0 ml_bias", ""]
     lines += LOAD_SOURCE.split("\n")
     lines += [f"xload{index} vbp evalb mloff vdd vddc 0 row_source_load" for index in range(15)]

@@ -28,10 +28,8 @@ def array():
     for row in range(ROWS):
         stored = " ".join([f"s1_{row}_{column}" for column in range(BITS)] + [f"s0_{row}_{column}" for column in range(BITS)])
         lines.append(f"xrow{row} ml{row} match{row} hit{row} {search} {stored} vbp evalb mloff vdd_rows vss match_row")
-        lines.append(f"xmlwire{row} ml{row} vss ml_wire")
     lines += ["", "* dummy row, every storage pin at vss (stored x)"]
     lines.append(f"xdummy dml dmatch dhit {search} {' '.join(['vss'] * 2 * BITS)} vbp evalb mloff vdd_rows vss match_row")
-    lines.append("xdmlwire dml vss ml_wire")
     lines.append(".ends")
     return lines
 

@@ -28,7 +28,7 @@ storage supply drops.
 
 ## Results
 
-Figures come from the transistor netlists of the schematics (no layout is drawn yet), simulated in ngspice by
+Figures come from the transistor netlists of the schematics, before the core was drawn, simulated in ngspice by
 `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN.
 A row whose limit is not met, or whose part is not built, stands in `signoff/pending`.
 
@@ -58,10 +58,31 @@ in control (0.20) and 0.27 pJ in the bias (0.12). The word-line drivers, the col
 no measurable energy in search cycles. From the storage supply the idle macro draws 0.32 uW at 0.8 V and 0.78 uW
 at 1.2 V (typ, 85 C).
 
+## Drawn core
+
+`layout/core.tcl` draws `match_row` and `ml_delay` in Magic from the size table at its top (`make layout` writes
+`build/layout/`). The sixteen compare stacks sit at 4.0 um a bit, one stack under each 2.0 um storage cell, with
+`sl`, `slb`, `s1` and `s0` as metal 2 pins over their stacks and the match line in metal 1 along the row. The
+periphery sits at the row's end, n-channel devices over the ground rail, p-channel devices under the supply rail and
+metal 2 tracks between them. Each sense device has a dummy gate on either side, tied to its rail, and both face the
+same way. The macro configuration simulates both cells as extracted, so the match lines carry no estimated wire.
+
+![match_row](doc/core_layout.png)
+
+`signoff run signoff/core.toml` on 2026-12-22 found no DRC violation in the kit's KLayout deck and an LVS match for
+both cells (87 and 8 devices), with 13.1 fF of wiring on the match line. The core bench (`benches/core.sp`) gives
+the core search delay below, against the specification's 3 ns. At slow_cold the search before the measured one
+runs past its 5 ns cycle, so the row stands in `signoff/pending`. The planted layout fault
+(`tests/faults/storage_pins_swapped.patch`, the storage pins of every bit exchanged) was caught by LVS in that run.
+
+| corner | typ | fast_hot | fs_hot | slow_cold | sf_cold |
+|---|---|---|---|---|---|
+| core.delay_ns, extracted | 2.04 | 1.31 | 2.52 | 4.98 | 2.03 |
+
 ## Sign-off and set-up
 
 The project is judged by `signoff`, the machine's sign-off command, which the project needs as a tool alongside
-ngspice 45, xschem 3.4.7, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest.
+ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`, the list of rows not met yet and parts not built yet, which CI prints after every run.
 
@@ -72,7 +93,7 @@ make sim     # builds netlists, levels and decks, then simulates the whole macro
 make test    # rebuilds every generated file, checks it equals the committed one, and runs the script tests
 ```
 
-`make signoff` runs `signoff run signoff/tcam.toml`, every bench at every corner of its rows, as `.ci/run` does.
+`make signoff` runs `signoff run` on `signoff/tcam.toml` and `signoff/core.toml`, every bench at every corner of its rows, as `.ci/run` does.
 
 ## Design files
 
@@ -80,12 +101,13 @@ make test    # rebuilds every generated file, checks it equals the committed one
 |---|---|
 | `schematic/` | the leaf cells as xschem schematics, each device with the reason for its size |
 | `netlist/` | their SPICE netlists, written by `make netlists` with xschem |
+| `layout/` | the Magic script that draws the core, and the script for its picture |
 | `spice/` | the array and macro levels, written by `python3 -m tcam.levels`, and the estimated wire loads |
 | `benches/` | the ngspice benches, written by `python3 -m tcam.decks` |
 | `tcam/` | the searched table, the stimulus, and the measurements that the benches' post steps print |
-| `signoff/` | `tcam.toml`, the locked `tcam.limits.toml`, and `pending` |
+| `signoff/` | `tcam.toml` and `core.toml` with their locked limits, and `pending` |
 | `doc/` | the design review and the design failures |
-| `tests/` | pytest tests of the measurements, and the planted fault under `faults/` |
+| `tests/` | pytest tests of the measurements, and the planted faults under `faults/` |
 
 ## Ports and timing
 
