@@ -35,7 +35,7 @@ array set size {
     d5n     {3.0  0.13 2}
 }
 
-# device rows along the periphery, n under the tracks and p over them: {size gate left right}, chained where they share a node
+# periphery rows, {size gate left right}, chained where a node is shared
 set match_row_rows {
     {p {{switch enb vdd top} {source vbp top ml}}}
     {n {{reset evalb ml vss} {sensen vss vss vss dummy} {sensen ml vss sense} {sensen vss vss vss dummy} {hitn sense vss hit}}}
@@ -48,7 +48,7 @@ set match_row_rows {
     {p {{keepip hold holdb vdd} {outp holdb vdd match}}}
 }
 
-# tracks bottom up, each shared by nets in rows apart
+# tracks bottom up, shared by nets in rows apart
 set match_row_tracks {{ml en} {hit match} {vbp evalb hold} {top holdb} {enb} {sense mloff}}
 
 set ml_delay_rows {
@@ -63,7 +63,7 @@ set bits 16
 set bit_pitch 4.0
 set track_pitch 0.6
 
-# drawing primitives, in um on the 5 nm grid
+# drawing primitives, um on the 5 nm grid
 proc um {value} {
     format %.3fum [expr {round($value * 200) / 200.0}]
 }
@@ -108,7 +108,7 @@ proc ports_of {cell} {
     return $ports
 }
 
-# compare stack, bottom device on the storage node and top device on the search line
+# compare stack
 proc compare_stack {xc} {
     lassign [finger top] w_top l_top
     lassign [finger bot] w_bot l_bot
@@ -142,7 +142,7 @@ proc compare_stack {xc} {
     return $ml
 }
 
-# rows of devices with vertical gates: islands of shared diffusion
+# diffusion islands of a row
 proc islands {entries} {
     set result {}
     set nodes {}
@@ -173,7 +173,7 @@ proc islands {entries} {
     lappend result [list $nodes $gates]
 }
 
-# a node needs no contact when it is the only one of its net and lies between two gates
+# a node needs no contact when it is its net's only one and lies between two gates
 proc contacted {nodes index} {
     if {$index == 0 || $index == [llength $nodes] - 1} {
         return 1
@@ -191,7 +191,7 @@ proc band_height {rows} {
     return $height
 }
 
-# draws one island; its rail-side ends go straight to the rail, the rest wait in ::terminals
+# one island, rail nets straight to their rail
 proc draw_island {band island x yc rail rail_pad} {
     lassign $island nodes gates
     if {$band eq "n"} {
@@ -258,7 +258,7 @@ proc draw_island {band island x yc rail rail_pad} {
     return [expr {$center + 0.15}]
 }
 
-# one horizontal metal2 track per net, reached by poly from gates and by metal1 from contacts
+# one net on its metal2 track
 proc route {net y} {
     set xs {}
     foreach terminal $::terminals($net) {
@@ -278,7 +278,7 @@ proc route {net y} {
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
-# tracks that hold the nets in need of one, as planned and then one for each net left out
+# track plan, one more track for each net left out
 proc channel_tracks {islands plan} {
     set found {}
     foreach island $islands {
@@ -308,7 +308,7 @@ proc channel_tracks {islands plan} {
     return $tracks
 }
 
-# periphery: nmos above the vss rail, pmos under the vdd rail, tracks between
+# periphery between the rails
 proc periphery {x rows plan} {
     array unset ::uses
     array unset ::terminals
