@@ -2,8 +2,8 @@
 .subckt ml_delay dhit evalb mloff vdd vss
 Xd1p d1 dhit vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 Xd1n d1 dhit vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-Xmlpa mls evalb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 m=1
-Xmlpb mloff d1 mls vdd sg13_lv_pmos w=10u l=0.13u ng=4 m=1
+Xmlpa mls evalb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+Xmlpb mloff d1 mls vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
 Xmlna mloff d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 Xmlnb mloff evalb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 .ends

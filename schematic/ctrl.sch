@@ -600,28 +600,6 @@ C {lab_pin.sym} 1740 930 0 0 {name=l_M49_G lab=replica_slave_b}
 C {lab_pin.sym} 1780 900 0 1 {name=l_M49_S lab=vdd}
 C {lab_pin.sym} 1780 930 0 1 {name=l_M49_B lab=vdd}
 T {quarter of the line driver} 1737.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4030 930 0 0 {name=M50
-w=0.3u
-l=1.0u
-ng=1
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 4050 900 0 1 {name=l_M50_D lab=vss}
-C {lab_pin.sym} 4010 930 0 0 {name=l_M50_G lab=set}
-C {lab_pin.sym} 4050 960 0 1 {name=l_M50_S lab=vss}
-C {lab_pin.sym} 4050 930 0 1 {name=l_M50_B lab=vss}
-T {quarter of the line load, gate capacitance} 4007.5 970.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4390 930 0 0 {name=M51
-w=0.3u
-l=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 4410 960 0 1 {name=l_M51_D lab=vdd}
-C {lab_pin.sym} 4370 930 0 0 {name=l_M51_G lab=set}
-C {lab_pin.sym} 4410 900 0 1 {name=l_M51_S lab=vdd}
-C {lab_pin.sym} 4410 930 0 1 {name=l_M51_B lab=vdd}
-T {quarter of the line load, gate capacitance} 4367.5 970.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5780 930 0 0 {name=M52
 w=0.15u
 l=0.13u
@@ -679,7 +657,7 @@ C {lab_pin.sym} 8160 960 0 1 {name=l_M56_S lab=vss}
 C {lab_pin.sym} 8160 930 0 1 {name=l_M56_B lab=vss}
 T {drives both output buffers} 8117.5 970.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10600 930 0 0 {name=M57
-w=0.3u
+w=0.6u
 l=0.13u
 ng=1
 m=1
@@ -688,9 +666,9 @@ C {lab_pin.sym} 10620 900 0 1 {name=l_M57_D lab=eval_state}
 C {lab_pin.sym} 10580 930 0 0 {name=l_M57_G lab=mloff}
 C {lab_pin.sym} 10620 960 0 1 {name=l_M57_S lab=vss}
 C {lab_pin.sym} 10620 930 0 1 {name=l_M57_B lab=vss}
-T {reset, drives both output buffers} 10577.5 970.5 0 0 0.25 0.25 {}
+T {reset by mloff, drives the evalb buffer} 10577.5 970.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 90 1170 0 0 {name=M58
-w=1.2u
+w=2.4u
 l=0.13u
 ng=1
 m=1
@@ -699,9 +677,9 @@ C {lab_pin.sym} 110 1200 0 1 {name=l_M58_D lab=eval_state_stack}
 C {lab_pin.sym} 70 1170 0 0 {name=l_M58_G lab=mloff}
 C {lab_pin.sym} 110 1140 0 1 {name=l_M58_S lab=vdd}
 C {lab_pin.sym} 110 1170 0 1 {name=l_M58_B lab=vdd}
-T {series pair, drives both output buffers} 67.5 1210.5 0 0 0.25 0.25 {}
+T {series pair, drives the 7.2 um evalb buffer} 67.5 1210.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 530 1170 0 0 {name=M59
-w=1.2u
+w=2.4u
 l=0.13u
 ng=1
 m=1
@@ -710,9 +688,9 @@ C {lab_pin.sym} 550 1200 0 1 {name=l_M59_D lab=eval_state}
 C {lab_pin.sym} 510 1170 0 0 {name=l_M59_G lab=eval_hold}
 C {lab_pin.sym} 550 1140 0 1 {name=l_M59_S lab=eval_state_stack}
 C {lab_pin.sym} 550 1170 0 1 {name=l_M59_B lab=vdd}
-T {series pair, drives both output buffers} 507.5 1210.5 0 0 0.25 0.25 {}
+T {series pair, drives the 7.2 um evalb buffer} 507.5 1210.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1170 0 0 {name=M60
-w=0.8u
+w=2.4u
 l=0.13u
 ng=1
 m=1
@@ -721,10 +699,10 @@ C {lab_pin.sym} 1320 1140 0 1 {name=l_M60_D lab=evalb}
 C {lab_pin.sym} 1280 1170 0 0 {name=l_M60_G lab=eval_state}
 C {lab_pin.sym} 1320 1200 0 1 {name=l_M60_S lab=vss}
 C {lab_pin.sym} 1320 1170 0 1 {name=l_M60_B lab=vss}
-T {17 rows, ml_delay and wire} 1277.5 1210.5 0 0 0.25 0.25 {}
+T {about 50 fF of rows, ml_delay and wire; its fall starts the race} 1277.5 1210.5 0 0 0.25 0.25 {}
 T {evalb driver} 1277.5 1087.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1710 1170 0 0 {name=M61
-w=1.6u
+w=4.8u
 l=0.13u
 ng=1
 m=1

@@ -212,7 +212,7 @@ C {lab_pin.sym} 460 500 0 1 {name=l_source_D lab=ml}
 C {lab_pin.sym} 420 470 0 0 {name=l_source_G lab=vbp}
 C {lab_pin.sym} 460 440 0 1 {name=l_source_S lab=top}
 C {lab_pin.sym} 460 470 0 1 {name=l_source_B lab=vdd}
-T {3 fingers of 1u/0.5u against 1.6u in the bias diode; small gate area limits the kick into vbp} 417.5 510.5 0 0 0.25 0.25 {}
+T {3 fingers of 1u/0.5u against 1.2u in the bias diode; small gate area limits the kick into vbp} 417.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1090 470 0 0 {name=reset
 w=0.3u
 l=0.13u
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1420 500 0 1 {name=l_sensep_D lab=sense}
 C {lab_pin.sym} 1380 470 0 0 {name=l_sensep_G lab=ml}
 C {lab_pin.sym} 1420 440 0 1 {name=l_sensep_S lab=vdd}
 C {lab_pin.sym} 1420 470 0 1 {name=l_sensep_B lab=vdd}
-T {weak long pull-up puts the threshold near 0.47 V at typ} 1377.5 510.5 0 0 0.25 0.25 {}
+T {weak long pull-up puts the threshold near 0.48 V at typ; longer would slow the dummy's reset} 1377.5 510.5 0 0 0.25 0.25 {}
 T {sense amplifier} 1377.5 387.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1770 470 0 0 {name=sensen
 w=1.0u
@@ -248,7 +248,7 @@ C {lab_pin.sym} 1790 500 0 1 {name=l_sensen_S lab=vss}
 C {lab_pin.sym} 1790 470 0 1 {name=l_sensen_B lab=vss}
 T {wide input device lowers the threshold; 0.13 um2, about 11 mV sigma} 1747.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 470 0 0 {name=hitp
-w=0.3u
+w=0.6u
 l=0.13u
 ng=1
 m=1
@@ -257,9 +257,9 @@ C {lab_pin.sym} 2180 500 0 1 {name=l_hitp_D lab=hit}
 C {lab_pin.sym} 2140 470 0 0 {name=l_hitp_G lab=sense}
 C {lab_pin.sym} 2180 440 0 1 {name=l_hitp_S lab=vdd}
 C {lab_pin.sym} 2180 470 0 1 {name=l_hitp_B lab=vdd}
-T {buffer keeps the latch charge off the sense node} 2137.5 510.5 0 0 0.25 0.25 {}
+T {buffer keeps the latch charge off the sense node; in the dummy it drives ml_delay} 2137.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 470 0 0 {name=hitn
-w=0.15u
+w=0.3u
 l=0.13u
 ng=1
 m=1
@@ -268,7 +268,7 @@ C {lab_pin.sym} 2580 440 0 1 {name=l_hitn_D lab=hit}
 C {lab_pin.sym} 2540 470 0 0 {name=l_hitn_G lab=sense}
 C {lab_pin.sym} 2580 500 0 1 {name=l_hitn_S lab=vss}
 C {lab_pin.sym} 2580 470 0 1 {name=l_hitn_B lab=vss}
-T {minimum} 2537.5 510.5 0 0 0.25 0.25 {}
+T {half the pull-up} 2537.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2860 470 0 0 {name=norpa
 w=0.6u
 l=0.13u

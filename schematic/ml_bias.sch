@@ -143,9 +143,9 @@ C {lab_pin.sym} 1680 100 0 0 {name=l_swcopy_G lab=vss}
 C {lab_pin.sym} 1720 70 0 1 {name=l_swcopy_S lab=vdd}
 C {lab_pin.sym} 1720 100 0 1 {name=l_swcopy_B lab=vdd}
 T {copy of the row switch, always on} 1677.5 140.5 0 0 0.25 0.25 {}
-T {mirror diode, 1.6 um against 3 um in each row} 1700 17.5 0 0 0.4 0.4 {}
+T {mirror diode, 1.2 um against 3 um in each row} 1700 17.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 260 0 0 {name=diode
-w=1.6u
+w=1.2u
 l=0.5u
 ng=2
 m=1
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1720 290 0 1 {name=l_diode_D lab=vbp}
 C {lab_pin.sym} 1680 260 0 0 {name=l_diode_G lab=vbp}
 C {lab_pin.sym} 1720 230 0 1 {name=l_diode_S lab=top}
 C {lab_pin.sym} 1720 260 0 1 {name=l_diode_B lab=vdd}
-T {2 fingers of 0.8u/0.5u; the strings carry 0.38 of a compare stack, so each source runs near 0.7 of it} 1677.5 300.5 0 0 0.25 0.25 {}
+T {2 fingers of 0.6u/0.5u; the strings carry 0.37 to 0.51 of a compare stack over the corners, so each source runs at 0.9 to 1.3 of it at 0.3 V} 1677.5 300.5 0 0 0.25 0.25 {}
 T {vbp decoupling} 47.5 387.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 70 470 0 0 {name=decap1
 w=10u

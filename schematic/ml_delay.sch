@@ -34,27 +34,27 @@ C {lab_pin.sym} 400 60 0 1 {name=l_d1n_B lab=vss}
 T {fast fall starts mloff} 357.5 100.5 0 0 0.25 0.25 {}
 T {mloff is high while the dummy has crossed and eval is still high, so it falls one stage after eval} 40 140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 220 0 0 {name=mlpa
-w=10u
+w=6u
 l=0.13u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos}
 C {lab_pin.sym} 100 250 0 1 {name=l_mlpa_D lab=mls}
 C {lab_pin.sym} 60 220 0 0 {name=l_mlpa_G lab=evalb}
 C {lab_pin.sym} 100 190 0 1 {name=l_mlpa_S lab=vdd}
 C {lab_pin.sym} 100 220 0 1 {name=l_mlpa_B lab=vdd}
-T {series pair, each twice a 5u inverter pull-up} 57.5 260.5 0 0 0.25 0.25 {}
+T {series pair, each twice a 3u inverter pull-up} 57.5 260.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 220 0 0 {name=mlpb
-w=10u
+w=6u
 l=0.13u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos}
 C {lab_pin.sym} 400 250 0 1 {name=l_mlpb_D lab=mloff}
 C {lab_pin.sym} 360 220 0 0 {name=l_mlpb_G lab=d1}
 C {lab_pin.sym} 400 190 0 1 {name=l_mlpb_S lab=mls}
 C {lab_pin.sym} 400 220 0 1 {name=l_mlpb_B lab=vdd}
-T {drives 17 rows, ctrl and the wire, about 80 fF} 357.5 260.5 0 0 0.25 0.25 {}
+T {drives 17 rows, ctrl and the wire, about 35 fF} 357.5 260.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 220 0 0 {name=mlna
 w=2u
 l=0.13u

@@ -97,13 +97,13 @@ def match_latch_ic(rows):
 
 # the operating point comes from a transient with every latch started by .ic, for 400 ns so that vbp settles on its
 # decoupling. On the macro, direct and gmin stepping never converged and source stepping cost about 6,000 Newton
-# iterations against 600 at 4 ns steps. The word bench takes 1 ns steps, since 4 ns steps failed in one sample at
-# typ; source stepping there took four minutes once the loaded rows and the charge probe were in. Gear, because
-# trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3 saves a fifth of the transient's
-# iterations.
+# iterations against 600 at 4 ns steps. The word bench takes 0.5 ns steps, because 4 ns and 1 ns steps each failed at
+# slow_cold in one build of it, and source stepping there took four minutes once the loaded rows and the charge probe
+# were in. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3 saves a fifth
+# of the transient's iterations.
 OPTIONS = ".option method=gear reltol=2e-3"
 OPERATING_POINT = "optran 0 0 0 4n 400n 0"
-WORD_OPERATING_POINT = "optran 0 0 0 4n 400n 0"
+WORD_OPERATING_POINT = "optran 0 0 0 0.5n 400n 0"
 
 
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
@@ -177,7 +177,7 @@ def charge_probe():
             lines.append(line.source())
     search = " ".join([f"qsl{bit}" for bit in range(BITS)] + [f"qslb{bit}" for bit in range(BITS)])
     s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
-    lines += [f"xprobe qml qmatch qhit {search} {s1} {s0} vdd 0 vdd vdd 0 match_row", "xprobewire qml 0 ml_wire"]
+    lines.append(f"xprobe qml qmatch qhit {search} {s1} {s0} vdd 0 vdd vdd 0 match_row")
     return lines, masked, keyed
 
 
@@ -206,15 +206,14 @@ def word_deck():
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
     s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
     lines += ["", "* the word, its dummy, bias and delay element",
-              f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd_word 0 match_row", "xwordwire ml 0 ml_wire", "cmatch match 0 5f",
-              f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd_dummy 0 match_row", "xdummywire dml 0 ml_wire",
+              f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd_word 0 match_row", "cmatch match 0 5f",
+              f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd_dummy 0 match_row",
               "xdelay dhit evalb mloff vdd 0 ml_delay", "xbias vbp vdd_bias vddc 0 ml_bias"]
     lines += ["", "* the other fifteen rows, holding the array bench's table"]
     rows = table.entries()
     for row in range(1, ROWS):
         s1, s0 = stored_pins(rows[row])
         lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp evalb mloff vdd 0 match_row")
-        lines.append(f"xloadwire{row} lml{row} 0 ml_wire")
     probe_lines, _, _ = charge_probe()
     lines += [""] + probe_lines
     lines += [""] + probe(["ml"], probe_start(cycles))
@@ -344,10 +343,60 @@ def energy_deck():
     return lines
 
 
+def core_cycles():
+    mismatch = WORD ^ 1 << 7
+    return [Cycle("search", key=mismatch, care=table.FULL, note="one-bit mismatch at bit 7"),
+            Cycle("search", key=WORD, care=table.FULL, note="match, timed"),
+            Cycle("search", key=mismatch, care=table.FULL, note="one-bit mismatch at bit 7")]
+
+
+def core_deck():
+    """One word and its dummy as drawn, with ctrl, the sixteen search-line drivers and the bias as schematics. The
+    other fifteen rows stand only as gate load on the search lines."""
+    cycles = core_cycles()
+    tend = stimulus.edge(len(cycles))
+    lines = ["* haaf-match core bench: one word and its dummy on the drawn core, with ctrl, drivers and bias",
+             ".include ../spice/wires.spice"] + [f".include ../netlist/{leaf}.spice" for leaf in ["tcam_cmp", "match_row", "ml_delay", "ml_bias", "ctrl", "sl_driver"]]
+    lines += ["", "* defaults for a run by hand; the corner's values come later and win", ".param vdd=1.2 vddc=0.8", "",
+              "vddc vddc 0 {vddc}", "vdd vdd 0 {vdd}", ""]
+    named = stimulus.pins(cycles, garbage(SEED + 5))
+    lines += ["* inputs through 500 ohm"] + [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
+    lines += ["", "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
+    lines += [f"x{net}wire {net} 0 control_wire" for net in ("evalb", "mloff", "vbp", "men", "menb", "lp", "lpb")]
+    for bit in range(BITS):
+        lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
+        lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
+        lines.append(f"csl{bit} sl{bit} 0 4.5f")
+        lines.append(f"cslb{bit} slb{bit} 0 4.5f")
+    search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
+    s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
+    lines += ["", "* the word, its dummy, bias and delay element",
+              f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd 0 match_row", "cmatch match 0 5f",
+              f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd 0 match_row",
+              "xdelay dhit evalb mloff vdd 0 ml_delay", "xbias vbp vdd vddc 0 ml_bias", ""]
+    lines += control_ic("") + latch_ic("")[:BITS] + [match_latch_ic(["xword", "xdummy"])]
+    timed = stimulus.edge(1)
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT,
+              "save v(vdd) v(sl7) v(slb7) v(mloff) v(match)", "run", "let half = v(vdd)[0] / 2",
+              "* the matching search: bit 7 changes back to the stored value",
+              f"meas tran sl_rise when v(sl7)=$&half rise=1 td={timed * 1e9:.3f}n",
+              f"meas tran slb_fall when v(slb7)=$&half fall=1 td={timed * 1e9:.3f}n",
+              "let edge = sl_rise", "if slb_fall gt sl_rise", "  let edge = slb_fall", "end",
+              "meas tran match_rise when v(match)=$&half rise=1 td=$&edge",
+              "meas tran mloff_rise when v(mloff)=$&half rise=1 td=$&edge",
+              "let done = match_rise", "if mloff_rise gt match_rise", "  let done = mloff_rise", "end",
+              "let delay_ns = (done - edge) * 1e9"]
+    samples = [stimulus.edge(index + 1) - 0.05e-9 for index in range(len(cycles))]
+    lines += [f"meas tran seen{index} find v(match) at={moment * 1e9:.3f}n" for index, moment in enumerate(samples)]
+    wrong = " + ".join(f"(seen{index} {'lt' if (cycle.key ^ WORD) & cycle.care == 0 else 'gt'} half)" for index, cycle in enumerate(cycles))
+    lines += [f"let match_errors = {wrong}", "print delay_ns match_errors", ".endc", ".end"]
+    return lines
+
+
 def main(folder):
     folder = Path(folder)
     note = "* generated by python3 -m tcam.decks; do not edit"
-    for name, lines in (("array", array_deck()), ("word", word_deck()), ("readback", readback_deck()), ("leakage", leakage_deck()), ("energy", energy_deck())):
+    for name, lines in (("array", array_deck()), ("word", word_deck()), ("readback", readback_deck()), ("leakage", leakage_deck()), ("energy", energy_deck()), ("core", core_deck())):
         (folder / f"{name}.sp").write_text(lines[0] + "\n" + note + "\n" + "\n".join(lines[1:]) + "\n")
 
 
