@@ -6,7 +6,7 @@ CORE := signoff/core.toml
 
 include netlists.mk
 
-.PHONY: all levels decks layout picture sim test signoff clean
+.PHONY: all levels decks layout picture sim test signoff crossings clean
 
 all: netlists levels decks layout
 
@@ -45,3 +45,15 @@ signoff: all
 
 clean: clean-netlists
 	rm -rf build
+
+# the word bench at the corners of the supply and temperature ranges, typical models, run once by hand
+CROSSINGS := $(foreach vdd,1.08 1.32,$(foreach vddc,0.76 0.84,$(foreach temp,-40 105,$(vdd)_$(vddc)_$(temp))))
+
+crossings: all
+	@mkdir -p build/crossings
+	@for point in $(CROSSINGS); do \
+		set -- $$(echo $$point | tr _ ' '); \
+		$(SIGNOFF) sim $(CONFIG) word --corner typ --samples 0 --at vdd=$$1 --at vddc=$$2 --at temp=$$3 \
+			--out build/crossings/$$point > build/crossings/$$point.log 2>&1; \
+		echo "vdd $$1 vddc $$2 temp $$3: $$(head -1 build/crossings/$$point.log)"; \
+	done

@@ -185,3 +185,51 @@ corners (110 mV at fs_hot) and its write trip rose by 14 to 29 mV, and the readb
 at typ, slow_cold and fs_hot. VDD must not drop below VDDC by a diode drop, at power-up included, or the pull-up
 sources forward-bias into their wells, and the drawn cells need their wells apart from the VDDC wells of the
 precharge, write and word-line pull-ups.
+
+Series replica slowed the race
+------------------------------
+
+The exact replica drew a whole stack current, 46 uA at typ. Two strings of six search-line devices over six
+storage-side devices, each a copy of the compare device, draw 18.6 uA at typ, and the spread of a row source
+fell from 7.9 % to 3.4 % of its mean in DC runs by hand (slow_cold, 20 and 30 samples). They track the stack less well than the
+exact copy: at 0.3 V on the line they carry 0.37 of a stack at slow_cold and 0.51 at fast_hot, against 0.50 and
+0.63 for the exact copy, because the stacked devices each see a fraction of the drain voltage. With the old mirror
+of 3 to 2 the source at slow_cold fell from 12.9 to 8.1 uA and four searches of the word bench ended after the next
+clk rise. The mirror now sets 3 um of source against 1.2 um of diode, chosen on the extracted core, and fast_hot
+keeps a one-bit margin of 157 mV in the word bench.
+
+Drawn core slower than the schematic
+------------------------------------
+
+On the first extraction of the drawn row every stage from the dummy's threshold crossing to mloff was 1.5 to 2
+times slower than on the schematic, and the word bench at slow_cold gave 18 eval pulses for 20 searches. The match
+line carries 13.1 fF of wiring against the 10 fF estimated, and the hit node couples 1.7 fF to evalb and 1.5 fF to
+en, which switch against it. The hit inverter is now twice as wide, mloff is driven by a NOR of the dummy's hit and
+evalb instead of a four-stage chain, the evalb driver is 2.4/4.8 um with a stronger eval latch ahead of it, and the
+set path of eval lost its load capacitors, which put eval 0.4 ns after the search lines at slow_cold. The core
+bench then gave 2.97 ns at slow_cold and the word bench ran every search inside its cycle.
+
+Longer sense pull-up fired mloff early
+--------------------------------------
+
+A sense pull-up of 0.15/0.8 um lowered the slow_cold threshold on the extracted core from 581 to 538 mV, but the
+dummy's sense node then took longer than the gap between eval fall and the next eval rise to recover. Since mloff
+is the NOR of the dummy's hit and evalb, mloff rose 0.27 ns into the next search, and the word bench gave a margin
+of -555 mV. The pull-up is back at 0.15/0.5 um. The dummy's line must reset before the next eval, which leaves at
+least 1.3 ns at slow_cold.
+
+Word bench operating point
+--------------------------
+
+With fifteen loaded rows and the charge probe in the word bench, source stepping took four minutes, and the
+transient operating point failed at slow_cold with 4 ns steps and, after a resize, with 1 ns steps (timestep too
+small at the search flip-flop). Steps of 0.5 ns passed, as did 2 ns steps and a supply ramp, in the same deck.
+
+Search energy, second attempt
+-----------------------------
+
+With the energy bench counting only drawn charge over one more cycle, and key and care changing once a cycle, the
+energy at typ came to 12.17 fJ per bit by ``signoff sim``: rows 1.42 pJ, search-line drivers 0.79 pJ, control
+0.70 pJ and bias 0.19 pJ a search. Every mismatching row carries its source from eval until mloff switches it off,
+and the mirror that the slow_cold race needs makes that current about 0.9 of a stack at typ. The wider evalb and
+eval-latch devices add to control. The row is open, with two recorded attempts.

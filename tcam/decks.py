@@ -64,9 +64,11 @@ def storage_ic(value_of):
 
 
 def control_ic(prefix="xmacro.xblocks."):
-    """Power-up state of the operation flip-flops, every storage node of them, and the eval latch, which have no
-    reset pin. Each flip-flop starts holding 0 with its clock and data low."""
-    nodes = {"xctrl.search_pending": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "xctrl.eval_state": 0, "mloff": 0}
+    """Power-up state of the operation flip-flops, every storage node of them, and both nodes of the eval latch, which
+    have no reset pin. Each flip-flop starts holding 0 with its clock and data low. With eval_state alone set, the
+    transient operating point once ended with evalb at 0.71 V, and eval fired before the first clock edge."""
+    nodes = {"xctrl.search_pending": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "xctrl.eval_state": 0, "xctrl.eval_hold": 1,
+             "xctrl.set": 0, "evalb": 1, "mloff": 0}
     for flop in ("xfs", "xfw", "xfr"):
         for node, high in FLOP_IDLE.items():
             nodes[f"xctrl.{flop}.{node}"] = high
@@ -110,7 +112,7 @@ RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
 
 
 def probe(nodes, start):
-    """Closes a switch from each match line to one source after the last cycle and ramps it at 67 mV/ns, so that
+    """Closes a switch from each match line to one source after the last cycle and ramps it at 100 mV/ns, so that
     each sense inverter's own threshold shows where its output crosses half supply."""
     lines = ["* threshold probe, open until the last cycle has ended", ".model threshold_probe sw vt=0.5 vh=0 ron=1m roff=1e12",
              f"vprobe probe_on 0 pwl(0 0 {start * 1e9:.3f}n 0 {start * 1e9 + 0.1:.3f}n 1)",
@@ -309,16 +311,29 @@ def energy_cycles():
     return cycles + [Cycle("idle", note="drain")]
 
 
+def held_keys(cycles):
+    """Key and care as from a register loaded once a cycle: each cycle's inputs hold until the next search's key."""
+    current = (0, 0)
+    for cycle in cycles:
+        if cycle.op == "search":
+            current = (cycle.key, cycle.care)
+        yield current
+    while True:
+        yield current
+
+
 def energy_deck():
-    """Random full-care keys against the searched table, set by initial conditions, each block group on its own supply."""
+    """Random full-care keys against the searched table, set by initial conditions, each block group on its own supply.
+    The window runs one cycle past the last search, so that its reset and output are counted, and charge returned
+    into a supply is reported apart rather than credited."""
     cycles = energy_cycles()
     tend = stimulus.edge(len(cycles))
-    start, stop = stimulus.edge(1), stimulus.edge(1 + ENERGY_SEARCHES)
+    start, stop = stimulus.edge(1), stimulus.edge(2 + ENERGY_SEARCHES)
     rows = table.entries()
     lines = head("* haaf-match energy bench: random keys, each block group on its own supply", tend)
     lines = [line for line in lines if not line.startswith("vdd vdd_supply")]
     lines += [f"v{name} {name} 0 {{vdd}}" for name in levels.SUPPLIES]
-    lines += ["", "* inputs through 500 ohm"] + sources(cycles, SEED + 4) + [""]
+    lines += ["", "* inputs through 500 ohm, key and care changing once a cycle"] + [pin.source() for pin in stimulus.pins(cycles, held_keys(cycles)).values()] + [""]
     nets = [{"vss": "0", "vddc_pin": "vddc_supply"}.get(port, port) for port in levels.macro_ports(levels.SUPPLIES)]
     lines.append("xmacro " + " ".join(nets) + " tcam_blocks")
     lines += [f"c{name} {name} 0 {OUTPUT_LOAD}" for name in [f"match{row}" for row in range(ROWS)] + [f"rdata{bit}" for bit in range(BITS)] + [f"rcare{bit}" for bit in range(BITS)]]
@@ -326,20 +341,24 @@ def energy_deck():
     lines += [line.replace("xmacro.xblocks.", "xmacro.") for line in storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))]
     lines += control_ic("xmacro.") + latch_ic("xmacro.")
     supplies = levels.SUPPLIES + ["vddc"]
-    currents = " ".join("i(vddc)" if name == "vddc" else f"i(v{name})" for name in supplies)
+    source = {name: "vddc" if name == "vddc" else f"v{name}" for name in supplies}
+    currents = " ".join(f"i({source[name]})" for name in supplies)
     lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, f"save {currents} v(vddc_supply) v(vdd_control)", "run"]
     for name in supplies:
-        source = "vddc" if name == "vddc" else f"v{name}"
-        lines.append(f"meas tran charge_{name} integ i({source}) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
+        lines.append(f"let drawn_{name} = (abs(i({source[name]})) - i({source[name]})) / 2")
+        lines.append(f"let returned_{name} = (abs(i({source[name]})) + i({source[name]})) / 2")
+        lines.append(f"meas tran charge_{name} integ drawn_{name} from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
+        lines.append(f"meas tran back_{name} integ returned_{name} from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
     lines.append(f"meas tran storage avg v(vddc_supply) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
     lines.append(f"meas tran periphery avg v(vdd_control) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
     for name in supplies:
         volts = "storage" if name == "vddc" else "periphery"
-        lines.append(f"let e_{name}_pj = -charge_{name} * {volts} / {ENERGY_SEARCHES} * 1e12")
+        lines.append(f"let e_{name}_pj = charge_{name} * {volts} / {ENERGY_SEARCHES} * 1e12")
         lines.append(f"let budget_{name}_pj = {BUDGET_PJ[name]}")
+        lines.append(f"let returned_{name}_fc = back_{name} / {ENERGY_SEARCHES} * 1e15")
     total = " + ".join(f"e_{name}_pj" for name in supplies)
     lines += [f"let e_search_pj = {total}", f"let fj_per_bit = e_search_pj * 1000 / {ROWS * BITS}",
-              "print " + " ".join(f"e_{name}_pj budget_{name}_pj" for name in supplies) + " e_search_pj fj_per_bit", ".endc", ".end"]
+              "print " + " ".join(f"e_{name}_pj budget_{name}_pj returned_{name}_fc" for name in supplies) + " e_search_pj fj_per_bit", ".endc", ".end"]
     return lines
 
 

@@ -94,7 +94,7 @@ def array_figures(waves, cycles, entries, vdd):
     bias = column(waves, "v(xmacro.xblocks.vbp)")
 
     errors, checked_positions, results = 0, set(), []
-    full_delays, masked_delays, margins, steps = [], [], [], []
+    full_delays, masked_delays, margins, steps, matched_steps = [], [], [], [], []
     for index, cycle in enumerate(cycles):
         if cycle.op != "search":
             continue
@@ -128,6 +128,8 @@ def array_figures(waves, cycles, entries, vdd):
             errors += 1
         else:
             steps.append(largest_excursion(time, bias, start, closing))
+            if all(expected):
+                matched_steps.append(steps[-1])
             for row, entry in enumerate(entries):
                 line = value_at(time, match_lines[row], closing)
                 if expected[row]:
@@ -147,6 +149,7 @@ def array_figures(waves, cycles, entries, vdd):
         "threshold_min_mv": min(thresholds) * 1e3,
         "threshold_max_mv": max(thresholds) * 1e3,
         "vbp_step_mv": max(steps) * 1e3 if steps else math.nan,
+        "vbp_step_match_mv": max(matched_steps) * 1e3 if matched_steps else math.nan,
     }
     return figures, results
 

@@ -7,7 +7,7 @@ HOLD = 0.2e-9
 KEY_SETUP = 0.3e-9
 SETUP = 0.7e-9
 SOURCE_OHMS = 500
-RAMP = 6e-9
+RAMP = 4e-9
 RAMP_FROM, RAMP_TO = 0.3, 0.7
 
 
