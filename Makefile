@@ -46,14 +46,16 @@ signoff: all
 clean: clean-netlists
 	rm -rf build
 
-# the word bench at the corners of the supply and temperature ranges, typical models, run once by hand
+# each block's shortest bench at the corners of the supply and temperature ranges, typical models, run once by hand
 CROSSINGS := $(foreach vdd,1.08 1.32,$(foreach vddc,0.76 0.84,$(foreach temp,-40 105,$(vdd)_$(vddc)_$(temp))))
 
 crossings: all
 	@mkdir -p build/crossings
 	@for point in $(CROSSINGS); do \
 		set -- $$(echo $$point | tr _ ' '); \
-		$(SIGNOFF) sim $(CONFIG) word --corner typ --samples 0 --at vdd=$$1 --at vddc=$$2 --at temp=$$3 \
+		$(SIGNOFF) sim $(CONFIG) word readback --corner typ --samples 0 --at vdd=$$1 --at vddc=$$2 --at temp=$$3 \
 			--out build/crossings/$$point > build/crossings/$$point.log 2>&1; \
-		echo "vdd $$1 vddc $$2 temp $$3: $$(head -1 build/crossings/$$point.log)"; \
+		$(SIGNOFF) sim signoff/core.toml core --corner typ --at vdd=$$1 --at vddc=$$2 --at temp=$$3 \
+			--out build/crossings/core_$$point > build/crossings/core_$$point.log 2>&1; \
+		echo "vdd $$1 vddc $$2 temp $$3:"; grep -h '^\(word\|readback\|core\) typ' build/crossings/$$point.log build/crossings/core_$$point.log; \
 	done

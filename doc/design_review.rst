@@ -95,3 +95,86 @@ Second review
        readback benches move address and data at clk fall to an already written row with
        inverted data.
      - Array bench at every corner, with sixteen writes in the order 3, 8, 13, ... and address and data moved at clk fall to the row written before with inverted data: every later search was right at all five corners in the local CI run of 2026-12-22. The word line of the first read path stayed on 0.30 ns past clk fall at slow_cold, and now ends 0.17 ns before it in a column bench, without the control lines' wire load (open).
+
+Third review
+------------
+
+A reading of the landed design against the plan's budgets found the race over its charge budget and the bias
+over its current, and with them the cycle at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - R8
+     - The match line needs 27.9 fC to reach its threshold against the plan's 12.6 fC, with a 1 um storage-side
+       compare device and sense thresholds of 508 to 602 mV.
+     - major
+     - The word bench ramps a spare row's line with every search line low and then with the word's key, and
+       prints the fixed load, the stacks' share and their sum up to the word's threshold. The sense input is
+       1.0 um wide, which lowers the threshold. The storage-side device stays at 1 um, because at 0.5 um the
+       stack at slow_cold carries half the current for 0.81 of the charge.
+     - Word bench on the extracted core at slow_cold, nominal, ``signoff sim``: 21.3 fC to a 581 mV threshold,
+       13.7 fC of fixed load (13.1 fF of drawn match line among it) and 7.6 fC in the sixteen stacks, 0.48 fC a
+       bit. The budget is not met (open, with the energy row).
+   * - R9
+     - The replica bias is one minimum-area stack drawing 45.9 uA at typ, with a 9 % spread of the source current.
+     - major
+     - Two strings of six search-line devices over six storage-side devices, each a copy of the compare
+       device, mirrored 1.2 um to 3 um.
+     - Word bench, ``signoff sim``: the bias draws 18.6 uA at typ (schematic core). Over 40 samples at slow_cold
+       (39 of them ran) the row source's spread is 3.9 % of its mean.
+   * - R10
+     - At slow_cold mloff fell up to 3.87 ns after eval rose, and in 12 of 40 samples a search ran past the
+       next clk rise.
+     - major
+     - mloff is the NOR of the dummy's hit and evalb, so it falls one stage after eval. The eval latch and the
+       evalb driver are wider. The word bench prints the late searches and the slack from mloff fall to the next
+       clk rise, both rows of the configuration at slow_cold over 40 samples.
+     - Word bench at slow_cold on the extracted core, ``signoff sim``, 39 of 40 samples (one operating point
+       failed, see failures): no late search in any sample, and a least slack of 0.008 ns, 0.136 ns mean,
+       against 0.5 ns (open).
+   * - R11
+     - evalb, mloff, vbp, lp, lpb, men, menb and the control lines of the access path carry no wire load.
+     - minor
+     - A 12 fF wire (80 um of metal 2) on each of the twelve nets at the macro level, and on those the word and
+       core benches drive.
+     - Every macro bench in the local CI run carries them.
+   * - R12
+     - The word bench's fifteen copies of a source path load vbp less than fifteen rows, 19 to 26 % below the
+       array bench's step.
+     - major
+     - Fifteen real rows holding the array bench's table, on the word's search lines. Both benches print the
+       vbp step of the search in which every row matches (the fully masked key).
+     - At slow_cold, ``signoff sim``: 7.63 mV in the array bench's fully masked search against 8.18 mV mean
+       over 39 samples of the word bench, 7 % apart. Not compared at typ.
+   * - R13
+     - The word bench set only the flip-flops' outputs, and some samples fired eval before any clock edge.
+     - major
+     - Every storage node of the three flip-flops and both nodes of the eval latch start idle. The word
+       figures fail when eval pulses and searches differ in number or eval rises before the first clock edge.
+     - pytest cases for a lost and an early eval pulse. With only eval_state set, the core bench at typ started
+       from evalb at 0.71 V and fired eval before the first clock edge; with both latch nodes set it read every
+       search right at all five corners (``signoff sim``).
+   * - R14
+     - Every write of the readback bench uses full care, so a care output stuck at 1 passes.
+     - major
+     - Three rows written with mixed care, read so that each column reads 1, 0 and X, on both outputs.
+     - Readback bench, 96 bits, ``signoff sim``: no bit wrong at typ, slow_cold and fs_hot.
+   * - R15
+     - The energy bench credits charge returned into a supply and ends its window at the last search's edge.
+     - minor
+     - Drawn and returned charge are integrated apart, the window ends one cycle later, and key and care change
+       once a cycle.
+     - Energy bench at typ, ``signoff sim``: 12.17 fJ per bit, with 19 fC a search returned into VDDC and 60 fC
+       into the bias supply (open).
+   * - R16
+     - ctrl drives an eval output that nothing reads, switching every search.
+     - minor
+     - The driver is removed, and the benches time eval from evalb.
+     - Every bench.

@@ -99,13 +99,14 @@ def match_latch_ic(rows):
 
 # the operating point comes from a transient with every latch started by .ic, for 400 ns so that vbp settles on its
 # decoupling. On the macro, direct and gmin stepping never converged and source stepping cost about 6,000 Newton
-# iterations against 600 at 4 ns steps. The word bench takes 0.5 ns steps, because 4 ns and 1 ns steps each failed at
-# slow_cold in one build of it, and source stepping there took four minutes once the loaded rows and the charge probe
-# were in. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3 saves a fifth
-# of the transient's iterations.
+# iterations against 600 at 4 ns steps. The word bench tries gmin stepping first: its transient operating point
+# failed at the first timepoint in one of 13 to 40 samples at slow_cold whatever the step (0.5, 1, 2 or 4 ns), while
+# gmin stepping converged in every sample tried and settles vbp exactly, about 30 mV below where 400 ns of transient
+# leave it at slow_cold. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3
+# saves a fifth of the transient's iterations.
 OPTIONS = ".option method=gear reltol=2e-3"
 OPERATING_POINT = "optran 0 0 0 4n 400n 0"
-WORD_OPERATING_POINT = "optran 0 0 0 0.5n 400n 0"
+WORD_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
 
 
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO

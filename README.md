@@ -13,17 +13,18 @@ storage supply drops.
  +---v----------+    +------v------+   mloff     +-------v------+
  | sl_driver x16|<---| ctrl        |<------+     | wl_driver x16|  last stage on VDDC
  | master/slave |    +--+-------+--+       |     +-------+------+
- +---+----------+   eval|       |wlen      |             | wl[15:0]
-     | sl, slb          |       +----------|-------------+
+ +---+----------+       |       |wlen      |             | wl[15:0]
+     | sl, slb     evalb|       +----------|-------------+
  +---v------------------v------------------|-------------v-------------+
  | tcam_store x256 (VDDC) --s1,s0--> tcam_cmp x256 --ml--> match_row x16 --> match[15:0]
- | dummy match_row, storage pins at VSS --dhit--> ml_delay --mloff-------+
+ | dummy match_row, storage pins at VSS --dhit--> ml_delay (and evalb) --mloff--+
  +---^------------------^--------------------------------------------------+
      | vbp              | bl1, bl1b, bl0, bl0b (x16)
  +---+----------+   +---+------------------------------------+
  | ml_bias      |   | bl_column x16: precharge and write     |--> rdata, rcare
- | replica stack|   | drivers on VDDC, read inverters on VDD |
- +--------------+   +----------------------------------------+
+ | replica      |   | drivers on VDDC, read inverters on VDD |
+ | strings      |   +----------------------------------------+
+ +--------------+
 ```
 
 ## Results
@@ -69,15 +70,16 @@ same way. The macro configuration simulates both cells as extracted, so the matc
 
 ![match_row](doc/core_layout.png)
 
-`signoff run signoff/core.toml` on 2026-12-22 found no DRC violation in the kit's KLayout deck and an LVS match for
-both cells (87 and 8 devices), with 13.1 fF of wiring on the match line. The core bench (`benches/core.sp`) gives
-the core search delay below, against the specification's 3 ns. At slow_cold the search before the measured one
-runs past its 5 ns cycle, so the row stands in `signoff/pending`. The planted layout fault
-(`tests/faults/storage_pins_swapped.patch`, the storage pins of every bit exchanged) was caught by LVS in that run.
+`signoff run signoff/core.toml --only drc,lvs` on 2026-12-22 found no DRC violation in the kit's KLayout deck and
+an LVS match for both cells as now sized, and an earlier full run of that configuration measured 13.1 fF of wiring
+on the match line. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the sixteen
+search-line drivers and the bias as schematics) gives the core search delay below by `signoff sim` on 2026-12-22,
+against the specification's 3 ns. The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage
+pins of every bit exchanged) was caught by LVS in the full run.
 
 | corner | typ | fast_hot | fs_hot | slow_cold | sf_cold |
 |---|---|---|---|---|---|
-| core.delay_ns, extracted | 2.04 | 1.31 | 2.52 | 4.98 | 2.03 |
+| core.delay_ns, extracted | 1.49 | 0.98 | 1.78 | 2.97 | 1.69 |
 
 ## Sign-off and set-up
 
