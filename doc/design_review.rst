@@ -121,14 +121,15 @@ over its current, and with them the cycle at slow_cold.
        stack at slow_cold carries half the current for 0.81 of the charge.
      - Word bench on the extracted core at slow_cold, nominal, ``signoff sim``: 21.3 fC to a 581 mV threshold,
        13.7 fC of fixed load (13.1 fF of drawn match line among it) and 7.6 fC in the sixteen stacks, 0.48 fC a
-       bit. The budget is not met (open, with the energy row).
+       bit. Over the 40 samples of the local CI run: 21.8 fC mean, 14.2 fC fixed. The budget is not met (open).
    * - R9
      - The replica bias is one minimum-area stack drawing 45.9 uA at typ, with a 9 % spread of the source current.
      - major
      - Two strings of six search-line devices over six storage-side devices, each a copy of the compare
        device, mirrored 1.2 um to 3 um.
-     - Word bench, ``signoff sim``: the bias draws 18.6 uA at typ (schematic core). Over 40 samples at slow_cold
-       (39 of them ran) the row source's spread is 3.9 % of its mean.
+     - Word bench, ``signoff sim``: the bias draws 18.6 uA at typ (schematic core). Over the 40 samples at
+       slow_cold of the local CI run of commit d2ed4dd the row source carries 13.9 uA with a sigma of 3.3 % of
+       its mean, from a bias of 8.7 uA.
    * - R10
      - At slow_cold mloff fell up to 3.87 ns after eval rose, and in 12 of 40 samples a search ran past the
        next clk rise.
@@ -136,9 +137,9 @@ over its current, and with them the cycle at slow_cold.
      - mloff is the NOR of the dummy's hit and evalb, so it falls one stage after eval. The eval latch and the
        evalb driver are wider. The word bench prints the late searches and the slack from mloff fall to the next
        clk rise, both rows of the configuration at slow_cold over 40 samples.
-     - Word bench at slow_cold on the extracted core, ``signoff sim``, 39 of 40 samples (one operating point
-       failed, see failures): no late search in any sample, and a least slack of 0.008 ns, 0.136 ns mean,
-       against 0.5 ns (open).
+     - Word bench at slow_cold on the extracted core, 40 samples, local CI run of commit d2ed4dd: no late
+       search in any sample, and a least slack of 0.31 ns, 0.40 ns mean, against 0.5 ns (open). The core bench
+       gives 2.97 ns at slow_cold against the 3 ns limit (``signoff sim``).
    * - R11
      - evalb, mloff, vbp, lp, lpb, men, menb and the control lines of the access path carry no wire load.
      - minor
@@ -151,8 +152,10 @@ over its current, and with them the cycle at slow_cold.
      - major
      - Fifteen real rows holding the array bench's table, on the word's search lines. Both benches print the
        vbp step of the search in which every row matches (the fully masked key).
-     - At slow_cold, ``signoff sim``: 7.63 mV in the array bench's fully masked search against 8.18 mV mean
-       over 39 samples of the word bench, 7 % apart. Not compared at typ.
+     - Local CI run of commit d2ed4dd at slow_cold: 7.6 mV in the array bench's fully masked search against
+       8.9 mV mean over the 40 word samples, 17 % apart (open). With the word bench's operating point from a
+       400 ns transient, as the array's, the same samples gave 8.2 mV mean, 7 % apart (``signoff sim``), so the
+       gap follows vbp's unsettled starting point in the macro benches more than the loads.
    * - R13
      - The word bench set only the flip-flops' outputs, and some samples fired eval before any clock edge.
      - major

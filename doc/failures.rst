@@ -97,133 +97,13 @@ delay stage, to about 1 ns at typ, because the column bench needed 1 ns for a sa
 Word bench operating point
 --------------------------
 
-In 4 of 40 mismatch samples at slow_cold the word bench stopped with "Transient op failed, timestep too small"
-after gmin stepping failed. Skipping gmin stepping for source stepping let sample 14 run (margin 378 mV), but in a
-later run source stepping failed in samples 9, 20, 23 and 33. With its match latches started by ``.ic`` and the
-operating point taken from a transient at 4 ns steps, as in the macro benches, all four ran by hand, but sample 6
-at typ then failed with "timestep too small". The word bench now tries source stepping first and falls back to a
-transient at 1 ns steps, which ran all five samples by hand.
-
-Storage leakage ratio
----------------------
-
-In the column bench one tcam_store drew 1.50 nA from VDDC at 0.8 V and 2.12 nA at 1.2 V (typ, 85 C), a power ratio
-of 0.47 against the 0.4 limit. The kit's minimum-length lv devices show little drain-induced barrier lowering at
-85 C (off-current at 0.8 V is 0.74 to 0.83 of that at 1.2 V), and longer channels leak more, so the cell alone
-cannot reach the limit. This is the first recorded attempt at that row.
-
-Search energy over budget
--------------------------
-
-The energy bench gave 2.37 pJ a search at typ against the 1.27 pJ of the plan. The match rows draw 0.95 pJ (0.44
-budgeted); how that splits between the sources, the sense inverters and the latches was not measured. The bias
-draws 0.28 pJ (0.12 budgeted), since the exact replica carries a whole stack current, 46 uA at typ in a run by
-hand, against the plan's 20 uA. The search-line drivers and latches take 0.68 pJ (0.51) and the control 0.46 pJ
-(0.20); in the block bench of ctrl and sixteen drivers the eval, lp and master-enable drivers and three
-flip-flops clocked every cycle made most of it.
-
-Macro runs past the CI time limit
----------------------------------
-
-The whole ``signoff run`` did not finish in its 120 minutes. Each macro run found its operating point by source
-stepping, which took about 6,000 Newton iterations at about 0.1 s each on one thread (7 minutes at typ, 11 minutes
-with seven runs sharing the machine), and the array bench's transient took about 130 iterations a nanosecond.
-Earlier timings by hand had let ngspice use several threads and looked four times shorter. Direct Newton and gmin
-stepping did not converge, because about a hundred latches (the key and care masters and slaves, the match-output
-latches and the read keepers) had no initial condition and sat at their balance points. Every latch now starts from
-an ``.ic`` at its idle state, and the operating point comes from ngspice's transient operating point (``optran``,
-4 ns steps for 400 ns), which took about 600 iterations and set vbp to within 10 uV of the source-stepping value at
-typ. Gear integration with reltol 2e-3 took a fifth fewer transient iterations than with the default 1e-3, and the
-first clock edge moved from 5 ns to 2 ns. The figures come from runs by hand of the array bench cut to 25 ns at typ.
-
-False operating point with trapezoidal steps
---------------------------------------------
-
-With trapezoidal integration the transient operating point at 4 ns steps ended with 89 uA drawn from VDD against
-46 uA, and about 1 uA flowing in each 500 ohm input, so the latches started from a state that no real circuit
-holds. Trapezoidal steps that long ring on the stiff latch nodes. The macro benches use gear.
-
-Leakage bench lost its operating-point method
----------------------------------------------
-
-The leakage bench changes the storage supply with ``alterparam`` and ``reset`` between its two runs. The reset also
-dropped the ``optran`` setting, so the second operating point went back to gmin stepping and did not finish, and
-the first run's power was gone with its plot. The bench now repeats ``optran`` after the reset and keeps the first
-figure in a control variable.
-
-Reads at 0.76 V storage
------------------------
-
-With the strobes ending 0.45 ns after the word line, the readback bench at 0.76 V storage read every bit as 0 at
-typ and sf_cold and missed 8 bits at fast_hot. A column bench (ctrl, the sixteen word-line drivers and one column)
-showed the causes. At typ the word line rose slowly and stayed above half supply for only 0.76 ns, so the bit line
-fell to 0.35 V and the long read PMOS raised its output to 0.14 V before the strobe closed. At sf_cold the
-delay-timed pulse was shortest (0.58 ns) while the cell was weakest, and the bit line stopped at 0.59 V, above the
-0.55 V trip point. At fast_hot the strobe closed 0.15 ns after the word line, before read0b had reached the
-latch's trip point. At slow_cold the word line was still on 0.30 ns after clk fall. The word line now rises from a
-10 um pull-up and starts one gate earlier, the read inverters are wider (PMOS 1.0/0.4 um, NMOS 2.4 um, trip 0.39
-to 0.57 V over the corners), the read strobe ends at clk fall and precharge one delay gate later, and the write
-enable ends with the word line so that the write drivers do not follow data that changes at clk fall. The column
-bench then read every bit at all five corners, with the word line off 0.17 ns before clk fall at slow_cold, and
-the readback bench read 0 of 64 bits wrong at all five corners by ``signoff sim``.
-
-Storage pull-ups on the storage supply's wells
-----------------------------------------------
-
-The whole macro drew 0.32 uW from VDDC at 0.8 V and 0.78 uW at 1.2 V (typ, 85 C), a ratio of 0.407. Block runs at
-the same corner split one tcam_store's 1.50 nA (2.12 nA at 1.2 V) into its two off pull-downs, 0.45 nA each (0.59),
-the two access devices on the low side of each cell, 0.27 nA each (0.36) from the precharged bit lines, the two off
-pull-ups, 31 pA each (41), and about 13 pA of gate leakage (140). Junction leakage stays under 1 pA. Each column
-adds 0.87 nA (1.44), 0.81 nA (1.07) of it through the four write-driver pull-downs on the precharged bit lines, and
-each word-line pull-up leaks 46 pA at 0.8 V against 4.93 nA at 1.2 V, where its gate at VDD no longer sits above its
-source. The pull-downs and access devices hold the read and the write at minimum length, so the pull-ups were the
-path left to cut. Their n-wells now sit on VDD, 0.4 V above their sources at 0.8 V storage, which cuts an off
-pull-up to 5.4 pA and leaves the 1.2 V figures alone. The leakage bench by ``signoff sim`` at typ and 85 C then gave
-0.308 uW against 0.782 uW, a ratio of 0.393, with 54.5 uW and 63.2 uW from both supplies, nearly all of it the bias
-replica's 45 to 52 uA on VDD. In butterfly runs by hand the cell's read margin fell by 8 to 19 mV over the five
-corners (110 mV at fs_hot) and its write trip rose by 14 to 29 mV, and the readback bench read 96 of 96 bits right
-at typ, slow_cold and fs_hot. VDD must not drop below VDDC by a diode drop, at power-up included, or the pull-up
-sources forward-bias into their wells, and the drawn cells need their wells apart from the VDDC wells of the
-precharge, write and word-line pull-ups.
-
-Series replica slowed the race
-------------------------------
-
-The exact replica drew a whole stack current, 46 uA at typ. Two strings of six search-line devices over six
-storage-side devices, each a copy of the compare device, draw 18.6 uA at typ, and the spread of a row source
-fell from 7.9 % to 3.4 % of its mean in DC runs by hand (slow_cold, 20 and 30 samples). They track the stack less well than the
-exact copy: at 0.3 V on the line they carry 0.37 of a stack at slow_cold and 0.51 at fast_hot, against 0.50 and
-0.63 for the exact copy, because the stacked devices each see a fraction of the drain voltage. With the old mirror
-of 3 to 2 the source at slow_cold fell from 12.9 to 8.1 uA and four searches of the word bench ended after the next
-clk rise. The mirror now sets 3 um of source against 1.2 um of diode, chosen on the extracted core, and fast_hot
-keeps a one-bit margin of 157 mV in the word bench.
-
-Drawn core slower than the schematic
-------------------------------------
-
-On the first extraction of the drawn row every stage from the dummy's threshold crossing to mloff was 1.5 to 2
-times slower than on the schematic, and the word bench at slow_cold gave 18 eval pulses for 20 searches. The match
-line carries 13.1 fF of wiring against the 10 fF estimated, and the hit node couples 1.7 fF to evalb and 1.5 fF to
-en, which switch against it. The hit inverter is now twice as wide, mloff is driven by a NOR of the dummy's hit and
-evalb instead of a four-stage chain, the evalb driver is 2.4/4.8 um with a stronger eval latch ahead of it, and the
-set path of eval lost its load capacitors, which put eval 0.4 ns after the search lines at slow_cold. The core
-bench then gave 2.97 ns at slow_cold and the word bench ran every search inside its cycle.
-
-Longer sense pull-up fired mloff early
---------------------------------------
-
-A sense pull-up of 0.15/0.8 um lowered the slow_cold threshold on the extracted core from 581 to 538 mV, but the
-dummy's sense node then took longer than the gap between eval fall and the next eval rise to recover. Since mloff
-is the NOR of the dummy's hit and evalb, mloff rose 0.27 ns into the next search, and the word bench gave a margin
-of -555 mV. The pull-up is back at 0.15/0.5 um. The dummy's line must reset before the next eval, which leaves at
-least 1.3 ns at slow_cold.
-
-Word bench operating point
---------------------------
-
 With fifteen loaded rows and the charge probe in the word bench, source stepping took four minutes, and the
-transient operating point failed at slow_cold with 4 ns steps and, after a resize, with 1 ns steps (timestep too
-small at the search flip-flop). Steps of 0.5 ns passed, as did 2 ns steps and a supply ramp, in the same deck.
+transient operating point failed at its first timepoint (timestep too small at the search flip-flop's output) in
+one deck or another whatever its step: 4 ns and 1 ns in the nominal slow_cold deck, 0.5 ns in sample 38 of the
+40-sample run, 2 ns in samples 1 and 5 of 13 tried. Gmin stepping converged in all eight decks tried, in about 16 s,
+and left vbp at its DC value, 30 mV below where 400 ns of transient leave it at slow_cold, where the bias runs
+near 9 uA into its 5 pF decoupling. The word bench now tries gmin stepping first. Its 40-sample figures in the
+design review came from the transient operating point at 0.5 ns, with sample 38 lost.
 
 Search energy, second attempt
 -----------------------------
@@ -233,3 +113,11 @@ energy at typ came to 12.17 fJ per bit by ``signoff sim``: rows 1.42 pJ, search-
 0.70 pJ and bias 0.19 pJ a search. Every mismatching row carries its source from eval until mloff switches it off,
 and the mirror that the slow_cold race needs makes that current about 0.9 of a stack at typ. The wider evalb and
 eval-latch devices add to control. The row is open, with two recorded attempts.
+
+Array run stopped at sf_cold
+----------------------------
+
+In the local CI run of commit d2ed4dd the array bench at sf_cold stopped at 19.9 ns with a timestep of 1e-22 s
+(trouble at clk), in a write cycle, and the function, delay and margin rows had no figure at that corner. The same
+deck run by hand stopped at the same point, and ran past it with reltol 1e-3 or with trtol 1, at about the same
+cost for reltol. The array bench now runs at reltol 1e-3.

@@ -105,6 +105,8 @@ def match_latch_ic(rows):
 # leave it at slow_cold. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3
 # saves a fifth of the transient's iterations.
 OPTIONS = ".option method=gear reltol=2e-3"
+# the array bench at sf_cold stopped at 19.9 ns with a timestep too small at reltol 2e-3, and ran on at 1e-3
+ARRAY_OPTIONS = ".option method=gear reltol=1e-3"
 OPERATING_POINT = "optran 0 0 0 4n 400n 0"
 WORD_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
 
@@ -137,7 +139,7 @@ def array_deck():
     saved = ["v(clk)", "v(xmacro.xblocks.mloff)", "v(xmacro.xblocks.xarray.dml)", "v(xmacro.xblocks.vbp)", "v(force)"] + [f"v(match{row})" for row in range(ROWS)]
     saved += [f"v(xmacro.xblocks.xarray.ml{row})" for row in range(ROWS)] + [f"v(xmacro.xblocks.xarray.xrow{row}.sense)" for row in range(ROWS)]
     saved += [f"v(xmacro.xblocks.sl{bit})" for bit in range(BITS)] + [f"v(xmacro.xblocks.slb{bit})" for bit in range(BITS)]
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", ARRAY_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata array.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 

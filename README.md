@@ -29,35 +29,46 @@ storage supply drops.
 
 ## Results
 
-Figures come from the transistor netlists of the schematics, before the core was drawn, simulated in ngspice by
-`signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone on 2026-12-22, which ended SIGNOFF OPEN.
-A row whose limit is not met, or whose part is not built, stands in `signoff/pending`.
+Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit d2ed4dd on
+2026-12-22, with the match rows and ml_delay simulated as extracted from their drawing and every other block from its
+schematic. That run ended SIGNOFF FAIL for the macro configuration: the array bench at sf_cold stopped at 19.9 ns
+with a timestep too small, and every other failed row stands in `signoff/pending`. The array bench now runs at a
+tighter reltol, which a run by hand showed to pass that point; the sf_cold column holds no figure yet. The core configuration
+ended SIGNOFF PASS. A row whose limit is not met, or whose part is not built, stands in `signoff/pending`.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | no figure | met |
 | onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.34 | 0.89 | 1.55 | 2.42 | 1.49 | met |
-| array.delay_masked_ns (fully masked key) | | 0.99 | 0.67 | 1.20 | 1.76 | 0.99 | printed |
-| margin: array.margin_mv | 80 mV | 318 | 206 | 240 | 370 | 206 | met |
-| array.threshold_min_mv (sense threshold) | | 508 | 443 | 408 | 565 | 602 | printed |
-| array.vbp_step_mv | | 10.3 | 12.3 | 10.8 | 7.9 | 8.2 | printed |
-| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 173 (330 mean, 52 sigma, 40 samples) | | met |
-| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | -267 | | not met, see pending |
-| static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.407 | | | | | not met |
-| search_energy: energy.fj_per_bit | 6 fJ | 9.27 | | | | | not met |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.56 | 1.04 | 1.86 | 2.95 | no figure | met |
+| array.delay_masked_ns (fully masked key) | | 1.34 | 0.91 | 1.62 | 2.54 | no figure | printed |
+| margin: array.margin_mv | 80 mV | 316 | 166 | 255 | 385 | no figure | met |
+| array.threshold_min_mv (sense threshold) | | 518 | 435 | 424 | 598 | no figure | printed |
+| array.vbp_step_match_mv (every row matching) | | 12.1 | 13.7 | 12.3 | 7.6 | no figure | printed |
+| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 342 (383 mean, 13.5 sigma, 40 samples) | | met |
+| late_searches: word.late_searches, every sample | 0 | | | | 0 in each of 40 | | met |
+| cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 0.31 least, 0.40 mean | | not met |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | no figure, searches lost | | not met |
+| static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.393 | | | | | met |
+| search_energy: energy.fj_per_bit | 6 fJ | 12.17 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| readback_bits: readback.bits | 64 | 64 | 64 | 64 | 64 | 64 | met |
+| readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
 | model_delay, encoder and flow rows | | | | | | | not built |
 
-The planted circuit fault (`tests/faults/read_strobe_swapped.patch`, the read inverter's strobes swapped) was
-caught by the readback row in the same run (32 of 64 bits wrong at typ in a run by `signoff sim`).
+Over the 40 mismatch samples at slow_cold the word bench's row source carries 13.9 uA (3.3 % sigma) from a bias of
+8.7 uA, and its line needs 21.8 fC to reach its own threshold, 14.2 fC of fixed load and 7.6 fC in the sixteen
+stacks. The vbp step of the search in which every row matches is 8.9 mV there against 7.6 mV in the array bench, 17 %
+apart, with the word bench's operating point found by gmin stepping and the array's by a 400 ns transient.
 
-The energy bench puts each block group on its own supply. At typ a search of random full-care keys costs
-2.37 pJ: 0.96 pJ in the match rows (budget 0.44), 0.68 pJ in the search-line drivers and latches (0.51), 0.47 pJ
-in control (0.20) and 0.27 pJ in the bias (0.12). The word-line drivers, the columns and the storage supply draw
-no measurable energy in search cycles. From the storage supply the idle macro draws 0.32 uW at 0.8 V and 0.78 uW
-at 1.2 V (typ, 85 C).
+The energy bench puts each block group on its own supply and counts drawn charge only, over the ten searches and
+one cycle after them, with key and care changing once a cycle. At typ a search of random full-care keys costs
+3.11 pJ: 1.42 pJ in the match rows, 0.79 pJ in the search-line drivers and latches, 0.70 pJ in control and 0.19 pJ
+in the bias. 19 fC a search flows back into the storage supply and is not credited. The idle macro at typ and 85 C
+draws 0.308 uW from the storage supply at 0.8 V against 0.783 uW at 1.2 V, and 21.7 uW against 26.3 uW from both
+supplies, most of it the bias strings.
+
+The planted circuit fault (`tests/faults/read_strobe_swapped.patch`, the read inverter's strobes swapped) is aimed
+at the readback row, and the faults check of the same run caught it in 5.4 minutes.
 
 ## Drawn core
 
@@ -142,26 +153,14 @@ before its edge, and address and data at clk fall to an already written row with
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of 2026-12-22 took 38 minutes on this 8-core machine and 261
-CPU minutes (user time of all its processes), with up to eight runs sharing the cores. An earlier run of the same
-benches, with other runs by hand beside it, took 56 minutes. The table gives each run's wall-clock minutes in that
-earlier run against the plan's CPU budget per run.
-
-| bench | runs in CI | budget | minutes a run in the CI run |
-|---|---|---|---|
-| array (sixteen writes, thirteen searches, threshold ramp) | 5 | 15 | 41 to 48 |
-| word (one word, dummy, bias, fifteen source copies) | 40 + 1 | 1 | 1 to 2 |
-| readback | 5 | 5 | 7 to 13 |
-| energy | 1 | 8 | 21 |
-| leakage (two operating points and two idle runs) | 1 | 3 | 7 |
-| planted fault (readback at five corners) | 5 | 25 in all | 6 to 7 for all five together |
+Every bench runs on one thread. The local `.ci/run` of commit d2ed4dd on 2026-12-22 took 32 minutes on this 8-core
+machine and 220 CPU minutes (user time of all its processes), over the 180 CPU minutes that a 2-core machine could
+give within the CI limit. Each array run took about 20 minutes with the other runs beside it, a word sample about
+2.5 minutes (fifteen loaded rows and the charge probe), and the planted fault's five readback runs 5.4 minutes
+together. The core configuration, with its DRC, LVS and five core runs, took under a minute.
 
 The whole macro holds about 7,200 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
 in the PSP model evaluations. Each macro run takes its operating point from a transient of 400 ns (about 600
-iterations, against about 6,000 for source stepping), and the array's transient takes about 110 iterations a
-nanosecond, so the array bench costs about three times its budget. `signoff` notes that an operating point found by
-a transient may leave a node unsettled. Every latch starts from its idle state by `.ic`, and at typ the transient
-set vbp, the slowest node, within 10 uV of the source-stepping value (runs by hand).
-
-The whole run is over the plan's 240 CPU minutes and would not fit on a 2-core machine within the 120-minute CI
-limit. On this machine it takes about a third of that limit.
+iterations, against about 6,000 for source stepping). Every latch starts from its idle state by `.ic`. At slow_cold
+the 400 ns leave vbp about 30 mV above its DC value in the word bench, which takes its operating point by gmin
+stepping, so the macro benches start with a slightly weak source.
