@@ -38,11 +38,11 @@ ended SIGNOFF PASS. A row whose limit is not met, or whose part is not built, st
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | no figure | met |
-| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.56 | 1.04 | 1.86 | 2.95 | no figure | met |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | no figure | met at four corners |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | no figure | met at four corners |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.56 | 1.04 | 1.86 | 2.95 | no figure | met at four corners |
 | array.delay_masked_ns (fully masked key) | | 1.34 | 0.91 | 1.62 | 2.54 | no figure | printed |
-| margin: array.margin_mv | 80 mV | 316 | 166 | 255 | 385 | no figure | met |
+| margin: array.margin_mv | 80 mV | 316 | 166 | 255 | 385 | no figure | met at four corners |
 | array.threshold_min_mv (sense threshold) | | 518 | 435 | 424 | 598 | no figure | printed |
 | array.vbp_step_match_mv (every row matching) | | 12.1 | 13.7 | 12.3 | 7.6 | no figure | printed |
 | margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 342 (383 mean, 13.5 sigma, 40 samples) | | met |
