@@ -32,19 +32,20 @@ storage supply drops.
 Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit d2ed4dd on
 2026-12-22, with the match rows and ml_delay simulated as extracted from their drawing and every other block from its
 schematic. That run ended SIGNOFF FAIL for the macro configuration: the array bench at sf_cold stopped at 19.9 ns
-with a timestep too small, and every other failed row stands in `signoff/pending`. The array bench now runs at a
-tighter reltol, which a run by hand showed to pass that point; the sf_cold column holds no figure yet. The core configuration
+with a timestep too small, and every other failed row stands in `signoff/pending`. The array bench now runs at reltol
+1e-3, and its sf_cold column comes from `signoff sim` of that bench alone (commit 85ae6ff), which also gave 0 errors,
+2.96 ns and 384 mV at slow_cold and 0 errors, 1.57 ns and 316 mV at typ. The core configuration
 ended SIGNOFF PASS. A row whose limit is not met, or whose part is not built, stands in `signoff/pending`.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | no figure | met at four corners |
-| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | no figure | met at four corners |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.56 | 1.04 | 1.86 | 2.95 | no figure | met at four corners |
-| array.delay_masked_ns (fully masked key) | | 1.34 | 0.91 | 1.62 | 2.54 | no figure | printed |
-| margin: array.margin_mv | 80 mV | 316 | 166 | 255 | 385 | no figure | met at four corners |
-| array.threshold_min_mv (sense threshold) | | 518 | 435 | 424 | 598 | no figure | printed |
-| array.vbp_step_match_mv (every row matching) | | 12.1 | 13.7 | 12.3 | 7.6 | no figure | printed |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.56 | 1.04 | 1.86 | 2.95 | 1.72 | met |
+| array.delay_masked_ns (fully masked key) | | 1.34 | 0.91 | 1.62 | 2.54 | 1.39 | printed |
+| margin: array.margin_mv | 80 mV | 316 | 166 | 255 | 385 | 339 | met |
+| array.threshold_min_mv (sense threshold) | | 518 | 435 | 424 | 598 | 604 | printed |
+| array.vbp_step_match_mv (every row matching) | | 12.1 | 13.7 | 12.3 | 7.6 | 8.4 | printed |
 | margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 342 (383 mean, 13.5 sigma, 40 samples) | | met |
 | late_searches: word.late_searches, every sample | 0 | | | | 0 in each of 40 | | met |
 | cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 0.31 least, 0.40 mean | | not met |
