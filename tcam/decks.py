@@ -167,6 +167,14 @@ def stored_pins(entry):
     return s1, s0
 
 
+def word_and_dummy(search, word_supply, dummy_supply, bias_supply):
+    s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
+    return ["", "* the word, its dummy, bias and delay element",
+            f"xword ml match hit {search} {s1} {s0} vbp evalb mloff {word_supply} 0 match_row", "cmatch match 0 5f",
+            f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff {dummy_supply} 0 match_row",
+            "xdelay dhit evalb mloff vdd 0 ml_delay", f"xbias vbp {bias_supply} vddc 0 ml_bias"]
+
+
 def charge_probe():
     """A spare row on the word's search pattern, its source off and its reset open, whose line a source ramps twice:
     with every search line low (the fixed load) and with the word's key (every care bit's stack riding on the line)."""
@@ -209,11 +217,7 @@ def word_deck():
             lines.append(line.source())
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
-    s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
-    lines += ["", "* the word, its dummy, bias and delay element",
-              f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd_word 0 match_row", "cmatch match 0 5f",
-              f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd_dummy 0 match_row",
-              "xdelay dhit evalb mloff vdd 0 ml_delay", "xbias vbp vdd_bias vddc 0 ml_bias"]
+    lines += word_and_dummy(search, "vdd_word", "vdd_dummy", "vdd_bias")
     lines += ["", "* the other fifteen rows, holding the array bench's table"]
     rows = table.entries()
     for row in range(1, ROWS):
@@ -391,11 +395,7 @@ def core_deck():
         lines.append(f"csl{bit} sl{bit} 0 4.5f")
         lines.append(f"cslb{bit} slb{bit} 0 4.5f")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
-    s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
-    lines += ["", "* the word, its dummy, bias and delay element",
-              f"xword ml match hit {search} {s1} {s0} vbp evalb mloff vdd 0 match_row", "cmatch match 0 5f",
-              f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff vdd 0 match_row",
-              "xdelay dhit evalb mloff vdd 0 ml_delay", "xbias vbp vdd vddc 0 ml_bias", ""]
+    lines += word_and_dummy(search, "vdd", "vdd", "vdd") + [""]
     lines += control_ic("") + latch_ic("")[:BITS] + [match_latch_ic(["xword", "xdummy"])]
     timed = stimulus.edge(1)
     lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT,
