@@ -120,4 +120,28 @@ Array run stopped at sf_cold
 In the local CI run of commit d2ed4dd the array bench at sf_cold stopped at 19.9 ns with a timestep of 1e-22 s
 (trouble at clk), in a write cycle, and the function, delay and margin rows had no figure at that corner. The same
 deck run by hand stopped at the same point, and ran past it with reltol 1e-3 or with trtol 1, at about the same
-cost for reltol. The array bench now runs at reltol 1e-3.
+cost for reltol. The array bench now runs at reltol 1e-3. After the race change below, sample 25 of the word bench
+at slow_cold stopped the same way at 23.3 ns and ran on at 1e-3, so the word bench runs at 1e-3 too, which costs
+it about a quarter more time.
+
+Cycle slack at slow_cold
+------------------------
+
+Over the 40 mismatch samples at slow_cold the least time from mloff fall to the next clk rise was 0.31 ns against
+the 0.5 ns that the configuration asks for. Each row opened its source switch and its output latch from its own NOR
+of evalb and mloff and an inverter behind it, so the race began two gate delays after evalb fell and the sources
+ran on for two gate delays after mloff rose. The seventeen NOR gates also loaded both nets, which slowed the loop
+from mloff through the eval latch and evalb back to mloff. At slow_cold in a hand run of the word bench the switch
+opened 0.38 ns after evalb fell, and mloff fell 0.61 ns after it rose. The source switch is now a series pair whose
+gates are evalb and mloff themselves, and ml_delay makes the latch enables en and enb once for every row. The nominal
+word bench at slow_cold (``signoff sim``) then gave 1.10 ns of slack instead of 0.42 ns.
+
+Search energy, third attempt
+----------------------------
+
+The series switch stops each mismatching row's source at the mloff edge, and the shared latch enables remove
+seventeen NOR gates and inverters that switched every search. The energy bench at typ (``signoff sim``) gave
+10.64 fJ per bit: match rows 0.87 pJ (1.42 pJ before), search-line drivers 0.79 pJ, control 0.89 pJ (0.70 pJ
+before, now holding the latch-enable drivers and the wider eval loop) and bias 0.17 pJ. The control and driver
+groups alone take 1.68 pJ, 6.6 fJ per bit, against the plan's 0.71 pJ for them. The row stays open after three
+recorded attempts.

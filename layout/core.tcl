@@ -2,19 +2,14 @@
 array set size {
     top     {0.15 0.13 1}
     bot     {1.0  0.13 1}
-    switch  {1.0  0.13 1}
+    switch  {1.5  0.13 1}
+    stop    {1.5  0.13 1}
     source  {3.0  0.5  3}
     reset   {0.3  0.13 1}
     sensep  {0.15 0.5  1}
     sensen  {1.0  0.13 1}
     hitp    {0.6  0.13 1}
     hitn    {0.3  0.13 1}
-    norpa   {0.6  0.13 1}
-    norpb   {0.6  0.13 1}
-    norna   {0.15 0.13 1}
-    nornb   {0.15 0.13 1}
-    enbp    {0.6  0.13 1}
-    enbn    {0.3  0.13 1}
     passp   {0.15 0.13 1}
     passn   {0.15 0.13 1}
     keepip  {0.15 0.13 1}
@@ -25,21 +20,25 @@ array set size {
     fbn1    {0.15 0.13 1}
     outp    {0.6  0.13 1}
     outn    {0.3  0.13 1}
-    d1p     {1.2  0.13 1}
-    d1n     {0.6  0.13 1}
-    mlpa    {6.0  0.13 2}
-    mlpb    {6.0  0.13 2}
+    d1p     {1.6  0.13 1}
+    d1n     {0.8  0.13 1}
+    mlpa    {8.0  0.13 2}
+    mlpb    {8.0  0.13 2}
     mlna    {2.0  0.13 2}
-    mlnb    {2.0  0.13 2}
+    mlnb    {4.0  0.13 2}
+    enpa    {2.0  0.13 1}
+    enpb    {2.0  0.13 1}
+    enna    {1.0  0.13 1}
+    ennb    {2.0  0.13 1}
+    enbp    {4.0  0.13 2}
+    enbn    {2.0  0.13 1}
 }
 
 # periphery rows, {size gate left right}, chained where a node is shared
 set match_row_rows {
-    {p {{switch enb vdd top} {source vbp top ml}}}
+    {p {{switch evalb vdd gated} {stop mloff gated top} {source vbp top ml}}}
     {n {{reset evalb ml vss} {sensen vss vss vss dummy} {sensen ml vss sense} {sensen vss vss vss dummy} {hitn sense vss hit}}}
     {p {{sensep vdd vdd vdd dummy} {sensep ml vdd sense} {sensep vdd vdd vdd dummy} {hitp sense vdd hit}}}
-    {n {{enbn en enb vss} {norna evalb vss en} {nornb mloff en vss}}}
-    {p {{enbp en enb vdd} {norpa evalb vdd norm} {norpb mloff norm en}}}
     {n {{passn en hit hold} {fbn2 enb hold fbn} {fbn1 holdb fbn vss}}}
     {p {{passp enb hit hold} {fbp2 en hold fbp} {fbp1 holdb fbp vdd}}}
     {n {{keepin hold holdb vss} {outn holdb vss match}}}
@@ -47,13 +46,15 @@ set match_row_rows {
 }
 
 # tracks bottom up, shared by nets in rows apart
-set match_row_tracks {{ml en} {hit match} {vbp evalb hold} {top holdb} {enb} {sense mloff}}
+set match_row_tracks {{ml en} {hit match} {vbp hold} {evalb} {top holdb} {enb} {sense mloff}}
 
 set ml_delay_rows {
     {n {{d1n dhit d1 vss} {mlna d1 vss mloff} {mlnb evalb mloff vss}}}
     {p {{d1p dhit d1 vdd} {mlpa evalb vdd mls} {mlpb d1 mls mloff}}}
+    {n {{enna evalb en vss} {ennb mloff en vss} {enbn en vss enb}}}
+    {p {{enpa evalb vdd enm} {enpb mloff enm en} {enbp en vdd enb}}}
 }
-set ml_delay_tracks {{dhit} {d1} {evalb} {mloff}}
+set ml_delay_tracks {{dhit} {d1} {evalb} {mloff} {en} {enb}}
 
 set bits 16
 set bit_pitch 4.0
@@ -270,7 +271,9 @@ proc route {net y} {
             around via1 $x $y 0.2 0.2
         }
     }
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.12}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.12}]
+    # a net with one terminal still needs the metal2 minimum area
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    rect metal2 $left [expr {$y - 0.12}] [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $left + 0.6)}] [expr {$y + 0.12}]
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
@@ -453,7 +456,7 @@ proc match_row {} {
     substrate 0 [expr {$end + 0.4}]
     dict set places vss [list metal1 0.06 0.2]
     dict set places vdd [list metal1 [expr {$array_end + 1.06}] $rail]
-    foreach net {match hit vbp evalb mloff} {
+    foreach net {match hit vbp evalb mloff en enb} {
         lassign [dict get $tracks $net] y left
         dict set places $net [list metal2 [expr {$left - 0.15}] $y]
     }
@@ -467,7 +470,7 @@ proc ml_delay {} {
     lassign [periphery 0.4 $::ml_delay_rows $::ml_delay_tracks] end rail tracks
     substrate 0 [expr {$end + 0.4}]
     set places [dict create vss [list metal1 0.06 0.2] vdd [list metal1 0.26 $rail]]
-    foreach net {dhit evalb mloff} {
+    foreach net {dhit evalb mloff en enb} {
         lassign [dict get $tracks $net] y left
         dict set places $net [list metal2 [expr {$left - 0.15}] $y]
     }

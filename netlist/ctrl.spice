@@ -58,11 +58,11 @@ XM53 eval_hold eval_state vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XM54 eval_hold_stack set vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM55 eval_hold eval_state eval_hold_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM56 eval_state eval_hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM57 eval_state mloff vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM58 eval_state_stack mloff vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
-XM59 eval_state eval_hold eval_state_stack vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+XM57 eval_state mloff vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XM58 eval_state_stack mloff vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
+XM59 eval_state eval_hold eval_state_stack vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
 XM60 evalb eval_state vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
-XM61 evalb eval_state vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1
+XM61 evalb eval_state vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XG1 access write_pending read_pending vdd vss sg13g2_or2_1
 XG4 access_delay1 access vdd vss sg13g2_dlygate4sd3_1
 XG5 access_delay2 access_delay1 vdd vss sg13g2_dlygate4sd3_1

@@ -12,7 +12,8 @@ Xrepbot3 b2 vddc b3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Xrepbot4 b3 vddc b4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Xrepbot5 b4 vddc b5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
 Xrepbot6 b5 vddc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-Xswcopy top vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xswcopy gated vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+Xstopcopy top vss gated vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 Xdiode vbp vbp top vdd sg13_lv_pmos w=1.2u l=0.5u ng=2 m=1
 Xdecap1 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
 Xdecap2 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1

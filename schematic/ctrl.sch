@@ -657,7 +657,7 @@ C {lab_pin.sym} 8160 960 0 1 {name=l_M56_S lab=vss}
 C {lab_pin.sym} 8160 930 0 1 {name=l_M56_B lab=vss}
 T {drives both output buffers} 8117.5 970.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10600 930 0 0 {name=M57
-w=0.6u
+w=2u
 l=0.13u
 ng=1
 m=1
@@ -666,9 +666,9 @@ C {lab_pin.sym} 10620 900 0 1 {name=l_M57_D lab=eval_state}
 C {lab_pin.sym} 10580 930 0 0 {name=l_M57_G lab=mloff}
 C {lab_pin.sym} 10620 960 0 1 {name=l_M57_S lab=vss}
 C {lab_pin.sym} 10620 930 0 1 {name=l_M57_B lab=vss}
-T {reset by mloff, drives the evalb buffer} 10577.5 970.5 0 0 0.25 0.25 {}
+T {reset by mloff; wide because its fall ends the cycle} 10577.5 970.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 90 1170 0 0 {name=M58
-w=2.4u
+w=3.6u
 l=0.13u
 ng=1
 m=1
@@ -677,9 +677,9 @@ C {lab_pin.sym} 110 1200 0 1 {name=l_M58_D lab=eval_state_stack}
 C {lab_pin.sym} 70 1170 0 0 {name=l_M58_G lab=mloff}
 C {lab_pin.sym} 110 1140 0 1 {name=l_M58_S lab=vdd}
 C {lab_pin.sym} 110 1170 0 1 {name=l_M58_B lab=vdd}
-T {series pair, drives the 7.2 um evalb buffer} 67.5 1210.5 0 0 0.25 0.25 {}
+T {series pair, drives the 10.4 um evalb buffer} 67.5 1210.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 530 1170 0 0 {name=M59
-w=2.4u
+w=3.6u
 l=0.13u
 ng=1
 m=1
@@ -688,7 +688,7 @@ C {lab_pin.sym} 550 1200 0 1 {name=l_M59_D lab=eval_state}
 C {lab_pin.sym} 510 1170 0 0 {name=l_M59_G lab=eval_hold}
 C {lab_pin.sym} 550 1140 0 1 {name=l_M59_S lab=eval_state_stack}
 C {lab_pin.sym} 550 1170 0 1 {name=l_M59_B lab=vdd}
-T {series pair, drives the 7.2 um evalb buffer} 507.5 1210.5 0 0 0.25 0.25 {}
+T {series pair, drives the 10.4 um evalb buffer} 507.5 1210.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1170 0 0 {name=M60
 w=2.4u
 l=0.13u
@@ -699,19 +699,19 @@ C {lab_pin.sym} 1320 1140 0 1 {name=l_M60_D lab=evalb}
 C {lab_pin.sym} 1280 1170 0 0 {name=l_M60_G lab=eval_state}
 C {lab_pin.sym} 1320 1200 0 1 {name=l_M60_S lab=vss}
 C {lab_pin.sym} 1320 1170 0 1 {name=l_M60_B lab=vss}
-T {about 50 fF of rows, ml_delay and wire; its fall starts the race} 1277.5 1210.5 0 0 0.25 0.25 {}
+T {its fall opens every source switch} 1277.5 1210.5 0 0 0.25 0.25 {}
 T {evalb driver} 1277.5 1087.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1710 1170 0 0 {name=M61
-w=4.8u
+w=8u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos}
 C {lab_pin.sym} 1730 1200 0 1 {name=l_M61_D lab=evalb}
 C {lab_pin.sym} 1690 1170 0 0 {name=l_M61_G lab=eval_state}
 C {lab_pin.sym} 1730 1140 0 1 {name=l_M61_S lab=vdd}
 C {lab_pin.sym} 1730 1170 0 1 {name=l_M61_B lab=vdd}
-T {17 rows, ml_delay and wire} 1687.5 1210.5 0 0 0.25 0.25 {}
+T {17 rows, ml_delay and wire, about 80 fF; its rise ends the cycle} 1687.5 1210.5 0 0 0.25 0.25 {}
 C {sg13g2_or2_1.sym} 6930 1170 0 0 {name=XG1}
 C {lab_pin.sym} 6980 1120 0 1 {name=l_XG1_X lab=access}
 C {lab_pin.sym} 6980 1140 0 1 {name=l_XG1_A lab=write_pending}

@@ -75,8 +75,10 @@ C {ipin.sym} -130 180 0 0 {name=p67 lab=s0_15}
 C {ipin.sym} -130 210 0 0 {name=p68 lab=vbp}
 C {ipin.sym} -130 240 0 0 {name=p69 lab=evalb}
 C {ipin.sym} -130 270 0 0 {name=p70 lab=mloff}
-C {iopin.sym} -130 300 0 0 {name=p71 lab=vdd}
-C {iopin.sym} -130 330 0 0 {name=p72 lab=vss}
+C {ipin.sym} -130 300 0 0 {name=p73 lab=en}
+C {ipin.sym} -130 330 0 0 {name=p74 lab=enb}
+C {iopin.sym} -130 360 0 0 {name=p71 lab=vdd}
+C {iopin.sym} -130 390 0 0 {name=p72 lab=vss}
 C {tcam_cmp.sym} 110 110 0 0 {name=xcmp0}
 C {lab_pin.sym} 160 80 0 1 {name=l_xcmp0_ml lab=ml}
 C {lab_pin.sym} 60 80 0 0 {name=l_xcmp0_sl lab=sl0}
@@ -191,16 +193,16 @@ C {lab_pin.sym} 2840 280 0 0 {name=l_xcmp15_s1 lab=s1_15}
 C {lab_pin.sym} 2840 300 0 0 {name=l_xcmp15_s0 lab=s0_15}
 C {lab_pin.sym} 2940 260 0 1 {name=l_xcmp15_vss lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 70 470 0 0 {name=switch
-w=1u
+w=1.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 90 500 0 1 {name=l_switch_D lab=top}
-C {lab_pin.sym} 50 470 0 0 {name=l_switch_G lab=enb}
+C {lab_pin.sym} 90 500 0 1 {name=l_switch_D lab=gated}
+C {lab_pin.sym} 50 470 0 0 {name=l_switch_G lab=evalb}
 C {lab_pin.sym} 90 440 0 1 {name=l_switch_S lab=vdd}
 C {lab_pin.sym} 90 470 0 1 {name=l_switch_B lab=vdd}
-T {on the supply side, where it has full gate drive} 47.5 510.5 0 0 0.25 0.25 {}
+T {opens at the evalb edge with no gate between; 1.5u keeps the series pair's drop near 0.1 V at 30 uA} 47.5 510.5 0 0 0.25 0.25 {}
 T {race source} 47.5 387.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 470 0 0 {name=source
 w=3u
@@ -213,6 +215,17 @@ C {lab_pin.sym} 420 470 0 0 {name=l_source_G lab=vbp}
 C {lab_pin.sym} 460 440 0 1 {name=l_source_S lab=top}
 C {lab_pin.sym} 460 470 0 1 {name=l_source_B lab=vdd}
 T {3 fingers of 1u/0.5u against 1.2u in the bias diode; small gate area limits the kick into vbp} 417.5 510.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 470 0 0 {name=stop
+w=1.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos}
+C {lab_pin.sym} 2880 500 0 1 {name=l_stop_D lab=top}
+C {lab_pin.sym} 2840 470 0 0 {name=l_stop_G lab=mloff}
+C {lab_pin.sym} 2880 440 0 1 {name=l_stop_S lab=gated}
+C {lab_pin.sym} 2880 470 0 1 {name=l_stop_B lab=vdd}
+T {stops the source at the mloff edge, before the latch closes} 2837.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1090 470 0 0 {name=reset
 w=0.3u
 l=0.13u
@@ -269,73 +282,6 @@ C {lab_pin.sym} 2540 470 0 0 {name=l_hitn_G lab=sense}
 C {lab_pin.sym} 2580 500 0 1 {name=l_hitn_S lab=vss}
 C {lab_pin.sym} 2580 470 0 1 {name=l_hitn_B lab=vss}
 T {half the pull-up} 2537.5 510.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 470 0 0 {name=norpa
-w=0.6u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 2880 500 0 1 {name=l_norpa_D lab=norm}
-C {lab_pin.sym} 2840 470 0 0 {name=l_norpa_G lab=evalb}
-C {lab_pin.sym} 2880 440 0 1 {name=l_norpa_S lab=vdd}
-C {lab_pin.sym} 2880 470 0 1 {name=l_norpa_B lab=vdd}
-T {series pair sized up 2x} 2837.5 510.5 0 0 0.25 0.25 {}
-T {race enable} 2837.5 387.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 90 680 0 0 {name=norpb
-w=0.6u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 110 710 0 1 {name=l_norpb_D lab=en}
-C {lab_pin.sym} 70 680 0 0 {name=l_norpb_G lab=mloff}
-C {lab_pin.sym} 110 650 0 1 {name=l_norpb_S lab=norm}
-C {lab_pin.sym} 110 680 0 1 {name=l_norpb_B lab=vdd}
-T {series pair sized up 2x} 67.5 720.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 680 0 0 {name=norna
-w=0.15u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 480 650 0 1 {name=l_norna_D lab=en}
-C {lab_pin.sym} 440 680 0 0 {name=l_norna_G lab=evalb}
-C {lab_pin.sym} 480 710 0 1 {name=l_norna_S lab=vss}
-C {lab_pin.sym} 480 680 0 1 {name=l_norna_B lab=vss}
-T {minimum} 437.5 720.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1090 680 0 0 {name=nornb
-w=0.15u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 1110 650 0 1 {name=l_nornb_D lab=en}
-C {lab_pin.sym} 1070 680 0 0 {name=l_nornb_G lab=mloff}
-C {lab_pin.sym} 1110 710 0 1 {name=l_nornb_S lab=vss}
-C {lab_pin.sym} 1110 680 0 1 {name=l_nornb_B lab=vss}
-T {minimum} 1067.5 720.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 680 0 0 {name=enbp
-w=0.6u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 1420 710 0 1 {name=l_enbp_D lab=enb}
-C {lab_pin.sym} 1380 680 0 0 {name=l_enbp_G lab=en}
-C {lab_pin.sym} 1420 650 0 1 {name=l_enbp_S lab=vdd}
-C {lab_pin.sym} 1420 680 0 1 {name=l_enbp_B lab=vdd}
-T {drives the source switch gate} 1377.5 720.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1770 680 0 0 {name=enbn
-w=0.3u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 1790 650 0 1 {name=l_enbn_D lab=enb}
-C {lab_pin.sym} 1750 680 0 0 {name=l_enbn_G lab=en}
-C {lab_pin.sym} 1790 710 0 1 {name=l_enbn_S lab=vss}
-C {lab_pin.sym} 1790 680 0 1 {name=l_enbn_B lab=vss}
-T {fast fall opens the source} 1747.5 720.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 680 0 0 {name=passn
 w=0.15u
 l=0.13u

@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -40 -690 40 -690 40 670 -40 670 -40 -690 {}
+P 4 5 -40 -690 40 -690 40 710 -40 710 -40 -690 {}
 L 4 40 -670 60 -670 {}
 B 5 57.5 -672.5 62.5 -667.5 {name=ml dir=inout}
 T {ml} 35 -676 0 1 0.2 0.2 {}
@@ -219,6 +219,12 @@ T {evalb} -35 624 0 0 0.2 0.2 {}
 L 4 -60 650 -40 650 {}
 B 5 -62.5 647.5 -57.5 652.5 {name=mloff dir=in}
 T {mloff} -35 644 0 0 0.2 0.2 {}
+L 4 -60 670 -40 670 {}
+B 5 -62.5 667.5 -57.5 672.5 {name=en dir=in}
+T {en} -35 664 0 0 0.2 0.2 {}
+L 4 -60 690 -40 690 {}
+B 5 -62.5 687.5 -57.5 692.5 {name=enb dir=in}
+T {enb} -35 684 0 0 0.2 0.2 {}
 L 4 40 -610 60 -610 {}
 B 5 57.5 -612.5 62.5 -607.5 {name=vdd dir=inout}
 T {vdd} 35 -616 0 1 0.2 0.2 {}
@@ -226,4 +232,4 @@ L 4 40 -590 60 -590 {}
 B 5 57.5 -592.5 62.5 -587.5 {name=vss dir=inout}
 T {vss} 35 -596 0 1 0.2 0.2 {}
 T {@symname} -40 -720 0 0 0.3 0.3 {}
-T {@name} -40 675 0 0 0.2 0.2 {}
+T {@name} -40 715 0 0 0.2 0.2 {}

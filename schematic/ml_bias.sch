@@ -133,16 +133,27 @@ C {lab_pin.sym} 1350 260 0 0 {name=l_repbot6_G lab=vddc}
 C {lab_pin.sym} 1390 290 0 1 {name=l_repbot6_S lab=vss}
 C {lab_pin.sym} 1390 260 0 1 {name=l_repbot6_B lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=swcopy
-w=1u
+w=1.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 1720 130 0 1 {name=l_swcopy_D lab=top}
+C {lab_pin.sym} 1720 130 0 1 {name=l_swcopy_D lab=gated}
 C {lab_pin.sym} 1680 100 0 0 {name=l_swcopy_G lab=vss}
 C {lab_pin.sym} 1720 70 0 1 {name=l_swcopy_S lab=vdd}
 C {lab_pin.sym} 1720 100 0 1 {name=l_swcopy_B lab=vdd}
-T {copy of the row switch, always on} 1677.5 140.5 0 0 0.25 0.25 {}
+T {copy of the row switch pair, always on} 1677.5 140.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=stopcopy
+w=1.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos}
+C {lab_pin.sym} 2020 130 0 1 {name=l_stopcopy_D lab=top}
+C {lab_pin.sym} 1980 100 0 0 {name=l_stopcopy_G lab=vss}
+C {lab_pin.sym} 2020 70 0 1 {name=l_stopcopy_S lab=gated}
+C {lab_pin.sym} 2020 100 0 1 {name=l_stopcopy_B lab=vdd}
+T {same as swcopy} 1977.5 140.5 0 0 0.25 0.25 {}
 T {mirror diode, 1.2 um against 3 um in each row} 1700 17.5 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 260 0 0 {name=diode
 w=1.2u

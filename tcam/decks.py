@@ -68,7 +68,7 @@ def control_ic(prefix="xmacro.xblocks."):
     have no reset pin. Each flip-flop starts holding 0 with its clock and data low. With eval_state alone set, the
     transient operating point once ended with evalb at 0.71 V, and eval fired before the first clock edge."""
     nodes = {"xctrl.search_pending": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "xctrl.eval_state": 0, "xctrl.eval_hold": 1,
-             "xctrl.set": 0, "evalb": 1, "mloff": 0}
+             "xctrl.set": 0, "evalb": 1, "mloff": 0, "en": 0, "enb": 1}
     for flop in ("xfs", "xfw", "xfr"):
         for node, high in FLOP_IDLE.items():
             nodes[f"xctrl.{flop}.{node}"] = high
@@ -105,8 +105,9 @@ def match_latch_ic(rows):
 # leave it at slow_cold. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3
 # saves a fifth of the transient's iterations.
 OPTIONS = ".option method=gear reltol=2e-3"
-# the array bench at sf_cold stopped at 19.9 ns with a timestep too small at reltol 2e-3, and ran on at 1e-3
-ARRAY_OPTIONS = ".option method=gear reltol=1e-3"
+# at reltol 2e-3 the array bench at sf_cold and word sample 25 at slow_cold stopped at a clk edge with a timestep too
+# small, and both ran on at 1e-3
+TIGHT_OPTIONS = ".option method=gear reltol=1e-3"
 OPERATING_POINT = "optran 0 0 0 4n 400n 0"
 WORD_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
 
@@ -139,7 +140,7 @@ def array_deck():
     saved = ["v(clk)", "v(xmacro.xblocks.mloff)", "v(xmacro.xblocks.xarray.dml)", "v(xmacro.xblocks.vbp)", "v(force)"] + [f"v(match{row})" for row in range(ROWS)]
     saved += [f"v(xmacro.xblocks.xarray.ml{row})" for row in range(ROWS)] + [f"v(xmacro.xblocks.xarray.xrow{row}.sense)" for row in range(ROWS)]
     saved += [f"v(xmacro.xblocks.sl{bit})" for bit in range(BITS)] + [f"v(xmacro.xblocks.slb{bit})" for bit in range(BITS)]
-    lines += ["", ARRAY_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata array.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -170,9 +171,9 @@ def stored_pins(entry):
 def word_and_dummy(search, word_supply, dummy_supply, bias_supply):
     s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
     return ["", "* the word, its dummy, bias and delay element",
-            f"xword ml match hit {search} {s1} {s0} vbp evalb mloff {word_supply} 0 match_row", "cmatch match 0 5f",
-            f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff {dummy_supply} 0 match_row",
-            "xdelay dhit evalb mloff vdd 0 ml_delay", f"xbias vbp {bias_supply} vddc 0 ml_bias"]
+            f"xword ml match hit {search} {s1} {s0} vbp evalb mloff en enb {word_supply} 0 match_row", "cmatch match 0 5f",
+            f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff en enb {dummy_supply} 0 match_row",
+            "xdelay dhit evalb mloff en enb vdd 0 ml_delay", f"xbias vbp {bias_supply} vddc 0 ml_bias"]
 
 
 def charge_probe():
@@ -190,7 +191,7 @@ def charge_probe():
             lines.append(line.source())
     search = " ".join([f"qsl{bit}" for bit in range(BITS)] + [f"qslb{bit}" for bit in range(BITS)])
     s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
-    lines.append(f"xprobe qml qmatch qhit {search} {s1} {s0} vdd 0 vdd vdd 0 match_row")
+    lines.append(f"xprobe qml qmatch qhit {search} {s1} {s0} vdd 0 vdd 0 vdd vdd 0 match_row")
     return lines, masked, keyed
 
 
@@ -206,7 +207,7 @@ def word_deck():
     lines += ["", "* search lines from the bench, switching before eval as the drivers would",
               "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
     lines += [f"c{name} {name} 0 40f" for name in ("men", "menb", "lp", "lpb")]
-    lines += [f"x{net}wire {net} 0 control_wire" for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "vbp", "men", "menb", "lp", "lpb")]
+    lines += [f"x{net}wire {net} 0 control_wire" for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
     for bit in range(BITS):
         for name, level_of in ((f"sl{bit}", lambda cycle: cycle.care >> bit & cycle.key >> bit & 1),
                                (f"slb{bit}", lambda cycle: cycle.care >> bit & ~cycle.key >> bit & 1)):
@@ -222,14 +223,14 @@ def word_deck():
     rows = table.entries()
     for row in range(1, ROWS):
         s1, s0 = stored_pins(rows[row])
-        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp evalb mloff vdd 0 match_row")
+        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp evalb mloff en enb vdd 0 match_row")
     probe_lines, _, _ = charge_probe()
     lines += [""] + probe_lines
     lines += [""] + probe(["ml"], probe_start(cycles))
     lines += control_ic("") + [match_latch_ic(["xword", "xdummy", "xprobe"] + [f"xload{row}" for row in range(1, ROWS)])]
     saved = ["v(clk)", "v(evalb)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vbias)", "v(force)", "v(xword.sense)",
              "v(qml)", "i(vramp)"]
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", WORD_OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", WORD_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -388,7 +389,7 @@ def core_deck():
     named = stimulus.pins(cycles, garbage(SEED + 5))
     lines += ["* inputs through 500 ohm"] + [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
     lines += ["", "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
-    lines += [f"x{net}wire {net} 0 control_wire" for net in ("evalb", "mloff", "vbp", "men", "menb", "lp", "lpb")]
+    lines += [f"x{net}wire {net} 0 control_wire" for net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
     for bit in range(BITS):
         lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")

@@ -15,7 +15,7 @@ def column_nets(column):
 
 def array_ports():
     bit_lines = [net for column in range(BITS) for net in column_nets(column)]
-    return bit_lines + bus("wl", ROWS) + bus("sl") + bus("slb") + bus("match", ROWS) + ["dhit", "vbp", "evalb", "mloff", "vdd_rows", "vddc_cells", "vss"]
+    return bit_lines + bus("wl", ROWS) + bus("sl") + bus("slb") + bus("match", ROWS) + ["dhit", "vbp", "evalb", "mloff", "en", "enb", "vdd_rows", "vddc_cells", "vss"]
 
 
 def array():
@@ -27,9 +27,9 @@ def array():
     search = " ".join(bus("sl") + bus("slb"))
     for row in range(ROWS):
         stored = " ".join([f"s1_{row}_{column}" for column in range(BITS)] + [f"s0_{row}_{column}" for column in range(BITS)])
-        lines.append(f"xrow{row} ml{row} match{row} hit{row} {search} {stored} vbp evalb mloff vdd_rows vss match_row")
+        lines.append(f"xrow{row} ml{row} match{row} hit{row} {search} {stored} vbp evalb mloff en enb vdd_rows vss match_row")
     lines += ["", "* dummy row, every storage pin at vss (stored x)"]
-    lines.append(f"xdummy dml dmatch dhit {search} {' '.join(['vss'] * 2 * BITS)} vbp evalb mloff vdd_rows vss match_row")
+    lines.append(f"xdummy dml dmatch dhit {search} {' '.join(['vss'] * 2 * BITS)} vbp evalb mloff en enb vdd_rows vss match_row")
     lines.append(".ends")
     return lines
 
@@ -45,7 +45,7 @@ def macro_ports(supplies=("vdd_pin",), storage="vddc_pin"):
 
 
 # nets that run the length of the array or its periphery
-CONTROL_NETS = ["evalb", "mloff", "vbp", "lp", "lpb", "men", "menb", "wlen", "preb", "ren", "renb", "wen"]
+CONTROL_NETS = ["evalb", "mloff", "en", "enb", "vbp", "lp", "lpb", "men", "menb", "wlen", "preb", "ren", "renb", "wen"]
 
 
 def blocks():
@@ -53,7 +53,7 @@ def blocks():
     lines = [".subckt tcam_blocks " + " ".join(macro_ports(SUPPLIES, "vddc_cells")), "", "* control"]
     lines.append("xctrl clk search write read mloff addr0 addr1 addr2 addr3 men menb lp lpb evalb wlen preb wen ren renb "
                  "at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd_control vss ctrl")
-    lines.append("xdelay dhit evalb mloff vdd_control vss ml_delay")
+    lines.append("xdelay dhit evalb mloff en enb vdd_control vss ml_delay")
     lines += [f"x{net}wire {net} vss control_wire" for net in CONTROL_NETS]
     lines.append("xbias vbp vdd_bias vddc_cells vss ml_bias")
     lines += ["", "* search lines"]

@@ -203,8 +203,9 @@ def word_figures(waves, cycles, word, vdd, charge_ramps=None):
         steps.append(step)
         if cycle.care == 0:
             matched_steps.append(step)
+        # the stop switch cuts the source during mloff's own rise, so the race current is taken before it
         if not matching:
-            sources.append(value_at(time, word_current, closing - 0.05e-9))
+            sources.append(value_at(time, word_current, closing - 0.25e-9))
     quiet = np.zeros_like(time, dtype=bool)
     for index, cycle in enumerate(cycles):
         if cycle.op == "idle":

@@ -17,7 +17,7 @@ storage supply drops.
      | sl, slb     evalb|       +----------|-------------+
  +---v------------------v------------------|-------------v-------------+
  | tcam_store x256 (VDDC) --s1,s0--> tcam_cmp x256 --ml--> match_row x16 --> match[15:0]
- | dummy match_row, storage pins at VSS --dhit--> ml_delay (and evalb) --mloff--+
+ | dummy match_row, storage pins at VSS --dhit--> ml_delay --> mloff, en, enb --+
  +---^------------------^--------------------------------------------------+
      | vbp              | bl1, bl1b, bl0, bl0b (x16)
  +---+----------+   +---+------------------------------------+
@@ -146,7 +146,7 @@ search lines low and matches every entry.
 
 Key and care pass through master latches that are open while clk is low before a search edge and close at clk
 rise, so a key launched by a flip-flop on the same clk edge is not captured. Slave latches then drive the search
-lines once the previous search has ended (eval and mloff low). The word-line pulse is timed from clk rise and ends
+lines once the previous search has ended (eval and mloff low). Each row's source runs from the fall of evalb to the rise of mloff through a series switch pair whose gates are those two nets, and the output latches close on en, which ml_delay makes once for every row from evalb and mloff. The word-line pulse is timed from clk rise and ends
 before clk fall (0.17 ns before it at slow_cold in a column bench), so address and data may change at clk fall. The
 write drivers turn off with the word line, and the read latches close at clk fall. The array and readback benches change every input at
 these limits: operations and a random key one hold time after the previous edge, the search key one setup time
