@@ -121,25 +121,29 @@ over its current, and with them the cycle at slow_cold.
        stack at slow_cold carries half the current for 0.81 of the charge.
      - Word bench on the extracted core at slow_cold, nominal, ``signoff sim``: 21.3 fC to a 581 mV threshold,
        13.7 fC of fixed load (13.1 fF of drawn match line among it) and 7.6 fC in the sixteen stacks, 0.48 fC a
-       bit. Over the 40 samples of the local CI run: 21.8 fC mean, 14.2 fC fixed. The budget is not met (open).
+       bit. Over the 40 samples of the local CI run of commit 52ff8d4: 21.9 fC mean, 14.2 fC fixed, 7.7 fC in the
+       stacks. The budget is not met (open).
    * - R9
      - The replica bias is one minimum-area stack drawing 45.9 uA at typ, with a 9 % spread of the source current.
      - major
      - Two strings of six search-line devices over six storage-side devices, each a copy of the compare
        device, mirrored 1.2 um to 3 um.
      - Word bench, ``signoff sim``: the bias draws 18.6 uA at typ (schematic core). Over the 40 samples at
-       slow_cold of the local CI run of commit d2ed4dd the row source carries 13.9 uA with a sigma of 3.3 % of
-       its mean, from a bias of 8.7 uA.
+       slow_cold of the local CI run of commit 52ff8d4 the row source, taken 0.25 ns before mloff rises, carries
+       15.8 uA with a sigma of 2.5 % of its mean, from a bias of 8.6 uA.
    * - R10
      - At slow_cold mloff fell up to 3.87 ns after eval rose, and in 12 of 40 samples a search ran past the
        next clk rise.
      - major
      - mloff is the NOR of the dummy's hit and evalb, so it falls one stage after eval. The eval latch and the
-       evalb driver are wider. The word bench prints the late searches and the slack from mloff fall to the next
-       clk rise, both rows of the configuration at slow_cold over 40 samples.
-     - Word bench at slow_cold on the extracted core, 40 samples, local CI run of commit d2ed4dd: no late
-       search in any sample, and a least slack of 0.31 ns, 0.40 ns mean, against 0.5 ns (open). The core bench
-       gives 2.97 ns at slow_cold against the 3 ns limit (``signoff sim``).
+       evalb driver are wider. Each row's source switch is a series pair gated by evalb and mloff themselves, and
+       ml_delay makes the output latch enables once for all rows, which takes seventeen gates off evalb and mloff.
+       The word bench prints the late searches and the slack from mloff fall to the next clk rise, both rows of
+       the configuration at slow_cold over 40 samples.
+     - Word bench at slow_cold on the extracted core, 40 samples, local CI run of commit 52ff8d4: no late
+       search in any sample, and a least slack of 0.93 ns, 1.09 ns mean, against 0.5 ns. The first design gave
+       0.31 ns least in the CI run of commit d2ed4dd. The core bench gives 2.63 ns at slow_cold in the same run
+       of commit 52ff8d4.
    * - R11
      - evalb, mloff, vbp, lp, lpb, men, menb and the control lines of the access path carry no wire load.
      - minor
@@ -152,8 +156,9 @@ over its current, and with them the cycle at slow_cold.
      - major
      - Fifteen real rows holding the array bench's table, on the word's search lines. Both benches print the
        vbp step of the search in which every row matches (the fully masked key).
-     - Local CI run of commit d2ed4dd at slow_cold: 7.6 mV in the array bench's fully masked search against
-       8.9 mV mean over the 40 word samples, 17 % apart (open). With the word bench's operating point from a
+     - Local CI run of commit 52ff8d4 at slow_cold: 6.6 mV in the array bench's fully masked search against
+       7.7 mV mean over the 40 word samples, 17 % apart (open). The CI run of commit d2ed4dd gave 7.6 and
+       8.9 mV. With the word bench's operating point from a
        400 ns transient, as the array's, the same samples gave 8.2 mV mean, 7 % apart (``signoff sim``), so the
        gap follows vbp's unsettled starting point in the macro benches more than the loads.
    * - R13
@@ -168,16 +173,70 @@ over its current, and with them the cycle at slow_cold.
      - Every write of the readback bench uses full care, so a care output stuck at 1 passes.
      - major
      - Three rows written with mixed care, read so that each column reads 1, 0 and X, on both outputs.
-     - Readback bench, 96 bits, ``signoff sim``: no bit wrong at typ, slow_cold and fs_hot.
+     - Readback bench, 96 bits, local CI run of commit 52ff8d4: no bit wrong at any of the five corners.
    * - R15
      - The energy bench credits charge returned into a supply and ends its window at the last search's edge.
      - minor
      - Drawn and returned charge are integrated apart, the window ends one cycle later, and key and care change
        once a cycle.
-     - Energy bench at typ, ``signoff sim``: 12.17 fJ per bit, with 19 fC a search returned into VDDC and 60 fC
-       into the bias supply (open).
+     - Energy bench at typ, local CI run of commit 52ff8d4: 10.64 fJ per bit, with 19 fC a search returned into
+       VDDC and 46 fC into the bias supply (open, after three attempts: 9.27, 12.17 and 10.64 fJ).
    * - R16
      - ctrl drives an eval output that nothing reads, switching every search.
      - minor
      - The driver is removed, and the benches time eval from evalb.
      - Every bench.
+
+Fourth review
+-------------
+
+The race enable changed after the third review: each row's source switch became a series pair gated by evalb and
+mloff, and the output latch enables en and enb are made once in ml_delay. A reviewer who had no part in the change
+got the specification, the plan and the new leaf netlists, and worked the cases below with hand calculation and
+small ngspice decks of the leaves (16 rows, dummy, ctrl, ml_delay and ml_bias, search lines from sources through
+300 ohm) at typ, slow_cold and fast_hot, and DC decks at all five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - R17
+     - The bias holds a copy of the switch pair of the row's size, but carries 1/2.5 of a row's current, so a row's
+       pair drops about 2.5 times the copy's voltage. At the threshold the row source falls 8 to 14 % below the
+       single-switch design, and its ratio to a source without switches spreads from 0.70 (fs_hot) to 0.82
+       (sf_cold) against 0.82 to 0.89 before.
+     - major
+     - None. Five copies in series match the drop at typ but spread 0.82 to 1.01, and only a wider pair in every
+       row narrows the spread (0.83 to 0.93 at 2.5 um, 0.92 to 1.00 at 3.75 um), at 17 more gates of that width on
+       both evalb and mloff. The spread moves the source-to-stack ratio by about 7 % either way, and every row keeps
+       its margin at every corner.
+     - DC runs of one row source against the bias at the five corners, by hand (figures above). Array bench, every
+       corner, local CI run of commit 52ff8d4: 0 errors, least margin 185 mV at fast_hot.
+   * - R18
+     - At fast_hot vbp steps 10.6 mV at the start of a full-care search and 13.8 mV at a fully masked one, over the
+       plan's 10 mV, because the node between the pair and the source droops in idle and returns about 0.3 V in
+       all 17 rows at eval.
+     - minor
+     - None. The array bench's step at fast_hot fell from 13.7 to 12.1 mV with the change, and the margin there rose
+       from 166 to 185 mV.
+     - Array bench at fast_hot, local CI run of commit 52ff8d4.
+   * - R19
+     - The line at slow_cold rises at 0.44 V/ns on about 16 uA, about 36 fF, so evalb fall to mloff rise takes
+       1.85 to 1.89 ns against the plan's 1.3 ns. The pair adds about 170 ps before the line starts, while the
+       drooped node between switch and source recharges.
+     - minor
+     - None beyond the open race-charge row. The search delay with the real drivers and the extracted core is 2.56 ns
+       at slow_cold and 1.54 ns at sf_cold.
+     - Array bench, local CI run of commit 52ff8d4.
+   * - R20
+     - With a supply ramp of 300 ps, the vbp decoupling holds vbp near vdd, the sources stay off, the dummy never
+       crosses, and eval stays on for the whole 16 ns run. The bias needs roughly 0.5 us to bring vbp down
+       (about 15 uA into 9 pF, by hand).
+     - minor
+     - The macro takes no search for 1 us after the supplies are up (Ports and timing in the README).
+     - Seen once in a reviewer's deck that was not kept. Not run again.

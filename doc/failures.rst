@@ -141,7 +141,7 @@ Search energy, third attempt
 
 The series switch stops each mismatching row's source at the mloff edge, and the shared latch enables remove
 seventeen NOR gates and inverters that switched every search. The energy bench at typ (``signoff sim``) gave
-10.64 fJ per bit: match rows 0.87 pJ (1.42 pJ before), search-line drivers 0.79 pJ, control 0.89 pJ (0.70 pJ
+10.64 fJ per bit, as did the local CI run of commit 52ff8d4: match rows 0.87 pJ (1.42 pJ before), search-line drivers 0.79 pJ, control 0.89 pJ (0.70 pJ
 before, now holding the latch-enable drivers and the wider eval loop) and bias 0.17 pJ. The control and driver
 groups alone take 1.68 pJ, 6.6 fJ per bit, against the plan's 0.71 pJ for them. The row stays open after three
 recorded attempts.

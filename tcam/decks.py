@@ -109,7 +109,12 @@ OPTIONS = ".option method=gear reltol=2e-3"
 # small, and both ran on at 1e-3
 TIGHT_OPTIONS = ".option method=gear reltol=1e-3"
 OPERATING_POINT = "optran 0 0 0 4n 400n 0"
-WORD_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
+# the readback bench's transient operating point failed at its first timepoint at VDD 1.32 V, VDDC 0.84 V, -40 C,
+# and converged at 2 ns steps
+READBACK_OPERATING_POINT = "optran 0 0 0 2n 400n 0"
+# the core bench's failed the same way at VDD 1.32 V, VDDC 0.76 V, -40 C, and gmin stepping converged as in the word
+# bench
+BLOCK_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
 
 
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
@@ -230,7 +235,7 @@ def word_deck():
     lines += control_ic("") + [match_latch_ic(["xword", "xdummy", "xprobe"] + [f"xload{row}" for row in range(1, ROWS)])]
     saved = ["v(clk)", "v(evalb)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vbias)", "v(force)", "v(xword.sense)",
              "v(qml)", "i(vramp)"]
-    lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", WORD_OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", BLOCK_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -274,7 +279,7 @@ def readback_deck():
     lines += storage_ic(lambda row, column: (start.get(row, other) >> column & 1, 1 - (start.get(row, other) >> column & 1)))
     lines += control_ic() + latch_ic()
     saved = ["v(clk)"] + [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(rcare{bit})" for bit in range(BITS)]
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", READBACK_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata readback.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -399,7 +404,7 @@ def core_deck():
     lines += word_and_dummy(search, "vdd", "vdd", "vdd") + [""]
     lines += control_ic("") + latch_ic("")[:BITS] + [match_latch_ic(["xword", "xdummy"])]
     timed = stimulus.edge(1)
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT,
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", BLOCK_OPERATING_POINT,
               "save v(vdd) v(sl7) v(slb7) v(mloff) v(match)", "run", "let half = v(vdd)[0] / 2",
               "* the matching search: bit 7 changes back to the stored value",
               f"meas tran sl_rise when v(sl7)=$&half rise=1 td={timed * 1e9:.3f}n",

@@ -29,47 +29,44 @@ storage supply drops.
 
 ## Results
 
-Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit d2ed4dd on
-2026-12-22, with the match rows and ml_delay simulated as extracted from their drawing and every other block from its
-schematic. That run ended SIGNOFF FAIL for the macro configuration: the array bench at sf_cold stopped at 19.9 ns
-with a timestep too small, and every other failed row stands in `signoff/pending`. The array bench now runs at reltol
-1e-3, and its sf_cold column comes from `signoff sim` of that bench alone (commit 85ae6ff), which also gave 0 errors,
-2.96 ns and 384 mV at slow_cold and 0 errors, 1.57 ns and 316 mV at typ. The core configuration
-ended SIGNOFF PASS. A row whose limit is not met, or whose part is not built, stands in `signoff/pending`.
+Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit 52ff8d4 on
+2026-12-23, with the match rows and ml_delay simulated as extracted from their drawing and every other block from its
+schematic. That run ended SIGNOFF OPEN for the macro configuration, with every failed row standing in
+`signoff/pending`, and SIGNOFF PASS for the core configuration.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.56 | 1.04 | 1.86 | 2.95 | 1.72 | met |
-| array.delay_masked_ns (fully masked key) | | 1.34 | 0.91 | 1.62 | 2.54 | 1.39 | printed |
-| margin: array.margin_mv | 80 mV | 316 | 166 | 255 | 385 | 339 | met |
-| array.threshold_min_mv (sense threshold) | | 518 | 435 | 424 | 598 | 604 | printed |
-| array.vbp_step_match_mv (every row matching) | | 12.1 | 13.7 | 12.3 | 7.6 | 8.4 | printed |
-| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 342 (383 mean, 13.5 sigma, 40 samples) | | met |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.88 | 1.55 | 2.56 | 1.54 | met |
+| array.delay_masked_ns (fully masked key) | | 1.09 | 0.74 | 1.29 | 2.09 | 1.19 | printed |
+| margin: array.margin_mv | 80 mV | 332 | 185 | 269 | 342 | 285 | met |
+| array.threshold_min_mv (sense threshold) | | 513 | 432 | 418 | 591 | 600 | printed |
+| array.vbp_step_match_mv (every row matching) | | 10.0 | 12.1 | 9.6 | 6.6 | 7.2 | printed |
+| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 303 (350 mean, 15.5 sigma, 40 samples) | | met |
 | late_searches: word.late_searches, every sample | 0 | | | | 0 in each of 40 | | met |
-| cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 0.31 least, 0.40 mean | | not met |
-| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | no figure, searches lost | | not met |
+| cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 0.93 least, 1.09 mean | | met |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | 267 | | met |
 | static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.393 | | | | | met |
-| search_energy: energy.fj_per_bit | 6 fJ | 12.17 | | | | | not met |
+| search_energy: energy.fj_per_bit | 6 fJ | 10.64 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
 | model_delay, encoder and flow rows | | | | | | | not built |
 
-Over the 40 mismatch samples at slow_cold the word bench's row source carries 13.9 uA (3.3 % sigma) from a bias of
-8.7 uA, and its line needs 21.8 fC to reach its own threshold, 14.2 fC of fixed load and 7.6 fC in the sixteen
-stacks. The vbp step of the search in which every row matches is 8.9 mV there against 7.6 mV in the array bench, 17 %
+Over the 40 mismatch samples at slow_cold the word bench's row source carries 15.8 uA (2.5 % sigma) from a bias of
+8.6 uA, and its line needs 21.9 fC to reach its own threshold, 14.2 fC of fixed load and 7.7 fC in the sixteen
+stacks. The vbp step of the search in which every row matches is 7.7 mV there against 6.6 mV in the array bench, 17 %
 apart, with the word bench's operating point found by gmin stepping and the array's by a 400 ns transient.
 
 The energy bench puts each block group on its own supply and counts drawn charge only, over the ten searches and
 one cycle after them, with key and care changing once a cycle. At typ a search of random full-care keys costs
-3.11 pJ: 1.42 pJ in the match rows, 0.79 pJ in the search-line drivers and latches, 0.70 pJ in control and 0.19 pJ
-in the bias. 19 fC a search flows back into the storage supply and is not credited. The idle macro at typ and 85 C
-draws 0.308 uW from the storage supply at 0.8 V against 0.783 uW at 1.2 V, and 21.7 uW against 26.3 uW from both
-supplies, most of it the bias strings.
+2.72 pJ: 0.87 pJ in the match rows, 0.79 pJ in the search-line drivers and latches, 0.89 pJ in control (ctrl and
+ml_delay, with the evalb, mloff and latch-enable drivers) and 0.17 pJ in the bias. 19 fC a search flows back into
+the storage supply and is not credited. The idle macro at typ and 85 C draws 0.308 uW from the storage supply at
+0.8 V against 0.783 uW at 1.2 V, and 21.4 uW against 25.8 uW from both supplies, most of it the bias strings.
 
 The planted circuit fault (`tests/faults/read_strobe_swapped.patch`, the read inverter's strobes swapped) is aimed
-at the readback row, and the faults check of the same run caught it in 5.4 minutes.
+at the readback row, and the faults check of the same run caught it in 5.5 minutes.
 
 ## Drawn core
 
@@ -82,16 +79,16 @@ same way. The macro configuration simulates both cells as extracted, so the matc
 
 ![match_row](doc/core_layout.png)
 
-`signoff run signoff/core.toml --only drc,lvs` on 2026-12-22 found no DRC violation in the kit's KLayout deck and
-an LVS match for both cells as now sized, and an earlier full run of that configuration measured 13.1 fF of wiring
-on the match line. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the sixteen
-search-line drivers and the bias as schematics) gives the core search delay below by `signoff sim` on 2026-12-22,
-against the specification's 3 ns. The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage
-pins of every bit exchanged) was caught by LVS in the full run.
+The core configuration's run in the same CI run of commit 52ff8d4 found no DRC violation in the kit's KLayout deck
+and an LVS match for both cells, and measured 13.3 fF of wiring on the match line. The drawn match_row covers
+804 um2 and ml_delay 255 um2. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the
+sixteen search-line drivers and the bias as schematics) gives the core search delay below, against the
+specification's 3 ns. The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage pins of
+every bit exchanged) was caught by LVS in the same run.
 
 | corner | typ | fast_hot | fs_hot | slow_cold | sf_cold |
 |---|---|---|---|---|---|
-| core.delay_ns, extracted | 1.49 | 0.98 | 1.78 | 2.97 | 1.69 |
+| core.delay_ns, extracted | 1.27 | 0.83 | 1.50 | 2.63 | 1.53 |
 
 ## Sign-off and set-up
 
@@ -135,7 +132,7 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | rdata[15:0], rcare[15:0] | out | VDD | read data (rdata = s1, rcare = s1 xor s0), valid from shortly after clk fall (about 0.55 ns at the slow corners) until the next read |
 | vdd, vddc, vss | supply | | periphery and sensing, storage, ground |
 
-Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
+After the supplies come up, the macro takes no search for 1 us, because vbp starts near VDD on its decoupling and the bias needs about 0.5 us to pull it down (estimated by hand, not run). Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
 search lines low and matches every entry.
 
 | input | setup to clk rise | hold after clk rise |
@@ -154,13 +151,23 @@ before its edge, and address and data at clk fall to an already written row with
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of commit d2ed4dd on 2026-12-22 took 32 minutes on this 8-core
-machine and 220 CPU minutes (user time of all its processes), over the 180 CPU minutes that a 2-core machine could
-give within the CI limit. Each array run took about 20 minutes with the other runs beside it, a word sample about
-2.5 minutes (fifteen loaded rows and the charge probe), and the planted fault's five readback runs 5.4 minutes
-together. The core configuration, with its DRC, LVS and five core runs, took under a minute.
+Every bench runs on one thread. The local `.ci/run` of commit 52ff8d4 on 2026-12-23 took 48 minutes on this
+8-thread machine and 308 CPU minutes (user time of all its processes), over the 180 CPU minutes that a 2-core
+machine could give within the CI limit, so that target is not met. With more runs than free threads, each run
+stretches, and the table gives each bench's run times in that CI run, summed from the time stamps of its run
+folders. The word bench runs at reltol 1e-3, which costs it about a quarter more than 2e-3 (doc/failures.rst).
 
-The whole macro holds about 7,200 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
+| bench | runs | minutes, summed | minutes a run |
+|---|---|---|---|
+| array | 5 | 149 | 30 |
+| word | 41 | 129 | 3.2 |
+| readback | 5 | 27 | 5.4 |
+| energy | 1 | 6.9 | 6.9 |
+| leakage | 1 | 2.5 | 2.5 |
+| readback under the planted fault | 5 | 5.5 for the five side by side | |
+| core (core configuration) | 5 | 2.0 | 0.4 |
+
+The whole macro holds about 7,100 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
 in the PSP model evaluations. Each macro run takes its operating point from a transient of 400 ns (about 600
 iterations, against about 6,000 for source stepping). Every latch starts from its idle state by `.ic`. At slow_cold
 the 400 ns leave vbp about 30 mV above its DC value in the word bench, which takes its operating point by gmin
