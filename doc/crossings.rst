@@ -2,11 +2,10 @@ Crossings of the operating ranges
 =================================
 
 The shortest bench of each block was run once at the eight crossings of the specification's ranges, VDD 1.08 and
-1.32 V, VDDC 0.76 and 0.84 V, -40 and 105 C, with typical models, by the commands that ``make crossings`` runs (``signoff sim`` of the
-word, readback and core benches with ``--corner typ --at``). These runs are outside CI. The word bench ran on the
-netlists of commit 07acd4f with its mismatch rows left out, and the readback and core benches on those of commit
-b3c9242 (the same circuit, with both eval-latch nodes set at power-up), all on 2026-12-22. The match path is the
-extracted core.
+1.32 V, VDDC 0.76 and 0.84 V, -40 and 105 C, with typical models, by the commands that ``make crossings`` runs
+(``signoff sim`` of the word, readback and core benches with ``--corner typ --at``). These runs are outside CI and
+were made on 2026-12-23. The word and readback benches ran on the decks of commit 52ff8d4, and the core bench on
+those of commit c74460a at every crossing. The match path is the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -23,79 +22,81 @@ extracted core.
    * - 1.08
      - 0.76
      - -40
-     - 385
-     - 546
-     - 1.47
-     - 20.4
-     - 0
-     - 2.00
-   * - 1.08
-     - 0.76
-     - 105
-     - 275
-     - 455
-     - 1.65
-     - 17.6
-     - 0
-     - 1.90
-   * - 1.08
-     - 0.84
-     - -40
      - 382
-     - 546
-     - 1.68
-     - 20.4
+     - 540
+     - 2.10
+     - 20.6
      - 0
-     - 1.83
+     - 1.67
+   * - 1.08
+     - 0.76
+     - 105
+     - 280
+     - 450
+     - 2.25
+     - 17.9
+     - 0
+     - 1.56
+   * - 1.08
+     - 0.84
+     - -40
+     - 393
+     - 540
+     - 2.23
+     - 20.6
+     - 0
+     - 1.55
    * - 1.08
      - 0.84
      - 105
-     - 275
-     - 455
-     - 1.74
-     - 17.6
+     - 284
+     - 450
+     - 2.31
+     - 17.9
      - 0
-     - 1.82
+     - 1.51
    * - 1.32
      - 0.76
      - -40
-     - 387
-     - 573
-     - 2.56
-     - 21.5
+     - 337
+     - 569
+     - 2.95
+     - 22.0
      - 0
-     - 1.46
+     - 1.25
    * - 1.32
      - 0.76
      - 105
-     - 241
-     - 481
-     - 2.65
+     - 254
+     - 476
+     - 3.06
      - 18.7
      - 0
-     - 1.32
+     - 1.11
    * - 1.32
      - 0.84
      - -40
-     - 347
-     - 573
-     - 2.85
-     - 21.5
-     - 0
-     - 1.21
+     - 367
+     - 569
+     - 3.19
+     - 22.0
+     - 0, after the operating-point change
+     - 1.02
    * - 1.32
      - 0.84
      - 105
-     - 233
-     - 481
-     - 2.74
+     - 252
+     - 476
+     - 3.12
      - 18.7
      - 0
-     - 1.23, one wrong match
+     - 1.03
 
-No search ran late and every bit read back right. At VDD 1.32 V, VDDC 0.84 V and 105 C the core bench read its
-first search, a one-bit mismatch, as a match. Its transient operating point ended with evalb at 0.86 V, so eval
-fired before the first clock edge, and the dummy's sense node had not recovered when the first search began. mloff
-then rose at once and closed the latches on the match left by the false eval. The eval latch, evalb and mloff form
-a loop through the dummy, and an operating point found from inconsistent starting values can settle inside it. The
-case stands in ``signoff/pending``.
+No search ran late, no search was read wrong, and every bit read back right. Two runs on the decks of commit
+52ff8d4 gave no figure, because their transient operating point failed at the first timepoint: the readback bench
+at VDD 1.32 V, VDDC 0.84 V and -40 C, and the core bench at VDD 1.32 V, VDDC 0.76 V and -40 C. The readback bench
+now takes its transient operating point at 2 ns steps, and the core bench tries gmin stepping first, as the word
+bench does. Both then ran at those crossings on commit c74460a, and the core bench was run again at all eight,
+which gives the core column above. With the source switched directly by evalb and mloff and the latch enables made
+in ml_delay, the core bench at VDD 1.32 V, VDDC 0.84 V and 105 C, which read a one-bit mismatch as a match on the
+first design, read every search right.

@@ -145,3 +145,12 @@ seventeen NOR gates and inverters that switched every search. The energy bench a
 before, now holding the latch-enable drivers and the wider eval loop) and bias 0.17 pJ. The control and driver
 groups alone take 1.68 pJ, 6.6 fJ per bit, against the plan's 0.71 pJ for them. The row stays open after three
 recorded attempts.
+
+Operating points at the cold crossings
+--------------------------------------
+
+At the crossings of 1.32 V VDD and -40 C, the transient operating point failed at its first timepoint in the
+readback bench (VDDC 0.84 V) and in the core bench (VDDC 0.76 V), with every node at NaN in the readback bench's
+last iteration. A readback deck run by hand converged at 2 ns steps instead of 4 ns, and a core deck with gmin
+stepping first, which the word bench already used for the same fault at its first timepoint. The readback and core
+benches now take those operating points, and both read every bit and search right at those crossings.
