@@ -105,6 +105,14 @@ and left vbp at its DC value, 30 mV below where 400 ns of transient leave it at 
 near 9 uA into its 5 pF decoupling. The word bench now tries gmin stepping first. Its 40-sample figures in the
 design review came from the transient operating point at 0.5 ns, with sample 38 lost.
 
+Search energy, first attempt
+----------------------------
+
+The first energy bench at typ gave 9.27 fJ per bit in the local CI run of commit 53fa6eb: match rows 0.96 pJ,
+search-line drivers 0.68 pJ, control 0.47 pJ and bias 0.27 pJ. The bias drew 46 uA from one minimum-area replica
+stack, and the bench credited the charge that flowed back into a supply. The bias became two replica strings
+drawing 18.6 uA at typ, and the bench now counts drawn charge only.
+
 Search energy, second attempt
 -----------------------------
 
