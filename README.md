@@ -29,7 +29,7 @@ storage supply drops.
 
 ## Results
 
-Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit 52ff8d4 on
+Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit c74460a on
 2026-12-23, with the match rows and ml_delay simulated as extracted from their drawing and every other block from its
 schematic. That run ended SIGNOFF OPEN for the macro configuration, with every failed row standing in
 `signoff/pending`, and SIGNOFF PASS for the core configuration.
@@ -66,7 +66,7 @@ the storage supply and is not credited. The idle macro at typ and 85 C draws 0.3
 0.8 V against 0.783 uW at 1.2 V, and 21.4 uW against 25.8 uW from both supplies, most of it the bias strings.
 
 The planted circuit fault (`tests/faults/read_strobe_swapped.patch`, the read inverter's strobes swapped) is aimed
-at the readback row, and the faults check of the same run caught it in 5.5 minutes.
+at the readback row, and the faults check of the same run caught it in 5.8 minutes.
 
 ## Drawn core
 
@@ -79,7 +79,7 @@ same way. The macro configuration simulates both cells as extracted, so the matc
 
 ![match_row](doc/core_layout.png)
 
-The core configuration's run in the same CI run of commit 52ff8d4 found no DRC violation in the kit's KLayout deck
+The core configuration's run in the same CI run of commit c74460a found no DRC violation in the kit's KLayout deck
 and an LVS match for both cells, and measured 13.3 fF of wiring on the match line. The drawn match_row covers
 804 um2 and ml_delay 255 um2. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the
 sixteen search-line drivers and the bias as schematics) gives the core search delay below, against the
@@ -88,7 +88,7 @@ every bit exchanged) was caught by LVS in the same run.
 
 | corner | typ | fast_hot | fs_hot | slow_cold | sf_cold |
 |---|---|---|---|---|---|
-| core.delay_ns, extracted | 1.27 | 0.83 | 1.50 | 2.63 | 1.53 |
+| core.delay_ns, extracted | 1.26 | 0.82 | 1.48 | 2.37 | 1.45 |
 
 ## Sign-off and set-up
 
@@ -151,21 +151,21 @@ before its edge, and address and data at clk fall to an already written row with
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of commit 52ff8d4 on 2026-12-23 took 48 minutes on this
-8-thread machine and 308 CPU minutes (user time of all its processes), over the 180 CPU minutes that a 2-core
+Every bench runs on one thread. The local `.ci/run` of commit c74460a on 2026-12-23 took 41 minutes on this
+8-thread machine and 277 CPU minutes (user time of all its processes), over the 180 CPU minutes that a 2-core
 machine could give within the CI limit, so that target is not met. With more runs than free threads, each run
 stretches, and the table gives each bench's run times in that CI run, summed from the time stamps of its run
 folders. The word bench runs at reltol 1e-3, which costs it about a quarter more than 2e-3 (doc/failures.rst).
 
 | bench | runs | minutes, summed | minutes a run |
 |---|---|---|---|
-| array | 5 | 149 | 30 |
-| word | 41 | 129 | 3.2 |
-| readback | 5 | 27 | 5.4 |
-| energy | 1 | 6.9 | 6.9 |
-| leakage | 1 | 2.5 | 2.5 |
-| readback under the planted fault | 5 | 5.5 for the five side by side | |
-| core (core configuration) | 5 | 2.0 | 0.4 |
+| array | 5 | 123 | 25 |
+| word | 41 | 108 | 2.6 |
+| readback | 5 | 24 | 4.8 |
+| energy | 1 | 6.1 | 6.1 |
+| leakage | 1 | 2.4 | 2.4 |
+| readback under the planted fault | 5 | 5.8 for the five side by side | |
+| core (core configuration) | 5 | 0.6 for the five side by side | |
 
 The whole macro holds about 7,100 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
 in the PSP model evaluations. Each macro run takes its operating point from a transient of 400 ns (about 600
