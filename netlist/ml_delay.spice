@@ -10,6 +10,6 @@ Xenpa enm evalb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xenpb en mloff enm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 Xenna en evalb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xennb en mloff vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Xenbp enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+Xenbp enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 Xenbn enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends

@@ -225,7 +225,7 @@ C {lab_pin.sym} 2880 500 0 1 {name=l_stop_D lab=top}
 C {lab_pin.sym} 2840 470 0 0 {name=l_stop_G lab=mloff}
 C {lab_pin.sym} 2880 440 0 1 {name=l_stop_S lab=gated}
 C {lab_pin.sym} 2880 470 0 1 {name=l_stop_B lab=vdd}
-T {stops the source at the mloff edge, before the latch closes} 2837.5 510.5 0 0 0.25 0.25 {}
+T {same size as switch, so the pair drops evenly; stops the source at the mloff edge, before the latch closes} 2837.5 510.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1090 470 0 0 {name=reset
 w=0.3u
 l=0.13u

@@ -45,7 +45,7 @@ C {lab_pin.sym} 100 250 0 1 {name=l_mlpa_D lab=mls}
 C {lab_pin.sym} 60 220 0 0 {name=l_mlpa_G lab=evalb}
 C {lab_pin.sym} 100 190 0 1 {name=l_mlpa_S lab=vdd}
 C {lab_pin.sym} 100 220 0 1 {name=l_mlpa_B lab=vdd}
-T {series pair, each twice a 3u inverter pull-up} 57.5 260.5 0 0 0.25 0.25 {}
+T {series pair, each twice a 4u inverter pull-up} 57.5 260.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 220 0 0 {name=mlpb
 w=8u
 l=0.13u
@@ -128,14 +128,14 @@ T {closes the latches one stage after mloff, 17 rows and the wire} 957.5 420.5 0
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 380 0 0 {name=enbp
 w=4u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos}
 C {lab_pin.sym} 1300 410 0 1 {name=l_enbp_D lab=enb}
 C {lab_pin.sym} 1260 380 0 0 {name=l_enbp_G lab=en}
 C {lab_pin.sym} 1300 350 0 1 {name=l_enbp_S lab=vdd}
 C {lab_pin.sym} 1300 380 0 1 {name=l_enbp_B lab=vdd}
-T {closes the latches with en, about 25 fF} 1257.5 420.5 0 0 0.25 0.25 {}
+T {closes the latches with en, about 25 fF; two fingers as drawn} 1257.5 420.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 380 0 0 {name=enbn
 w=2u
 l=0.13u

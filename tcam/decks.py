@@ -119,6 +119,11 @@ BLOCK_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
 
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
 
+# control nets that the word and core benches drive, each with its estimated wire
+BENCH_WIRES = [net for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
+# gate and in-row wire charge of one extracted match_row on each enable net, over a full swing at typ, in fF
+ROW_ENABLE_LOAD = {"evalb": 4.2, "mloff": 1.7, "en": 2.0, "enb": 1.7}
+
 
 def probe(nodes, start):
     """Closes a switch from each match line to one source after the last cycle and ramps it at 100 mV/ns, so that
@@ -212,7 +217,7 @@ def word_deck():
     lines += ["", "* search lines from the bench, switching before eval as the drivers would",
               "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
     lines += [f"c{name} {name} 0 40f" for name in ("men", "menb", "lp", "lpb")]
-    lines += [f"x{net}wire {net} 0 control_wire" for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
+    lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
     for bit in range(BITS):
         for name, level_of in ((f"sl{bit}", lambda cycle: cycle.care >> bit & cycle.key >> bit & 1),
                                (f"slb{bit}", lambda cycle: cycle.care >> bit & ~cycle.key >> bit & 1)):
@@ -384,7 +389,7 @@ def core_cycles():
 
 def core_deck():
     """One word and its dummy as drawn, with ctrl, the sixteen search-line drivers and the bias as schematics. The
-    other fifteen rows stand only as gate load on the search lines."""
+    other fifteen rows stand as load on the search lines and on evalb, mloff, en and enb, and not on vbp."""
     cycles = core_cycles()
     tend = stimulus.edge(len(cycles))
     lines = ["* haaf-match core bench: one word and its dummy on the drawn core, with ctrl, drivers and bias",
@@ -394,7 +399,9 @@ def core_deck():
     named = stimulus.pins(cycles, garbage(SEED + 5))
     lines += ["* inputs through 500 ohm"] + [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
     lines += ["", "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
-    lines += [f"x{net}wire {net} 0 control_wire" for net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
+    lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
+    lines += ["* the other fifteen rows on the enable nets"]
+    lines += [f"c{net}rows {net} 0 {(ROWS - 1) * load:.1f}f" for net, load in ROW_ENABLE_LOAD.items()]
     for bit in range(BITS):
         lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
