@@ -79,16 +79,18 @@ same way. The macro configuration simulates both cells as extracted, so the matc
 
 ![match_row](doc/core_layout.png)
 
-The core configuration's run in the same CI run of commit c74460a found no DRC violation in the kit's KLayout deck
-and an LVS match for both cells, and measured 13.3 fF of wiring on the match line. The drawn match_row covers
-804 um2 and ml_delay 255 um2. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the
-sixteen search-line drivers and the bias as schematics) gives the core search delay below, against the
-specification's 3 ns. The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage pins of
-every bit exchanged) was caught by LVS in the same run.
+The core configuration's run in the CI run of commit c74460a found no DRC violation in the kit's KLayout deck and an
+LVS match for both cells, and measured 13.3 fF of wiring on the match line. The drawn match_row covers 804 um2 and
+ml_delay 255 um2. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the sixteen
+search-line drivers and the bias as schematics) gives the core search delay below, against the specification's 3 ns,
+from `signoff run signoff/core.toml` on commit 62aa44c, which also passed DRC and LVS. That commit loads evalb, mloff,
+en and enb with the gate charge of the fifteen rows that the bench leaves out, which added 0.04 to 0.1 ns to the
+delays of the CI run. The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage pins of every
+bit exchanged) was caught by LVS in both runs.
 
 | corner | typ | fast_hot | fs_hot | slow_cold | sf_cold |
 |---|---|---|---|---|---|
-| core.delay_ns, extracted | 1.26 | 0.82 | 1.48 | 2.37 | 1.45 |
+| core.delay_ns, extracted | 1.32 | 0.88 | 1.56 | 2.47 | 1.50 |
 
 ## Sign-off and set-up
 
