@@ -97,6 +97,6 @@ No search ran late, no search was read wrong, and every bit read back right. Two
 at VDD 1.32 V, VDDC 0.84 V and -40 C, and the core bench at VDD 1.32 V, VDDC 0.76 V and -40 C. The readback bench
 now takes its transient operating point at 2 ns steps, and the core bench tries gmin stepping first, as the word
 bench does. Both then ran at those crossings on commit c74460a, and the core bench was run again at all eight,
-which gives the core column above. That core bench carried no load for the fifteen rows it leaves out on evalb, mloff, en and enb; with that load (commit 62aa44c) the core delay at the five corners rose by 0.04 to 0.1 ns, and the crossings were not run again. With the source switched directly by evalb and mloff and the latch enables made
+which gives the core column above. That core bench carried no load for the fifteen rows it leaves out on evalb, mloff, en and enb; with that load (commit 62aa44c) the core delay at the five corners rose by 0.05 to 0.1 ns, and the crossings were not run again. With the source switched directly by evalb and mloff and the latch enables made
 in ml_delay, the core bench at VDD 1.32 V, VDDC 0.84 V and 105 C, which read a one-bit mismatch as a match on the
 first design, read every search right.

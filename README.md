@@ -84,7 +84,7 @@ LVS match for both cells, and measured 13.3 fF of wiring on the match line. The 
 ml_delay 255 um2. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the sixteen
 search-line drivers and the bias as schematics) gives the core search delay below, against the specification's 3 ns,
 from `signoff run signoff/core.toml` on commit 62aa44c, which also passed DRC and LVS. That commit loads evalb, mloff,
-en and enb with the gate charge of the fifteen rows that the bench leaves out, which added 0.04 to 0.1 ns to the
+en and enb with the gate charge of the fifteen rows that the bench leaves out, which added 0.05 to 0.1 ns to the
 delays of the CI run. The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage pins of every
 bit exchanged) was caught by LVS in both runs.
 
