@@ -26,8 +26,9 @@ build/layout/match_row.mag build/layout/ml_delay.mag &: layout/core.tcl netlist/
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/match_row.gds doc/core_layout.png
 
-decks: tcam/decks.py tcam/stimulus.py tcam/table.py tcam/levels.py
+decks: tcam/decks.py tcam/model.py tcam/stimulus.py tcam/table.py tcam/levels.py
 	$(PYTHON) -m tcam.decks benches
+	$(PYTHON) -m tcam.model decks benches
 
 # the whole macro at typ, printing each search's match vector
 sim: all
