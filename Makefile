@@ -6,7 +6,7 @@ CORE := signoff/core.toml
 
 include netlists.mk
 
-.PHONY: all levels decks layout picture sim test signoff crossings clean
+.PHONY: all levels decks layout picture sim encoder flow test signoff crossings clean
 
 all: netlists levels decks layout
 
@@ -32,6 +32,13 @@ decks: tcam/decks.py tcam/stimulus.py tcam/table.py tcam/levels.py
 # the whole macro at typ, printing each search's match vector
 sim: all
 	$(SIGNOFF) sim $(CONFIG) array --corner typ
+
+# the priority encoder's benches in Icarus, and its stock OpenROAD flow in build/flow
+encoder:
+	bash benches/encoder.sh
+
+flow:
+	bash flow/run.sh
 
 # rebuilds every generated file, checks it equals the committed one, then runs the script tests
 test:
