@@ -162,3 +162,10 @@ readback bench (VDDC 0.84 V) and in the core bench (VDDC 0.76 V), with every nod
 last iteration. A readback deck run by hand converged at 2 ns steps instead of 4 ns, and a core deck with gmin
 stepping first, which the word bench already used for the same fault at its first timepoint. The readback and core
 benches now take those operating points, and both read every bit and search right at those crossings.
+
+Encoder core too narrow for the grid
+------------------------------------
+
+The first encoder floorplan, a 40 um core at about 40 % utilisation, stopped the stock flow's grid step with
+PDN-0185: the platform's grid asked for 40 um of TopMetal1 strap width at a 13.6 um offset, and the core gave
+39.4 um. The core is now 60 um wide on a 95 um die, which leaves the encoder at about 23 % utilisation.

@@ -51,7 +51,8 @@ schematic. That run ended SIGNOFF OPEN for the macro configuration, with every f
 | search_energy: energy.fj_per_bit | 6 fJ | 10.64 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
-| model_delay, encoder and flow rows | | | | | | | not built |
+| model_delay | | | | | | | not built |
+| encoder and flow rows | | | | | | | not in that run (see Priority encoder) |
 
 Over the 40 mismatch samples at slow_cold the word bench's row source carries 15.8 uA (2.5 % sigma) from a bias of
 8.6 uA, and its line needs 21.9 fC to reach its own threshold, 14.2 fC of fixed load and 7.7 fC in the sixteen
@@ -95,7 +96,8 @@ bit exchanged) was caught by LVS in both runs.
 ## Sign-off and set-up
 
 The project is judged by `signoff`, the machine's sign-off command, which the project needs as a tool alongside
-ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest.
+ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest,
+and for the priority encoder Icarus Verilog 13, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`, the list of rows not met yet and parts not built yet, which CI prints after every run.
 
@@ -116,7 +118,9 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | `netlist/` | their SPICE netlists, written by `make netlists` with xschem |
 | `layout/` | the Magic script that draws the core, and the script for its picture |
 | `spice/` | the array and macro levels, written by `python3 -m tcam.levels`, and the estimated wire loads |
-| `benches/` | the ngspice benches, written by `python3 -m tcam.decks` |
+| `benches/` | the ngspice benches, written by `python3 -m tcam.decks`, and the encoder's Icarus benches |
+| `rtl/` | the priority encoder |
+| `flow/` | the encoder's constraints, flow settings and the script that runs and times it |
 | `tcam/` | the searched table, the stimulus, and the measurements that the benches' post steps print |
 | `signoff/` | `tcam.toml` and `core.toml` with their locked limits, and `pending` |
 | `doc/` | the design review and the design failures |
@@ -150,6 +154,52 @@ before clk fall (0.17 ns before it at slow_cold in a column bench), so address a
 write drivers turn off with the word line, and the read latches close at clk fall. The array and readback benches change every input at
 these limits: operations and a random key one hold time after the previous edge, the search key one setup time
 before its edge, and address and data at clk fall to an already written row with inverted data.
+
+## Priority encoder
+
+`rtl/tcam_encoder.sv` turns the match vector into the address of the lowest matching row and a hit flag, both
+registered on clk rise at 200 MHz.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's clk |
+| rst_n | in | active-low asynchronous reset, which clears addr and hit at once |
+| match[15:0] | in | the macro's match vector |
+| addr[3:0] | out | lowest row whose match bit is 1, or 0 when no row matches |
+| hit | out | 1 when any row matches |
+
+The match vector of a search at one clk rise is valid about 3.5 ns after it at the slow corner and held until about
+0.2 ns after the next rise, so the encoder registers it on that next rise and shows it until the rise after. The
+constraints in `flow/tcam_encoder.sdc` give match those two figures as its maximum and minimum input delay from the
+clk port, which the macro shares, so the clock tree's latency counts against hold. rst_n is taken as released by a
+register on clk (1.0 ns and 0.2 ns), the outputs have 1.0 ns and 0 ns of output delay into 10 fF, and every path
+carries a 5 % derate, early and late.
+
+`benches/encoder_tb.sv` writes sixteen rows with 41 stored X bits into the real-number model, searches eight
+directed keys and 400 random ones of fixed seed back to back, and checks the match vector and the encoder's outputs
+after each search against a reference of its own, computed from the written table. `benches/encoder_reset_tb.sv`
+asserts rst_n before the first clk rise with match unknown, and counts every unknown output bit at once, at the end
+of reset and at four clk rises after it. Both run in Icarus through `benches/encoder.sh` (the `encoder` bench, or
+`make encoder`). A copy of the encoder without its reset gives 5 unknowns there, and the planted fault
+(`tests/faults/encoder_hit_without_row15.patch`, hit taken from rows 0 to 14 alone) gives 5 failures in the
+encoder bench.
+
+`signoff sim signoff/tcam.toml encoder` on commit 0542672 gave failures = 0 and reset_unknowns = 0.
+
+`flow/run.sh` (the `flow` bench, or `make flow` into `build/flow`) runs the stock OpenROAD flow on the encoder,
+repairing the slow and fast corners together, on a 95 um die with a 60 um core. It then times the routed design
+once for each corner with only that corner's Liberty loaded, the derate applied and the extracted capacitance scaled
+by 1.12 at the slow corner and 0.88 at the fast one. `signoff sim signoff/tcam.toml flow` on commit 0542672 gave
+the figures below in 57 s, 55 s of them in the flow. The violations count routing DRC, antennas and the finish
+report's slew, capacitance, fanout, setup and hold counts. The routed encoder holds 66 cells in 780 um2: five
+flip-flops, 22 port buffers, three clock buffers and a clock inverter, and no hold buffer. Its worst setup path runs
+from match[13] to hit at the slow corner.
+
+| figure | slow | fast |
+|---|---|---|
+| violations | 0 | |
+| setup slack | 0.676 ns | 1.112 ns |
+| hold slack | 0.247 ns | 0.189 ns |
 
 ## CPU time
 
