@@ -107,9 +107,12 @@ def charge_deck():
 
 
 def pulldown_deck():
-    """One compare stack conducting: its search line high and its storage gate on the storage supply."""
+    """A row with its source off, its reset open and one compare stack conducting: bit 0's search line high on a
+    storage gate at the storage supply."""
     lines = ["* haaf-match model block bench: one mismatching compare stack's current against the match-line level"]
-    lines += supplies() + ["", "xstack line vdd 0 0 vddc 0 tcam_cmp", "vline line 0 0"]
+    search = " ".join(["vdd"] + ["0"] * (2 * BITS - 1))
+    storage = " ".join(["0"] * BITS + ["vddc"] + ["0"] * (BITS - 1))
+    lines += supplies() + ["", f"xrow line match hit {search} {storage} vdd 0 vdd 0 vdd vdd 0 match_row", "vline line 0 0"]
     return lines + ["", decks.TIGHT_OPTIONS, ".dc vline 0 0.9 0.01", "", ".control", "save v(line) i(vline)", "run",
                     "set wr_singlescale", "set wr_vecnames", "wrdata pulldown.txt v(line) i(vline)", ".endc", ".end"]
 
