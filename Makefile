@@ -6,7 +6,7 @@ CORE := signoff/core.toml
 
 include netlists.mk
 
-.PHONY: all levels decks layout picture sim encoder flow test signoff crossings clean
+.PHONY: all levels decks layout picture sim encoder flow test signoff plots crossings clean
 
 all: netlists levels decks layout
 
@@ -50,6 +50,13 @@ test:
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
+
+# the datasheet's curves from the word bench at typ and the values of a sign-off run, by default the last make signoff
+VALUES ?= build/signoff/tcam/spec/values.csv
+
+plots: all
+	$(SIGNOFF) sim $(CONFIG) word --corner typ --samples 0 --at vddc=0.8 --out build/plots/word
+	$(PYTHON) doc/plots.py $(VALUES) --word build/plots/word
 
 clean: clean-netlists
 	rm -rf build
