@@ -110,6 +110,8 @@ make test    # rebuilds every generated file, checks it equals the committed one
 
 `make signoff` runs `signoff run` on `signoff/tcam.toml` and `signoff/core.toml`, every bench at every corner of its rows, as `.ci/run` does.
 
+`make plots` reruns the word bench at typ and redraws the datasheet's three curves in `doc/` with matplotlib, from the `spec/values.csv` of a sign-off run given as `VALUES` (by default that of `make signoff`).
+
 ## Design files
 
 | folder | contents |
@@ -124,6 +126,7 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | `tcam/` | the searched table, the stimulus, and the measurements that the benches' post steps print |
 | `signoff/` | `tcam.toml` and `core.toml` with their locked limits, and `pending` |
 | `doc/` | the design review and the design failures |
+| [`doc/datasheet.rst`](doc/datasheet.rst) | the datasheet: ports, timing, operating conditions, results, area, the model and its curves |
 | `tests/` | pytest tests of the measurements, and the planted faults under `faults/` |
 
 ## Ports and timing
