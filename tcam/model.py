@@ -213,13 +213,13 @@ def source_currents(waves, level_count, window):
     if not falls.size:
         raise measure.BadRun("evalb never fell in the source bench")
     start = falls[0]
-    inside = (time >= start) & (time <= start + window)
     if time[-1] < start + window:
         raise measure.BadRun(f"the source bench ends {(start + window - time[-1]) * 1e9:.2f} ns before its window")
+    grid = np.linspace(start, start + window, 1001)
     currents = []
     for index in range(level_count):
-        current = measure.column(waves, f"i(vml{index})")
-        currents.append(float(np.trapezoid(current[inside], time[inside]) / window))
+        current = np.interp(grid, time, measure.column(waves, f"i(vml{index})"))
+        currents.append(float(np.trapezoid(current, grid) / window))
     return np.array(currents)
 
 
@@ -229,10 +229,11 @@ def effective_current(levels, currents, threshold):
     levels, currents = np.asarray(levels), np.asarray(currents)
     if threshold > levels[-1]:
         raise measure.BadRun(f"the threshold {threshold:.3f} V lies above the highest held level {levels[-1]:.3f} V")
-    if np.any(currents[levels <= threshold] <= 0):
-        raise measure.BadRun("a source carries no current below the threshold")
     grid = np.linspace(0, threshold, 201)
-    inverse = 1 / np.interp(grid, levels, currents)
+    current = np.interp(grid, levels, currents)
+    if np.any(current <= 0):
+        raise measure.BadRun("a source carries no current below the threshold")
+    inverse = 1 / current
     return float(threshold / np.trapezoid(inverse, grid))
 
 
@@ -298,8 +299,11 @@ def search_figures(waves, vdd):
     output = measure.first_after(measure.crossings(time, measure.column(waves, "v(match)"), half, +1), line_edge)
     if closing is None or output is None:
         raise measure.BadRun("the timed search has no mloff rise or no match rise")
+    cycles = decks.core_cycles()
+    if time[-1] < stimulus.edge(len(cycles)) - 0.05e-9:
+        raise measure.BadRun(f"the search bench ends at {time[-1] * 1e9:.2f} ns, before its last search is sampled")
     errors = 0
-    for index, cycle in enumerate(decks.core_cycles()):
+    for index, cycle in enumerate(cycles):
         level = measure.value_at(time, measure.column(waves, "v(match)"), stimulus.edge(index + 1) - 0.05e-9)
         expected = (cycle.key ^ WORD) & cycle.care == 0
         errors += abs(level - half) < 0.3 * vdd or (level > half) != expected
@@ -365,6 +369,10 @@ def fit(folder, header, netlist, vdd):
 
 def run_model(folder, parameters):
     """Runs the model in Icarus through the transistor search's cycles and reads back its delay and margin."""
+    broken = [name for name, value in parameters.items() if not math.isfinite(value)]
+    broken += [name for name in ("I_SRC_UA", "I_THRESHOLD_UA", "G_PD_US") if name in parameters and not parameters[name] > 0]
+    if broken:
+        raise measure.BadRun(f"the fit gives no usable {', '.join(broken)}")
     (folder / "fit.svh").write_text(",\n".join(f".{name}({value:.6g})" for name, value in parameters.items()) + "\n")
     binary = folder / "model_tb.vvp"
     sources = [str(ROOT / "model" / "tcam_model.sv"), str(ROOT / "model" / "model_tb.sv")]

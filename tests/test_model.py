@@ -78,8 +78,6 @@ def test_effective_current_refuses_a_threshold_above_the_sweep_and_a_dead_source
         model.effective_current(model.LEVELS, currents, 0.5)
 
 
-@pytest.mark.xfail(strict=True, reason="effective_current checks only the held levels at or below the threshold, so a "
-                   "source that runs out between the last of them and the threshold yields a finite current")
 def test_effective_current_refuses_a_source_that_runs_out_below_the_threshold():
     levels = np.array(model.LEVELS)
 
@@ -264,8 +262,6 @@ def test_search_refuses_a_run_cut_before_the_timed_output():
         model.search_figures(waves, VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="search_figures samples the last search's match output past the data's end, "
-                   "where np.interp holds the last value, so a run cut after the timed search reads as clean")
 def test_search_refuses_a_run_cut_before_the_last_sample():
     with pytest.raises(measure.BadRun):
         model.search_figures(search_run(end=15e-9), VDD)
@@ -388,8 +384,6 @@ def test_model_refuses_missing_sources(tmp_path, monkeypatch):
         model.run_model(tmp_path, FIT)
 
 
-@pytest.mark.xfail(strict=True, reason="run_model takes a fit with no source current; Icarus runs the model's infinite "
-                   "race delay as zero and the bench prints T_SL_NS alone as the delay")
 def test_model_refuses_a_fit_without_source_current(tmp_path):
     with pytest.raises(measure.BadRun):
         model.run_model(tmp_path, dict(FIT, I_SRC_UA=0.0))
