@@ -51,8 +51,8 @@ schematic. That run ended SIGNOFF OPEN for the macro configuration, with every f
 | search_energy: energy.fj_per_bit | 6 fJ | 10.64 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
-| model_delay | | | | | | | not built |
-| encoder and flow rows | | | | | | | not in that run (see Priority encoder) |
+| model_delay: model.delay_error_pct | 15 % | see Real-number model | | | | | |
+| encoder and flow rows | | see Priority encoder | | | | | |
 
 Over the 40 mismatch samples at slow_cold the word bench's row source carries 15.8 uA (2.5 % sigma) from a bias of
 8.6 uA, and its line needs 21.9 fC to reach its own threshold, 14.2 fC of fixed load and 7.7 fC in the sixteen
@@ -157,6 +157,48 @@ before clk fall (0.17 ns before it at slow_cold in a column bench), so address a
 write drivers turn off with the word line, and the read latches close at clk fall. The array and readback benches change every input at
 these limits: operations and a random key one hold time after the previous edge, the search key one setup time
 before its edge, and address and data at clk fall to an already written row with inverted data.
+
+## Real-number model
+
+`model/tcam_model.sv` is the macro in real-number SystemVerilog, for logic benches and system simulation. It stores
+the ternary codes, writes at clk rise and reads after clk fall, and times each search from its search-line edge to
+valid match outputs as
+
+```
+t_search = t_sl + (Q_fixed + n_care * Q_stack) / I_src + t_delay + t_latch
+```
+
+where n_care is the number of cared key bits, each of which puts one conducting top device on every matching line.
+At the mloff rise a matching line stands at V_th + I_th * t_delay / (C_fixed + n_care * C_stack), and a line with n
+conducting stacks at I_src / (n * G_pd). Each output is its line against V_th, and the least margin of the search is
+kept in `margin_v`. The search-line edge comes t_launch after clk rise. Rows never written give an unknown output.
+
+The `model` bench (`python3 -m tcam.model`) fits these parameters at its corner from five ngspice block benches and
+compares the model with one search on transistors. All six decks (`benches/model_*.sp`, written by
+`python3 -m tcam.model decks benches`) run through the corner's models and cell netlists, with match_row and ml_delay
+as extracted.
+
+| deck | circuit | gives |
+|---|---|---|
+| model_launch | ctrl and the sixteen search-line drivers, the rows as estimated load, the dummy's hit from the bench | t_launch, t_sl (search-line edge to eval) |
+| model_source | ml_bias and seventeen rows switched on by one eval edge, each line held at one of 17 levels from 0 to 0.96 V | I_src (harmonic mean over the swing to threshold of each line's mean current over the race), I_th |
+| model_charge | one row with its source off, its line ramped with the search lines low and with the word's key | V_th, Q_fixed, Q_stack, C_fixed, C_stack |
+| model_pulldown | one row with one conducting stack, swept | G_pd (the one-bit line's level where stack and source currents meet) |
+| model_delay | the dummy and a matching row, their lines ramped at the race slope, with ml_delay | t_delay (dummy's threshold crossing to mloff), t_latch |
+| model_search | one word, its dummy and the fifteen rows of the searched table, ctrl, the drivers, ml_delay and ml_bias | one search at full care on transistors |
+
+The bench then runs the model with the fit in Icarus (`model/model_tb.sv`) through the transistor search's cycles,
+and prints model.delay_error_pct, the model's delay against the transistors' from the same search-line edge.
+`signoff sim signoff/tcam.toml model --corner typ` on commit 825d803 gave a transistor delay of 1.321 ns against the
+model's 1.381 ns, 4.6 % apart, with I_src 26.4 uA, Q_fixed 12.3 fC, Q_stack 0.46 fC, t_sl 0.15 ns, t_delay 0.47 ns
+and t_latch 0.015 ns. The model's margin there is 300 mV, set by the matching side. The word bench at typ puts its
+matching line 417 mV above threshold, so the model's slope of a matching line above threshold is low (no row compares
+the two).
+
+No planted circuit fault is aimed at model_delay yet, because every slip tried moved the fitted figures and the model
+followed it (signoff/pending lists them). The block benches take their row loads from the drawn row, except the
+search-line and enable-net loads of the launch and delay benches, which are the per-row estimates that the core bench
+also uses.
 
 ## Priority encoder
 
