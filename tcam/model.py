@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tcam import decks, measure, stimulus, table
+from tcam import decks, measure, post, stimulus, table
 from tcam.decks import BENCH_WIRES, ROW_ENABLE_LOAD, WORD
 from tcam.levels import BITS, ROWS
 
@@ -254,9 +254,19 @@ def charge_figures(waves, vdd):
     fixed = measure.ramp_charge(time, volts, current, *MASKED, threshold)
     keyed = measure.ramp_charge(time, volts, current, *KEYED, threshold)
     span = 0.05
-    fixed_slope = (measure.ramp_charge(time, volts, current, *MASKED, threshold + span) - measure.ramp_charge(time, volts, current, *MASKED, threshold - span)) / (2 * span)
-    keyed_slope = (measure.ramp_charge(time, volts, current, *KEYED, threshold + span) - measure.ramp_charge(time, volts, current, *KEYED, threshold - span)) / (2 * span)
+    fixed_slope, keyed_slope = ((measure.ramp_charge(time, volts, current, *ramp, threshold + span) - measure.ramp_charge(time, volts, current, *ramp, threshold - span)) / (2 * span)
+                                for ramp in (MASKED, KEYED))
     return {"threshold": threshold, "q_fixed": fixed, "q_stack": (keyed - fixed) / BITS, "c_fixed": fixed_slope, "c_stack": (keyed_slope - fixed_slope) / BITS}
+
+
+def timed_line_edge(waves, half):
+    """The later of bit 7's two search-line edges after the second clk edge, where the timed search changes that bit."""
+    time = measure.column(waves, "time")
+    clock = stimulus.edge(1)
+    edges = [measure.first_after(measure.crossings(time, measure.column(waves, name), half), clock, clock + 3e-9) for name in ("v(sl7)", "v(slb7)")]
+    if None in edges:
+        raise measure.BadRun("bit 7's search lines did not both switch after the second clk edge")
+    return max(edges)
 
 
 def launch_figures(waves, vdd):
@@ -264,10 +274,7 @@ def launch_figures(waves, vdd):
     time = measure.column(waves, "time")
     half = vdd / 2
     clock = stimulus.edge(1)
-    edges = [measure.first_after(measure.crossings(time, measure.column(waves, name), half), clock, clock + 3e-9) for name in ("v(sl7)", "v(slb7)")]
-    if None in edges:
-        raise measure.BadRun("bit 7's search lines did not both switch after the second clk edge")
-    line_edge = max(edges)
+    line_edge = timed_line_edge(waves, half)
     clock_edge = measure.first_after(measure.crossings(time, measure.column(waves, "v(clk)"), half, +1), clock - 0.5e-9)
     race = measure.first_after(measure.crossings(time, measure.column(waves, "v(evalb)"), half, -1), clock)
     if clock_edge is None or race is None:
@@ -290,11 +297,7 @@ def search_figures(waves, vdd):
     """The core bench's measure: from the later of bit 7's search-line edges to the later of mloff and match rising."""
     time = measure.column(waves, "time")
     half = vdd / 2
-    clock = stimulus.edge(1)
-    edges = [measure.first_after(measure.crossings(time, measure.column(waves, name), half), clock, clock + 3e-9) for name in ("v(sl7)", "v(slb7)")]
-    if None in edges:
-        raise measure.BadRun("bit 7's search lines did not both switch in the timed search")
-    line_edge = max(edges)
+    line_edge = timed_line_edge(waves, half)
     closing = measure.first_after(measure.crossings(time, measure.column(waves, "v(mloff)"), half, +1), line_edge)
     output = measure.first_after(measure.crossings(time, measure.column(waves, "v(match)"), half, +1), line_edge)
     if closing is None or output is None:
@@ -416,14 +419,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m tcam.model [decks FOLDER]", file=sys.stderr)
         return 2
-    try:
-        figures = bench()
-    except (measure.BadRun, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report(bench)
 
 
 if __name__ == "__main__":

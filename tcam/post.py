@@ -33,10 +33,14 @@ def main(argv):
         print(f"usage: python3 -m tcam.post {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    return report(lambda: BENCHES[argv[1]](folder, float(os.environ.get("SIGNOFF_VDD", "1.2"))))
+
+
+def report(figures_of):
+    """Prints each figure as signoff reads it, or the reason that the run gave none."""
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        figures = BENCHES[argv[1]](folder, vdd)
-    except measure.BadRun as error:
+        figures = figures_of()
+    except (measure.BadRun, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
