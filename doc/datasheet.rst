@@ -256,10 +256,10 @@ from their drawing and every other block from its schematic, which the table cal
    * - core 62aa44c
      - ``signoff run signoff/core.toml`` on commit 62aa44c, with the gate charge of the fifteen absent rows on the
        enable nets. It passed DRC and LVS.
-   * - model fec9664
-     - ``signoff sim signoff/tcam.toml model --corner typ`` on commit fec9664.
-   * - encoder 0542672
-     - ``signoff sim signoff/tcam.toml encoder`` and ``signoff sim signoff/tcam.toml flow`` on commit 0542672.
+   * - CI 8745816
+     - ``signoff run signoff/tcam.toml`` in a local run of ``.ci/run`` on a clean clone of commit 8745816, on
+       2026-12-23, the first with the model, encoder and flow benches. Its macro figures equal those of CI c74460a to
+       the digits of the table.
 
 .. list-table::
    :header-rows: 1
@@ -462,8 +462,8 @@ from their drawing and every other block from its schematic, which the table cal
      -
      -
      - model against schematic, extracted core
-     - model fec9664
-     - met, not yet in CI
+     - CI 8745816
+     - met
 
 Search energy is not met. A search of random full-care keys at typ costs 2.72 pJ, which is 10.64 fJ per bit
 against the specification's 6 fJ. The energy bench puts each block group on its own supply and counts drawn charge
@@ -489,49 +489,49 @@ Liberty corners itself, one at a time, with a 5 % derate on every path.
      - 0
      - 0
      - RTL encoder behind the model, in Icarus
-     - encoder 0542672
+     - CI 8745816
      - met
    * - encoder_reset
      - encoder.reset_unknowns
      - 0
      - 0
      - RTL encoder, in Icarus
-     - encoder 0542672
+     - CI 8745816
      - met
    * - flow_violations
      - flow.violations
      - 0
      - 0
      - routed layout
-     - encoder 0542672
+     - CI 8745816
      - met
    * - setup_slack_slow
      - flow.setup_slack_slow_ns
      - at least 0 ns
      - 0.676
      - routed layout, extracted
-     - encoder 0542672
+     - CI 8745816
      - met
    * - hold_slack_slow
      - flow.hold_slack_slow_ns
      - at least 0 ns
      - 0.247
      - routed layout, extracted
-     - encoder 0542672
+     - CI 8745816
      - met
    * - setup_slack_fast
      - flow.setup_slack_fast_ns
      - at least 0 ns
      - 1.112
      - routed layout, extracted
-     - encoder 0542672
+     - CI 8745816
      - met
    * - hold_slack_fast
      - flow.hold_slack_fast_ns
      - at least 0 ns
      - 0.189
      - routed layout, extracted
-     - encoder 0542672
+     - CI 8745816
      - met
 
 The planted faults were caught in the runs above. The read inverter's swapped strobes failed the readback row in
@@ -581,7 +581,7 @@ search-line drivers, and the delay bench ramps the dummy's line into ml_delay. T
 through the cycles of a transistor bench of one word, its dummy and the fifteen rows of the searched table, with
 ctrl, the search-line drivers, ml_delay and the bias, and its search delay is compared with that bench's at typ. The model's margin is not compared with the transistors by any row.
 
-The table holds every figure of the model bench at typ, the fit and the comparison, from run model fec9664.
+The table holds every figure of the model bench at typ, the fit and the comparison, from run CI 8745816.
 
 .. list-table::
    :header-rows: 1
@@ -590,16 +590,16 @@ The table holds every figure of the model bench at typ, the fit and the comparis
      - value
      - meaning
    * - delay_error_pct
-     - 4.60 %
+     - 4.30 %
      - model delay against the transistors', the model_delay row (at most 15 %)
    * - transistor_delay_ns
      - 1.321 ns
      - search delay of the search on transistors
    * - delay_ns
-     - 1.381 ns
+     - 1.378 ns
      - search delay of the model
    * - margin_mv
-     - 299.9 mV
+     - 300.7 mV
      - margin of the model
    * - t_launch_ns (:math:`T_{launch}`)
      - 0.574 ns
@@ -620,13 +620,13 @@ The table holds every figure of the model bench at typ, the fit and the comparis
      - 0.864 fF
      - added capacitance of each cared bit at threshold
    * - i_src_ua (:math:`I_{src}`)
-     - 26.43 uA
+     - 26.53 uA
      - row source current, harmonic mean over the swing to threshold
    * - i_threshold_ua (:math:`I_{th}`)
-     - 26.08 uA
+     - 26.17 uA
      - row source current at threshold
    * - g_pd_us (:math:`G_{pd}`)
-     - 178.7 uS
+     - 178.5 uS
      - chord conductance of one conducting stack at its settled level
    * - v_th (:math:`V_{th}`)
      - 0.503 V

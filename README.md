@@ -32,7 +32,7 @@ storage supply drops.
 Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit c74460a on
 2026-12-23, with the match rows and ml_delay simulated as extracted from their drawing and every other block from its
 schematic. That run ended SIGNOFF OPEN for the macro configuration, with every failed row standing in
-`signoff/pending`, and SIGNOFF PASS for the core configuration.
+`signoff/pending`, and SIGNOFF PASS for the core configuration. The rows of the model, the encoder and its flow come from the local `.ci/run` on a clean clone of commit 8745816 on 2026-12-23, whose macro figures equal those below to the digits shown.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -51,8 +51,9 @@ schematic. That run ended SIGNOFF OPEN for the macro configuration, with every f
 | search_energy: energy.fj_per_bit | 6 fJ | 10.64 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
-| model_delay: model.delay_error_pct | 15 % | see Real-number model | | | | | |
-| encoder and flow rows | | see Priority encoder | | | | | |
+| model_delay: model.delay_error_pct (model against transistors) | 15 % | 4.30 | | | | | met |
+| encoder_bench, encoder_reset: encoder.failures, encoder.reset_unknowns | 0 each | 0, 0 (no corner) | | | | | met |
+| flow_violations, setup and hold slack (slow, fast Liberty) | 0; 0 ns | 0; setup 0.676, 1.112; hold 0.247, 0.189 (no corner) | | | | | met |
 
 Over the 40 mismatch samples at slow_cold the word bench's row source carries 15.8 uA (2.5 % sigma) from a bias of
 8.6 uA, and its line needs 21.9 fC to reach its own threshold, 14.2 fC of fixed load and 7.7 fC in the sixteen
@@ -120,12 +121,13 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | `netlist/` | their SPICE netlists, written by `make netlists` with xschem |
 | `layout/` | the Magic script that draws the core, and the script for its picture |
 | `spice/` | the array and macro levels, written by `python3 -m tcam.levels`, and the estimated wire loads |
-| `benches/` | the ngspice benches, written by `python3 -m tcam.decks`, and the encoder's Icarus benches |
+| `benches/` | the ngspice benches, written by `python3 -m tcam.decks` and `python3 -m tcam.model decks`, and the encoder's Icarus benches |
+| `model/` | the real-number model and its Icarus bench for the model bench |
 | `rtl/` | the priority encoder |
 | `flow/` | the encoder's constraints, flow settings and the script that runs and times it |
-| `tcam/` | the searched table, the stimulus, and the measurements that the benches' post steps print |
+| `tcam/` | the searched table, the stimulus, the measurements that the benches' post steps print, and the model bench |
 | `signoff/` | `tcam.toml` and `core.toml` with their locked limits, and `pending` |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures, the crossings and the plot generator |
 | [`doc/datasheet.rst`](doc/datasheet.rst) | the datasheet: ports, timing, operating conditions, results, area, the model and its curves |
 | `tests/` | pytest tests of the measurements, and the planted faults under `faults/` |
 
@@ -189,9 +191,9 @@ as extracted.
 
 The bench then runs the model with the fit in Icarus (`model/model_tb.sv`) through the transistor search's cycles,
 and prints model.delay_error_pct, the model's delay against the transistors' from the same search-line edge.
-`signoff sim signoff/tcam.toml model --corner typ` on commit 825d803 gave a transistor delay of 1.321 ns against the
-model's 1.381 ns, 4.6 % apart, with I_src 26.4 uA, Q_fixed 12.3 fC, Q_stack 0.46 fC, t_sl 0.15 ns, t_delay 0.47 ns
-and t_latch 0.015 ns. The model's margin there is 300 mV, set by the matching side. The word bench at typ puts its
+In the CI run of commit 8745816 the transistors took 1.321 ns at typ against the model's 1.378 ns, 4.30 % apart,
+with I_src 26.5 uA, Q_fixed 12.3 fC, Q_stack 0.46 fC, t_sl 0.15 ns, t_delay 0.47 ns and t_latch 0.015 ns, and the
+bench took 2.8 minutes. The model's margin there is 301 mV, set by the matching side. The word bench at typ puts its
 matching line 417 mV above threshold, so the model's slope of a matching line above threshold is low (no row compares
 the two).
 
@@ -229,13 +231,13 @@ of reset and at four clk rises after it. Both run in Icarus through `benches/enc
 (`tests/faults/encoder_hit_without_row15.patch`, hit taken from rows 0 to 14 alone) gives 5 failures in the
 encoder bench.
 
-`signoff sim signoff/tcam.toml encoder` on commit 0542672 gave failures = 0 and reset_unknowns = 0.
+`signoff sim signoff/tcam.toml encoder` on commit 0542672 gave failures = 0 and reset_unknowns = 0, as did the CI run of commit 8745816.
 
 `flow/run.sh` (the `flow` bench, or `make flow` into `build/flow`) runs the stock OpenROAD flow on the encoder,
 repairing the slow and fast corners together, on a 95 um die with a 60 um core. It then times the routed design
 once for each corner with only that corner's Liberty loaded, the derate applied and the extracted capacitance scaled
 by 1.12 at the slow corner and 0.88 at the fast one. `signoff sim signoff/tcam.toml flow` on commit 0542672 gave
-the figures below in 57 s, 55 s of them in the flow. The violations count routing DRC, antennas and the finish
+the figures below in 57 s, 55 s of them in the flow, and the CI run of commit 8745816 gave the same. The violations count routing DRC, antennas and the finish
 report's slew, capacitance, fanout, setup and hold counts. The routed encoder holds 66 cells in 780 um2: five
 flip-flops, 22 port buffers, three clock buffers and a clock inverter, and no hold buffer. Its worst setup path runs
 from match[13] to hit at the slow corner.
