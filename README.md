@@ -250,21 +250,29 @@ from match[13] to hit at the slow corner.
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of commit c74460a on 2026-12-23 took 41 minutes on this
-8-thread machine and 277 CPU minutes (user time of all its processes), over the 180 CPU minutes that a 2-core
-machine could give within the CI limit, so that target is not met. With more runs than free threads, each run
-stretches, and the table gives each bench's run times in that CI run, summed from the time stamps of its run
-folders. The word bench runs at reltol 1e-3, which costs it about a quarter more than 2e-3 (doc/failures.rst).
+Every bench runs on one thread. The local `.ci/run` of commit 8745816 on 2026-12-23 took 43 minutes on this
+8-thread machine and 283 CPU minutes (user time of all its processes) for the macro configuration, over the 180 CPU
+minutes that a 2-core machine could give within the CI limit, so that target is not met. With more runs than free
+threads, each run stretches, and the table gives each bench's run times in that CI run, summed from the time stamps
+of its run folders. The word bench runs at reltol 1e-3, which costs it about a quarter more than 2e-3
+(doc/failures.rst). In the run of 8745816 a core run left over from an aborted earlier run in the same folder wrote
+into the core configuration's output folder, and signoff refused to run there. `make test` and
+`signoff run signoff/core.toml` were then run alone on a clean clone of commit a5cff51, which differs from 8745816 in
+documents only: SIGNOFF PASS in 38 s (2.4 CPU minutes), with DRC clean, LVS matched, the planted layout fault caught
+and the core delays of the table under Drawn core to the digits shown.
 
 | bench | runs | minutes, summed | minutes a run |
 |---|---|---|---|
-| array | 5 | 123 | 25 |
-| word | 41 | 108 | 2.6 |
-| readback | 5 | 24 | 4.8 |
-| energy | 1 | 6.1 | 6.1 |
-| leakage | 1 | 2.4 | 2.4 |
-| readback under the planted fault | 5 | 5.8 for the five side by side | |
-| core (core configuration) | 5 | 0.6 for the five side by side | |
+| array | 5 | 115 | 23 |
+| word | 41 | 103 | 2.5 |
+| readback | 5 | 26 | 5.2 |
+| energy | 1 | 6.4 | 6.4 |
+| leakage | 1 | 2.6 | 2.6 |
+| model | 1 | 2.8 | 2.8 |
+| flow | 1 | 0.9 | 0.9 |
+| encoder | 1 | under 0.1 | |
+| both planted faults | 5 + 1 | 9.5 side by side | |
+| core (core configuration, run of a5cff51) | 5 | 0.6 for the five side by side | |
 
 The whole macro holds about 7,100 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
 in the PSP model evaluations. Each macro run takes its operating point from a transient of 400 ns (about 600
