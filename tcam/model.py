@@ -405,6 +405,9 @@ def bench():
     parameters = fit(folder, header, netlist, vdd)
     transistors = search_figures(simulate("search", folder, header, netlist), vdd)
     model = run_model(folder, parameters)
+    # a delay is compared only between searches that both gave the table's match vector
+    if transistors["errors"] or model["model_errors"]:
+        raise measure.BadRun(f"wrong match outputs: {transistors['errors']} on transistors, {model['model_errors']:.0f} in the model")
     figures = {name.lower(): value for name, value in parameters.items() if name != "VDD"}
     figures.update({"transistor_delay_ns": transistors["delay"] * 1e9, "transistor_errors": transistors["errors"],
                     "delay_ns": model["model_delay_ns"], "margin_mv": model["model_margin_mv"], "errors": model["model_errors"],
