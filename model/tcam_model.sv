@@ -6,16 +6,15 @@ module tcam_model #(
     parameter real T_SL_NS = 0.151,       // search-line edge to eval (race start)
     parameter real Q_FIXED_FC = 12.27,    // match-line charge to threshold, no stack conducting
     parameter real Q_STACK_FC = 0.460,    // added charge of each cared bit's conducting top device
-    parameter real C_FIXED_FF = 27.23,    // line capacitance at threshold, no stack conducting
-    parameter real C_STACK_FF = 0.864,    // added capacitance of each cared bit at threshold
+    parameter real C_HIGH_FIXED_FF = 27.23, // line capacitance from threshold to the mloff level, no stack conducting
+    parameter real C_HIGH_STACK_FF = 0.864, // added capacitance of each cared bit over that swing
     parameter real I_SRC_UA = 26.43,      // row source current, harmonic mean over the swing to threshold
-    parameter real I_THRESHOLD_UA = 26.08, // row source current at threshold
+    parameter real I_HIGH_UA = 26.08,     // row source current, mean over the swing from threshold to the mloff level
     parameter real G_PD_US = 178.7,       // chord conductance of one conducting compare stack at its settled level
     parameter real V_TH = 0.503,          // sense threshold
     parameter real T_DELAY_NS = 0.472,    // dummy's threshold crossing to mloff rise
     parameter real T_LATCH_NS = 0.015,    // mloff rise to the last match output, where that comes later
-    parameter real VDD = 1.2,
-    parameter real T_READ_NS = 0.55       // clk fall to read data
+    parameter real VDD = 1.2
 ) (
     input  logic        clk,
     input  logic        search,
@@ -53,7 +52,14 @@ module tcam_model #(
 
     // operations at clk rise
     always @(posedge clk) begin
-        if (write) begin
+        if ($isunknown(write) || write && $isunknown(addr)) begin
+            for (int row = 0; row < 16; row++) begin
+                if ($isunknown(addr) || addr == row) begin
+                    s1[row] <= 'x;
+                    s0[row] <= 'x;
+                end
+            end
+        end else if (write) begin
             s1[addr] <= wdata & wcare;
             s0[addr] <= ~wdata & wcare;
         end
@@ -63,16 +69,27 @@ module tcam_model #(
 
     // the key and care latches close at clk rise; a race that outlasts its cycle overlaps the next one
     always @(posedge clk) begin
-        if (search) begin
+        if ($isunknown(search)) begin
+            fork
+                lost_search();
+            join_none
+        end else if (search) begin
             fork
                 race(key, care);
             join_none
         end
     end
 
+    // $countones and the reductions below skip x, so an unknown operation or key gives unknown outputs on purpose
+    task automatic lost_search();
+        #(T_LAUNCH_NS + T_SL_NS);
+        match = 'x;
+        margin_v = 0.0;
+    endtask
+
+    // read data at clk fall; the read access time is the readback bench's, not modelled
     always @(negedge clk) begin
         if (read_pending) begin
-            #(T_READ_NS);
             rdata = s1[read_addr];
             rcare = s1[read_addr] ^ s0[read_addr];
         end
@@ -95,8 +112,8 @@ module tcam_model #(
 
         q_race = Q_FIXED_FC + cared * Q_STACK_FC;
         t_race = q_race / I_SRC_UA;
-        c_line = C_FIXED_FF + cared * C_STACK_FF;
-        slope = I_THRESHOLD_UA / c_line;
+        c_line = C_HIGH_FIXED_FF + cared * C_HIGH_STACK_FF;
+        slope = I_HIGH_UA / c_line;
 
         // a matching line climbs on from threshold until mloff; a mismatching one settles where its stacks take
         // the whole source current
@@ -113,7 +130,8 @@ module tcam_model #(
                 if (stacks == 1 && V_TH - level[row] < low_side) low_side = V_TH - level[row];
             end
             result[row] = level[row] > V_TH;
-            if ($isunknown(s1[row]) || $isunknown(s0[row])) result[row] = 1'bx;
+            if ($isunknown(s1[row]) || $isunknown(s0[row]) || $isunknown(search_care) || $isunknown(search_key & search_care))
+                result[row] = 1'bx;
         end
 
         // eval may come before the search-line edge, so both are timed from clk

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,14 +14,16 @@ from tcam.levels import BITS, ROWS
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ["source", "charge", "pulldown", "launch", "delay", "search"]
 
-# held match-line levels of the source bench
-LEVELS = [0.06 * step for step in range(17)]
+# held match-line levels of the source bench, one for each of the seventeen rows on vbp, up past the mloff level of
+# a matching line
+LEVELS = [0.07 * step for step in range(17)]
 EVAL_FALL = 1e-9
 SOURCE_END = 5e-9
 
 # charge bench: the line ramped with every search line low, with the word's key, then slowly for the threshold
 CHARGE_RAMP = 4e-9
-CHARGE_TO = 0.8
+CHARGE_TO = 1.1
+SLOW_TO = 0.8
 MASKED = (0.5e-9, 0.5e-9 + CHARGE_RAMP)
 KEYED = (5.0e-9, 5.0e-9 + CHARGE_RAMP)
 SLOW = (10.0e-9, 18.0e-9)
@@ -88,7 +91,7 @@ def charge_deck():
     change = (MASKED[1] + KEYED[0]) / 2
     back = (KEYED[1] + SLOW[0]) / 2
     ramp = [(0, 0), (MASKED[0], 0), (MASKED[1], CHARGE_TO), (MASKED[1] + 0.1e-9, 0), (KEYED[0], 0), (KEYED[1], CHARGE_TO),
-            (KEYED[1] + 0.1e-9, 0), (SLOW[0], 0.2), (SLOW[1], CHARGE_TO)]
+            (KEYED[1] + 0.1e-9, 0), (SLOW[0], 0.2), (SLOW[1], SLOW_TO)]
     lines.append("vramp line 0 pwl(" + " ".join(f"{time * 1e9:.4f}n {level}" for time, level in ramp) + ")")
     for bit in range(BITS):
         for name, level in ((f"sl{bit}", WORD >> bit & 1), (f"slb{bit}", 1 - (WORD >> bit & 1))):
@@ -259,6 +262,41 @@ def charge_figures(waves, vdd):
     return {"threshold": threshold, "q_fixed": fixed, "q_stack": (keyed - fixed) / BITS, "c_fixed": fixed_slope, "c_stack": (keyed_slope - fixed_slope) / BITS}
 
 
+def charge_curve(waves, ramp):
+    """Charge delivered into the line against its voltage along one ramp of the charge bench."""
+    time = measure.column(waves, "time")
+    volts, current = measure.column(waves, "v(line)"), -measure.column(waves, "i(vramp)")
+    inside = (time >= ramp[0]) & (time <= ramp[1])
+    time, volts, current = time[inside], volts[inside], current[inside]
+    if volts.size < 2 or np.any(np.diff(volts) < -1e-4):
+        raise measure.BadRun(f"the charge ramp from {ramp[0] * 1e9:.2f} ns does not rise steadily")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    return volts, charge
+
+
+def mloff_swing(masked, keyed, levels, currents, threshold, t_delay):
+    """Where a matching line at full care stands when mloff rises, t_delay after it passed the threshold, and the
+    mean source current and line capacitance over that swing. The line climbs as dV = dQ / I(V), with the keyed
+    ramp's charge and the source bench's current at each level."""
+    top = min(keyed[0][-1], levels[-1])
+    grid = np.linspace(threshold, top, 2001)
+    charge = np.interp(grid, *keyed)
+    current = np.interp(grid, levels, currents)
+    if np.any(current <= 0):
+        raise measure.BadRun("a source carries no current between the threshold and the highest held level")
+    elapsed = np.concatenate([[0.0], np.cumsum(np.diff(charge) * (1 / current[1:] + 1 / current[:-1]) / 2)])
+    if elapsed[-1] < t_delay:
+        raise measure.BadRun(f"a matching line passes {top:.2f} V before mloff rises")
+    level = float(np.interp(t_delay, elapsed, grid))
+    swing = level - threshold
+    if swing <= 0:
+        raise measure.BadRun("mloff rises before a matching line passes the threshold")
+    keyed_charge = float(np.interp(level, *keyed) - np.interp(threshold, *keyed))
+    masked_charge = float(np.interp(level, *masked) - np.interp(threshold, *masked))
+    return {"level": level, "i_high": keyed_charge / t_delay, "c_fixed": masked_charge / swing,
+            "c_stack": (keyed_charge - masked_charge) / swing / BITS}
+
+
 def timed_line_edge(waves, half):
     """The later of bit 7's two search-line edges after the second clk edge, where the timed search changes that bit."""
     time = measure.column(waves, "time")
@@ -293,8 +331,9 @@ def delay_figures(waves, vdd, threshold):
     return {"t_delay": closing - crossing, "t_latch": max(0.0, output - closing)}
 
 
-def search_figures(waves, vdd):
-    """The core bench's measure: from the later of bit 7's search-line edges to the later of mloff and match rising."""
+def search_figures(waves, vdd, threshold):
+    """The core bench's measure: from the later of bit 7's search-line edges to the later of mloff and match rising,
+    and the word's margin at each mloff rise against the charge bench's threshold."""
     time = measure.column(waves, "time")
     half = vdd / 2
     line_edge = timed_line_edge(waves, half)
@@ -305,12 +344,19 @@ def search_figures(waves, vdd):
     cycles = decks.core_cycles()
     if time[-1] < stimulus.edge(len(cycles)) - 0.05e-9:
         raise measure.BadRun(f"the search bench ends at {time[-1] * 1e9:.2f} ns, before its last search is sampled")
-    errors = 0
+    rises = measure.crossings(time, measure.column(waves, "v(mloff)"), half, +1)
+    line = measure.column(waves, "v(ml)")
+    errors, margins = 0, []
     for index, cycle in enumerate(cycles):
         level = measure.value_at(time, measure.column(waves, "v(match)"), stimulus.edge(index + 1) - 0.05e-9)
         expected = (cycle.key ^ WORD) & cycle.care == 0
         errors += abs(level - half) < 0.3 * vdd or (level > half) != expected
-    return {"delay": max(closing, output) - line_edge, "errors": errors}
+        rise = measure.first_after(rises, stimulus.edge(index), stimulus.edge(index + 1))
+        if rise is None:
+            raise measure.BadRun(f"search {index} of the search bench has no mloff rise in its cycle")
+        at_mloff = measure.value_at(time, line, rise)
+        margins.append(at_mloff - threshold if expected else threshold - at_mloff)
+    return {"delay": max(closing, output) - line_edge, "errors": errors, "margin": min(margins)}
 
 
 # runs
@@ -338,7 +384,8 @@ def simulate(name, folder, header, netlist):
 
 
 def fit(folder, header, netlist, vdd):
-    charge = charge_figures(simulate("charge", folder, header, netlist), vdd)
+    charge_waves = simulate("charge", folder, header, netlist)
+    charge = charge_figures(charge_waves, vdd)
     threshold = charge["threshold"]
     q_full = charge["q_fixed"] + BITS * charge["q_stack"]
 
@@ -362,18 +409,37 @@ def fit(folder, header, netlist, vdd):
     i_threshold = float(np.interp(threshold, LEVELS, currents))
     (folder / "fit.spice").write_text(f".param race_slope={i_threshold / c_full:.6e}\n")
     timing = delay_figures(simulate("delay", folder, header, netlist), vdd, threshold)
+    high = mloff_swing(charge_curve(charge_waves, MASKED), charge_curve(charge_waves, KEYED), LEVELS, currents, threshold,
+                       timing["t_delay"])
 
     return {"T_LAUNCH_NS": launch["t_launch"] * 1e9, "T_SL_NS": launch["t_sl"] * 1e9,
             "Q_FIXED_FC": charge["q_fixed"] * 1e15, "Q_STACK_FC": charge["q_stack"] * 1e15,
-            "C_FIXED_FF": charge["c_fixed"] * 1e15, "C_STACK_FF": charge["c_stack"] * 1e15,
-            "I_SRC_UA": i_src * 1e6, "I_THRESHOLD_UA": i_threshold * 1e6, "G_PD_US": g_pd * 1e6, "V_TH": threshold,
+            "C_HIGH_FIXED_FF": high["c_fixed"] * 1e15, "C_HIGH_STACK_FF": high["c_stack"] * 1e15,
+            "I_SRC_UA": i_src * 1e6, "I_HIGH_UA": high["i_high"] * 1e6, "G_PD_US": g_pd * 1e6, "V_TH": threshold,
             "T_DELAY_NS": timing["t_delay"] * 1e9, "T_LATCH_NS": timing["t_latch"] * 1e9, "VDD": vdd}
+
+
+def model_parameters():
+    """The parameters that tcam_model declares, each of which the fit must set."""
+    try:
+        text = (ROOT / "model" / "tcam_model.sv").read_text()
+    except OSError as error:
+        raise measure.BadRun(f"cannot read the model: {error}") from None
+    names = re.findall(r"parameter\s+real\s+(\w+)", text)
+    if not names:
+        raise measure.BadRun("model/tcam_model.sv declares no parameter")
+    return names
 
 
 def run_model(folder, parameters):
     """Runs the model in Icarus through the transistor search's cycles and reads back its delay and margin."""
+    declared = model_parameters()
+    missing = [name for name in declared if name not in parameters]
+    unknown = [name for name in parameters if name not in declared]
+    if missing or unknown:
+        raise measure.BadRun(f"the fit leaves out {', '.join(missing) or 'nothing'} and sets unknown {', '.join(unknown) or 'nothing'}")
     broken = [name for name, value in parameters.items() if not math.isfinite(value)]
-    broken += [name for name in ("I_SRC_UA", "I_THRESHOLD_UA", "G_PD_US") if name in parameters and not parameters[name] > 0]
+    broken += [name for name in ("I_SRC_UA", "I_HIGH_UA", "G_PD_US") if not parameters[name] > 0]
     if broken:
         raise measure.BadRun(f"the fit gives no usable {', '.join(broken)}")
     (folder / "fit.svh").write_text(",\n".join(f".{name}({value:.6g})" for name, value in parameters.items()) + "\n")
@@ -403,13 +469,14 @@ def bench():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     spiceinit(folder)
     parameters = fit(folder, header, netlist, vdd)
-    transistors = search_figures(simulate("search", folder, header, netlist), vdd)
+    transistors = search_figures(simulate("search", folder, header, netlist), vdd, parameters["V_TH"])
     model = run_model(folder, parameters)
     # a delay is compared only between searches that both gave the table's match vector
     if transistors["errors"] or model["model_errors"]:
         raise measure.BadRun(f"wrong match outputs: {transistors['errors']} on transistors, {model['model_errors']:.0f} in the model")
     figures = {name.lower(): value for name, value in parameters.items() if name != "VDD"}
     figures.update({"transistor_delay_ns": transistors["delay"] * 1e9, "transistor_errors": transistors["errors"],
+                    "transistor_margin_mv": transistors["margin"] * 1e3,
                     "delay_ns": model["model_delay_ns"], "margin_mv": model["model_margin_mv"], "errors": model["model_errors"],
                     "delay_error_pct": abs(model["model_delay_ns"] - transistors["delay"] * 1e9) / (transistors["delay"] * 1e9) * 100})
     return figures

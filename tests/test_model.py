@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -72,7 +73,7 @@ def test_effective_current_refuses_a_threshold_above_the_sweep_and_a_dead_source
     levels = np.array(model.LEVELS)
     currents = 40e-6 * (1 - levels / 1.2)
     with pytest.raises(measure.BadRun):
-        model.effective_current(model.LEVELS, currents, 1.0)
+        model.effective_current(model.LEVELS, currents, 1.2)
     currents[5] = 0.0
     with pytest.raises(measure.BadRun):
         model.effective_current(model.LEVELS, currents, 0.5)
@@ -127,10 +128,10 @@ def charge_run(fixed=25e-15, stack=0.8e-15, extra=0.2e-15, threshold=0.46, keyed
     slope = model.CHARGE_TO / model.CHARGE_RAMP
     volts = pwl(time, [(0, 0), (model.MASKED[0], 0), (model.MASKED[1], model.CHARGE_TO), (model.MASKED[1] + 0.1e-9, 0),
                        (model.KEYED[0], 0), (model.KEYED[1], model.CHARGE_TO), (model.KEYED[1] + 0.1e-9, 0),
-                       (model.SLOW[0], 0.2), (model.SLOW[1], model.CHARGE_TO)])
+                       (model.SLOW[0], 0.2), (model.SLOW[1], model.SLOW_TO)])
     keyed = (time >= model.KEYED[0]) & (time < model.KEYED[1])
     volts = np.where(keyed, np.minimum(volts, keyed_top), volts)
-    slow_slope = (model.CHARGE_TO - 0.2) / (model.SLOW[1] - model.SLOW[0])
+    slow_slope = (model.SLOW_TO - 0.2) / (model.SLOW[1] - model.SLOW[0])
 
     current = np.zeros_like(time)
     current = np.where((time >= model.MASKED[0]) & (time < model.MASKED[1]), fixed * slope, current)
@@ -175,6 +176,68 @@ def test_charge_figures_refuse_a_short_run_a_silent_sense_and_a_stalled_ramp():
     # the keyed ramp stops at 0.45 V, short of the threshold
     with pytest.raises(measure.BadRun):
         model.charge_figures(charge_run(keyed_top=0.45), VDD)
+
+
+# swing above threshold
+
+def line_ramp(capacitance, top=1.1, start=1e-9, length=4e-9):
+    """A charge-bench ramp into a fixed capacitance, as waves over the whole bench."""
+    time = np.arange(0, start + length + 1e-9, 1e-12)
+    slope = top / length
+    volts = pwl(time, [(0, 0), (start, 0), (start + length, top), (start + length + 0.1e-9, 0)])
+    current = np.where((time >= start) & (time < start + length), capacitance * slope, 0.0)
+    return {"time": time, "v(line)": volts, "i(vramp)": -current}, (start, start + length)
+
+
+def curves(masked_farad, keyed_farad):
+    masked, ramp = line_ramp(masked_farad)
+    keyed, _ = line_ramp(keyed_farad)
+    return model.charge_curve(masked, ramp), model.charge_curve(keyed, ramp)
+
+
+def test_charge_curve_follows_a_fixed_capacitance():
+    volts, charge = curves(28e-15, 40e-15)[1]
+    assert np.interp(0.5, volts, charge) == pytest.approx(20e-15, rel=2e-3)
+    assert np.interp(1.0, volts, charge) == pytest.approx(40e-15, rel=2e-3)
+
+
+def test_charge_curve_refuses_a_falling_ramp():
+    waves, ramp = line_ramp(28e-15)
+    waves["v(line)"] = waves["v(line)"][::-1]
+    with pytest.raises(measure.BadRun):
+        model.charge_curve(waves, ramp)
+
+
+def test_swing_of_a_constant_source_into_fixed_capacitance():
+    masked, keyed = curves(28e-15, 40e-15)
+    levels = np.array(model.LEVELS)
+    high = model.mloff_swing(masked, keyed, levels, np.full(levels.size, 20e-6), 0.5, 0.5e-9)
+
+    # 20 uA into 40 fF for 0.5 ns is 0.25 V; 12 fF more on the keyed line is 0.75 fF a bit
+    assert high["level"] == pytest.approx(0.75, abs=1e-3)
+    assert high["i_high"] == pytest.approx(20e-6, rel=5e-3)
+    assert high["c_fixed"] == pytest.approx(28e-15, rel=5e-3)
+    assert high["c_stack"] == pytest.approx(0.75e-15, rel=2e-2)
+
+
+def test_swing_of_a_source_that_weakens_as_the_line_climbs():
+    masked, keyed = curves(28e-15, 40e-15)
+    levels = np.array(model.LEVELS)
+    currents = 40e-6 * (1 - levels / 1.2)
+
+    # dV/dt = I(V) / C gives V = 1.2 - 0.7 exp(-t / 1.2 ns), 0.7386 V at 0.5 ns; the mean current is the charge over the time
+    high = model.mloff_swing(masked, keyed, levels, currents, 0.5, 0.5e-9)
+    assert high["level"] == pytest.approx(0.7386, abs=2e-3)
+    assert high["i_high"] == pytest.approx(40e-15 * 0.2386 / 0.5e-9, rel=1e-2)
+
+
+def test_swing_refuses_a_dead_source_and_a_line_past_the_held_levels():
+    masked, keyed = curves(28e-15, 40e-15)
+    levels = np.array(model.LEVELS)
+    with pytest.raises(measure.BadRun):
+        model.mloff_swing(masked, keyed, levels, np.where(levels > 0.7, 0.0, 20e-6), 0.5, 0.5e-9)
+    with pytest.raises(measure.BadRun):
+        model.mloff_swing(masked, keyed, levels, np.full(levels.size, 20e-6), 0.5, 2e-9)
 
 
 # launch and search benches
@@ -225,8 +288,10 @@ def test_launch_refuses_a_line_that_stays_and_a_run_cut_short():
         model.launch_figures(launch_run(end=7.65e-9), VDD)
 
 
-def search_run(later_edges=(7.55e-9, 7.70e-9), closing=9.0e-9, output=9.1e-9, outputs=(0.0, VDD, 0.0), end=stimulus.edge(3)):
-    """The core bench's three searches, with outputs[k] the match output's level at the end of search k."""
+def search_run(later_edges=(7.55e-9, 7.70e-9), closing=9.0e-9, output=9.1e-9, outputs=(0.0, VDD, 0.0), end=stimulus.edge(3),
+               lines=(0.15, 0.9, 0.2)):
+    """The core bench's three searches, with outputs[k] the match output's level at the end of search k and lines[k]
+    the word's match line while mloff rises in search k."""
     time = np.arange(0, end + 0.5e-12, 1e-12)
     sl7, slb7 = search_lines(time, later_edges)
     first, timed, last = outputs
@@ -234,13 +299,14 @@ def search_run(later_edges=(7.55e-9, 7.70e-9), closing=9.0e-9, output=9.1e-9, ou
             "v(evalb)": falling(time, [2.8e-9, 4.6e-9, 7.9e-9, 9.6e-9, 12.9e-9, 14.6e-9], [0.0, VDD] * 3),
             "v(mloff)": ramp_signal(time, [4.0e-9, 4.5e-9, closing, closing + 0.5e-9, 14.0e-9, 14.5e-9], [VDD, 0.0] * 3),
             "v(match)": ramp_signal(time, [4.1e-9, 7.9e-9, output, 12.9e-9, 14.1e-9], [first, 0.0, timed, 0.0, last]),
-            "v(ml)": np.zeros_like(time), "v(vbp)": np.full_like(time, 0.55)}
+            "v(ml)": ramp_signal(time, [3.5e-9, 5.5e-9, 8.5e-9, 10.5e-9, 13.5e-9, 15.5e-9], [lines[0], 0.0, lines[1], 0.0, lines[2], 0.0]),
+            "v(vbp)": np.full_like(time, 0.55)}
 
 
 @pytest.mark.parametrize("later_edges", [(7.55e-9, 7.70e-9), (7.70e-9, 7.55e-9)])
 @pytest.mark.parametrize("closing, output", [(9.0e-9, 9.1e-9), (9.1e-9, 9.0e-9)])
 def test_search_delay_runs_from_the_later_line_to_the_later_of_mloff_and_match(later_edges, closing, output):
-    figures = model.search_figures(search_run(later_edges, closing, output), VDD)
+    figures = model.search_figures(search_run(later_edges, closing, output), VDD, 0.5)
 
     # 7.725 ns to 9.125 ns
     assert figures["delay"] == pytest.approx(1.4e-9, abs=1e-12)
@@ -250,21 +316,27 @@ def test_search_delay_runs_from_the_later_line_to_the_later_of_mloff_and_match(l
 @pytest.mark.parametrize("outputs, errors", [((VDD, VDD, 0.0), 1), ((0.0, 0.55 * VDD, 0.0), 1), ((0.0, VDD, VDD), 1),
                                              ((VDD, VDD, VDD), 2)])
 def test_search_counts_each_wrong_or_undecided_output(outputs, errors):
-    assert model.search_figures(search_run(outputs=outputs), VDD)["errors"] == errors
+    assert model.search_figures(search_run(outputs=outputs), VDD, 0.5)["errors"] == errors
+
+
+@pytest.mark.parametrize("lines, margin", [((0.15, 0.9, 0.2), 0.3), ((0.2, 0.9, 0.15), 0.3), ((0.1, 0.62, 0.1), 0.12),
+                                           ((0.1, 0.9, 0.45), 0.05)])
+def test_search_margin_is_the_least_side_at_each_mloff_rise(lines, margin):
+    assert model.search_figures(search_run(lines=lines), VDD, 0.5)["margin"] == pytest.approx(margin, abs=1e-9)
 
 
 def test_search_refuses_a_run_cut_before_the_timed_output():
     with pytest.raises(measure.BadRun):
-        model.search_figures(search_run(end=9.05e-9), VDD)
+        model.search_figures(search_run(end=9.05e-9), VDD, 0.5)
     waves = search_run()
     waves["v(mloff)"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.BadRun):
-        model.search_figures(waves, VDD)
+        model.search_figures(waves, VDD, 0.5)
 
 
 def test_search_refuses_a_run_cut_before_the_last_sample():
     with pytest.raises(measure.BadRun):
-        model.search_figures(search_run(end=15e-9), VDD)
+        model.search_figures(search_run(end=15e-9), VDD, 0.5)
 
 
 # delay bench
@@ -305,7 +377,7 @@ FIGURES = {
     "charge": (charge_run, lambda waves: model.charge_figures(waves, VDD)),
     "launch": (launch_run, lambda waves: model.launch_figures(waves, VDD)),
     "delay": (lambda: delay_run(2.6e-9), lambda waves: model.delay_figures(waves, VDD, 0.47)),
-    "search": (search_run, lambda waves: model.search_figures(waves, VDD)),
+    "search": (search_run, lambda waves: model.search_figures(waves, VDD, 0.5)),
 }
 
 
@@ -313,7 +385,7 @@ FIGURES = {
                                          ("charge", "i(vramp)"), ("charge", "v(xprobe.sense)"), ("launch", "v(clk)"),
                                          ("launch", "v(slb7)"), ("launch", "v(evalb)"), ("delay", "v(dummy_line)"),
                                          ("delay", "v(mloff)"), ("delay", "v(match)"), ("search", "v(sl7)"),
-                                         ("search", "v(mloff)"), ("search", "v(match)")])
+                                         ("search", "v(mloff)"), ("search", "v(match)"), ("search", "v(ml)")])
 def test_each_figure_refuses_a_missing_column(bench, name):
     build, figures = FIGURES[bench]
     waves = build()
@@ -354,8 +426,8 @@ def test_read_waves_refuses_a_missing_or_cut_bench_file(tmp_path):
 
 # the model in Icarus
 
-FIT = {"T_LAUNCH_NS": 0.6, "T_SL_NS": 0.15, "Q_FIXED_FC": 12.4, "Q_STACK_FC": 0.45, "C_FIXED_FF": 28.0, "C_STACK_FF": 0.75,
-       "I_SRC_UA": 25.0, "I_THRESHOLD_UA": 24.0, "G_PD_US": 180.0, "V_TH": 0.5, "T_DELAY_NS": 0.47, "T_LATCH_NS": 0.02,
+FIT = {"T_LAUNCH_NS": 0.6, "T_SL_NS": 0.15, "Q_FIXED_FC": 12.4, "Q_STACK_FC": 0.45, "C_HIGH_FIXED_FF": 28.0,
+       "C_HIGH_STACK_FF": 0.75, "I_SRC_UA": 25.0, "I_HIGH_UA": 24.0, "G_PD_US": 180.0, "V_TH": 0.5, "T_DELAY_NS": 0.47, "T_LATCH_NS": 0.02,
        "VDD": 1.2}
 
 
@@ -376,6 +448,23 @@ def test_model_delay_and_margin_of_a_known_fit(tmp_path):
 def test_model_refuses_a_broken_fit(tmp_path, change):
     with pytest.raises(measure.BadRun):
         model.run_model(tmp_path, dict(FIT, **change))
+
+
+@pytest.mark.parametrize("name", list(FIT))
+def test_model_refuses_a_fit_that_leaves_a_parameter_out(tmp_path, name):
+    with pytest.raises(measure.BadRun):
+        model.run_model(tmp_path, {key: value for key, value in FIT.items() if key != name})
+
+
+def test_model_gives_unknown_outputs_for_an_unknown_key_care_or_search(tmp_path):
+    binary = tmp_path / "unknown.vvp"
+    sources = [model.ROOT / "model" / "tcam_model.sv", model.ROOT / "tests" / "cases" / "model_unknown_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    seen = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
+
+    # rows 0 and 1 hold 0x00F0 and 0x00F1 at full care
+    assert seen == {"known": "10", "unknown_key": "xx", "unknown_care": "xx", "masked_unknown_key": "11", "unknown_search": "xx"}
 
 
 def test_model_refuses_missing_sources(tmp_path, monkeypatch):
