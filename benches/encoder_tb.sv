@@ -3,7 +3,7 @@
 module encoder_tb;
 
     localparam int rows = 16;
-    localparam int directed_keys = 8;
+    localparam int directed_keys = 2 * rows - 1 + 8;
     localparam int random_keys = 400;
     localparam int searches = directed_keys + random_keys;
 
@@ -26,7 +26,7 @@ module encoder_tb;
         .match, .rdata, .rcare
     );
 
-    tcam_encoder dut (.clk, .rst_n, .match, .addr, .hit);
+    tcam_encoder dut (.clk, .rst_n, .search, .match, .addr, .hit);
 
     always #2.5 clk = ~clk;
 
@@ -49,10 +49,10 @@ module encoder_tb;
     endfunction
 
     function automatic logic [3:0] lowest_row(input logic [15:0] vector);
-        int r = 0;
-        while (r < rows - 1 && !vector[r])
-            r++;
-        return 4'(r);
+        for (int r = 0; r < rows; r++)
+            if (vector[r])
+                return 4'(r);
+        return 4'd0;
     endfunction
 
     logic [15:0] keys [searches];
@@ -76,14 +76,25 @@ module encoder_tb;
 
     initial begin
         #0;
-        directed(0, {~stored_data[5][15:4], 4'd5}, 16'hffff, 16'h0000);
-        directed(1, stored_data[0] ^ ~stored_care[0], 16'hffff, 16'h0001);
-        directed(2, stored_data[15] ^ ~stored_care[15], 16'hffff, 16'h8000);
-        directed(3, 16'h0008, 16'h0008, 16'hff00);
-        directed(4, 16'h8001, 16'h8001, 16'haaaa);
-        directed(5, 16'h0006, 16'h800f, 16'h0000);
-        directed(6, 16'h8000, 16'h8000, 16'hffff);
-        directed(7, 16'h5a5a, 16'h0000, 16'hffff);
+
+        // Every row alone, then every row but the last as the lowest of two, on the row number in the low
+        // nibble. The first search hits, so that outputs held at 0 a cycle too long fail.
+        for (int r = 0; r < rows; r++)
+            directed(r, stored_data[r], 16'h000f, 16'd1 << r);
+        for (int r = 0; r < rows - 1; r++) begin
+            logic [3:0] partner;
+            partner = 4'(r) | 4'(r + 1);
+            directed(rows + r, stored_data[r], {12'h000, ~(partner ^ 4'(r))}, (16'd1 << r) | (16'd1 << partner));
+        end
+
+        directed(2 * rows - 1, {~stored_data[5][15:4], 4'd5}, 16'hffff, 16'h0000);
+        directed(2 * rows, stored_data[0] ^ ~stored_care[0], 16'hffff, 16'h0001);
+        directed(2 * rows + 1, stored_data[15] ^ ~stored_care[15], 16'hffff, 16'h8000);
+        directed(2 * rows + 2, 16'h0008, 16'h0008, 16'hff00);
+        directed(2 * rows + 3, 16'h8001, 16'h8001, 16'haaaa);
+        directed(2 * rows + 4, 16'h0006, 16'h800f, 16'h0000);
+        directed(2 * rows + 5, 16'h8000, 16'h8000, 16'hffff);
+        directed(2 * rows + 6, 16'h5a5a, 16'h0000, 16'hffff);
 
         // random keys, some built on a stored row so that hits are common
         for (int i = directed_keys; i < searches; i++) begin
@@ -134,12 +145,15 @@ module encoder_tb;
             #2.3;
             if (j >= 2)
                 check_outputs(j - 2);
+            else
+                check_before_result();
 
             #2.4;
             if (j >= 1 && j <= searches)
                 check_match(j - 1);
         end
 
+        check_coverage();
         $display("searches: %0d, hits: %0d, several rows: %0d", searches, hits, several);
         $display("failures = %0d", failures);
         $finish;
@@ -157,11 +171,53 @@ module encoder_tb;
         want_hit = |expected[j];
         hits += want_hit;
         several += $countones(expected[j]) > 1;
-        if (hit !== want_hit || $isunknown(addr) || (want_hit && addr !== lowest_row(expected[j]))) begin
+        if (hit !== want_hit || addr !== lowest_row(expected[j])) begin
             $display("search %0d, key %h care %h: addr %h hit %b, expected addr %h hit %b",
                      j, keys[j], cares[j], addr, hit, lowest_row(expected[j]), want_hit);
             failures++;
         end
+    endtask
+
+    // the match vector is still unknown, so the outputs must be held at 0
+    task automatic check_before_result();
+        if (hit !== 1'b0 || addr !== 4'd0) begin
+            $display("before the first result: addr %h hit %b, expected addr 0 hit 0", addr, hit);
+            failures++;
+        end
+    endtask
+
+    // each row decides a search alone and as the lowest of several; row 15 cannot be the lowest of several
+    task automatic check_coverage();
+        int alone [rows];
+        int lowest [rows];
+        int covered_alone = 0;
+        int covered_lowest = 0;
+        for (int r = 0; r < rows; r++) begin
+            alone[r] = 0;
+            lowest[r] = 0;
+        end
+
+        for (int j = 0; j < searches; j++)
+            if (expected[j] != 16'h0000) begin
+                if ($countones(expected[j]) == 1)
+                    alone[lowest_row(expected[j])]++;
+                else
+                    lowest[lowest_row(expected[j])]++;
+            end
+
+        for (int r = 0; r < rows; r++) begin
+            covered_alone += alone[r] > 0;
+            covered_lowest += lowest[r] > 0;
+            if (alone[r] == 0) begin
+                $display("row %0d is never the lone match", r);
+                failures++;
+            end
+            if (r < rows - 1 && lowest[r] == 0) begin
+                $display("row %0d is never the lowest of several matches", r);
+                failures++;
+            end
+        end
+        $display("rows matching alone: %0d, rows lowest of several: %0d", covered_alone, covered_lowest);
     endtask
 
     initial begin

@@ -13,9 +13,9 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 3.5 [get_ports match*]
 set_input_delay -clock clk -min 0.2 [get_ports match*]
 
-# reset released by a register on clk
-set_input_delay -clock clk -max 1.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0.2 [get_ports rst_n]
+# reset released and search launched by registers on clk
+set_input_delay -clock clk -max 1.0 [get_ports {rst_n search}]
+set_input_delay -clock clk -min 0.2 [get_ports {rst_n search}]
 
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
