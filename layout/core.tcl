@@ -2,59 +2,59 @@
 array set size {
     top     {0.15 0.13 1}
     bot     {1.0  0.13 1}
-    switch  {1.5  0.13 1}
-    stop    {1.5  0.13 1}
+    switch  {1.0  0.13 1}
     source  {3.0  0.5  3}
     reset   {0.3  0.13 1}
     sensep  {0.15 0.5  1}
     sensen  {1.0  0.13 1}
     hitp    {0.6  0.13 1}
     hitn    {0.3  0.13 1}
-    passp   {0.15 0.13 1}
-    passn   {0.15 0.13 1}
-    keepip  {0.15 0.13 1}
-    keepin  {0.15 0.13 1}
-    fbp1    {0.15 0.13 1}
-    fbp2    {0.15 0.13 1}
-    fbn2    {0.15 0.13 1}
-    fbn1    {0.15 0.13 1}
+    write   {0.6  0.13 1}
+    setn    {0.5  0.13 1}
+    clrn    {0.5  0.13 1}
+    keepp   {0.15 0.13 1}
+    keepn   {0.15 0.13 1}
+    keepbp  {0.15 0.13 1}
+    keepbn  {0.15 0.13 1}
     outp    {0.6  0.13 1}
     outn    {0.3  0.13 1}
-    d1p     {1.6  0.13 1}
-    d1n     {0.8  0.13 1}
-    mlpa    {8.0  0.13 2}
-    mlpb    {8.0  0.13 2}
-    mlna    {2.0  0.13 2}
-    mlnb    {4.0  0.13 2}
-    enpa    {2.0  0.13 1}
-    enpb    {2.0  0.13 1}
-    enna    {1.0  0.13 1}
-    ennb    {2.0  0.13 1}
-    enbp    {4.0  0.13 2}
-    enbn    {2.0  0.13 1}
+    enp     {1.2  0.13 1}
+    enn     {0.6  0.13 1}
+    rcpa    {2.0  0.13 1}
+    rcpb    {2.0  0.13 1}
+    rcna    {1.0  0.13 1}
+    rcnb    {1.0  0.13 1}
+    mlp     {4.0  0.13 2}
+    mln     {2.5  0.13 1}
+    dnpa    {0.6  0.13 1}
+    dnpb    {0.6  0.13 1}
+    dnna    {0.3  0.13 1}
+    dnnb    {0.3  0.13 1}
 }
 
 # periphery rows, {size gate left right}, chained where a node is shared
 set match_row_rows {
-    {p {{switch evalb vdd gated} {stop mloff gated top} {source vbp top ml}}}
-    {n {{reset evalb ml vss} {sensen vss vss vss dummy} {sensen ml vss sense} {sensen vss vss vss dummy} {hitn sense vss hit}}}
+    {p {{switch mloff vdds top} {source vbp top ml}}}
+    {n {{reset mloff ml vss} {sensen vss vss vss dummy} {sensen ml vss sense} {sensen vss vss vss dummy} {hitn sense vss hit}}}
     {p {{sensep vdd vdd vdd dummy} {sensep ml vdd sense} {sensep vdd vdd vdd dummy} {hitp sense vdd hit}}}
-    {n {{passn en hit hold} {fbn2 enb hold fbn} {fbn1 holdb fbn vss}}}
-    {p {{passp enb hit hold} {fbp2 en hold fbp} {fbp1 holdb fbp vdd}}}
-    {n {{keepin hold holdb vss} {outn holdb vss match}}}
-    {p {{keepip hold holdb vdd} {outp holdb vdd match}}}
+    {n {{write en vss wr} {setn hit wr holdb}}}
+    {n {{clrn sense wr hold} {keepbn holdb hold vss} {keepn hold vss holdb}}}
+    {p {{keepbp holdb hold vdd} {keepp hold vdd holdb}}}
+    {n {{outn holdb vss match}}}
+    {p {{outp holdb vdd match}}}
 }
 
 # tracks bottom up, shared by nets in rows apart
-set match_row_tracks {{ml en} {hit match} {vbp hold} {evalb} {top holdb} {enb} {sense mloff}}
+set match_row_tracks {{ml en} {hit match} {vbp hold} {vdds} {top holdb} {wr} {sense mloff}}
 
 set ml_delay_rows {
-    {n {{d1n dhit d1 vss} {mlna d1 vss mloff} {mlnb evalb mloff vss}}}
-    {p {{d1p dhit d1 vdd} {mlpa evalb vdd mls} {mlpb d1 mls mloff}}}
-    {n {{enna evalb en vss} {ennb mloff en vss} {enbn en vss enb}}}
-    {p {{enpa evalb vdd enm} {enpb mloff enm en} {enbp en vdd enb}}}
+    {n {{enn evalb en vss} {rcna evalb vss race} {rcnb dhit race vss}}}
+    {p {{enp evalb en vddn} {mlp race vddn mloff}}}
+    {n {{mln race mloff vss} {dnna evalb vss done} {dnnb race done vss}}}
+    {p {{rcpa evalb vdd rcm} {rcpb dhit rcm race}}}
+    {p {{dnpa evalb vdd dnm} {dnpb race dnm done}}}
 }
-set ml_delay_tracks {{dhit} {d1} {evalb} {mloff} {en} {enb}}
+set ml_delay_tracks {{dhit} {evalb} {en} {race} {mloff} {done} {vddn}}
 
 set bits 16
 set bit_pitch 4.0
@@ -456,7 +456,7 @@ proc match_row {} {
     substrate 0 [expr {$end + 0.4}]
     dict set places vss [list metal1 0.06 0.2]
     dict set places vdd [list metal1 [expr {$array_end + 1.06}] $rail]
-    foreach net {match hit vbp evalb mloff en enb} {
+    foreach net {match hit vbp mloff en vdds} {
         lassign [dict get $tracks $net] y left
         dict set places $net [list metal2 [expr {$left - 0.15}] $y]
     }
@@ -470,7 +470,7 @@ proc ml_delay {} {
     lassign [periphery 0.4 $::ml_delay_rows $::ml_delay_tracks] end rail tracks
     substrate 0 [expr {$end + 0.4}]
     set places [dict create vss [list metal1 0.06 0.2] vdd [list metal1 0.26 $rail]]
-    foreach net {dhit evalb mloff en enb} {
+    foreach net {dhit evalb mloff done en vddn} {
         lassign [dict get $tracks $net] y left
         dict set places $net [list metal2 [expr {$left - 0.15}] $y]
     }

@@ -1,20 +1,19 @@
 * generated from schematic/ml_bias.sch by make netlists (xschem); do not edit
 .subckt ml_bias vbp vdd vddc vss
-Xreptop1 vbp vdd t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-Xreptop2 t1 vdd t2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-Xreptop3 t2 vdd t3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-Xreptop4 t3 vdd t4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-Xreptop5 t4 vdd t5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-Xreptop6 t5 vdd rmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
-Xrepbot1 rmid vddc b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-Xrepbot2 b1 vddc b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-Xrepbot3 b2 vddc b3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-Xrepbot4 b3 vddc b4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-Xrepbot5 b4 vddc b5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-Xrepbot6 b5 vddc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-Xswcopy gated vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-Xstopcopy top vss gated vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-Xdiode vbp vbp top vdd sg13_lv_pmos w=1.2u l=0.5u ng=2 m=1
+Xreptop1 vbp vdd t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xreptop2 t1 vdd t2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xreptop3 t2 vdd t3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xreptop4 t3 vdd t4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xreptop5 t4 vdd t5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xreptop6 t5 vdd rmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Xrepbot1 rmid vddc b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xrepbot2 b1 vddc b2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xrepbot3 b2 vddc b3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xrepbot4 b3 vddc b4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xrepbot5 b4 vddc b5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xrepbot6 b5 vddc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xswcopy top vss vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 m=1
+Xdiode vbp vbp top vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1
 Xdecap1 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
 Xdecap2 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
 Xdecap3 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1

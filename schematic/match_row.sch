@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 C {iopin.sym} -520 0 0 0 {name=p1 lab=ml}
-C {iopin.sym} -520 30 0 0 {name=p2 lab=match}
-C {iopin.sym} -520 60 0 0 {name=p3 lab=hit}
+C {opin.sym} -520 30 0 0 {name=p2 lab=match}
+C {opin.sym} -520 60 0 0 {name=p3 lab=hit}
 C {ipin.sym} -520 90 0 0 {name=p4 lab=sl0}
 C {ipin.sym} -520 120 0 0 {name=p5 lab=sl1}
 C {ipin.sym} -520 150 0 0 {name=p6 lab=sl2}
@@ -73,12 +73,11 @@ C {ipin.sym} -130 120 0 0 {name=p65 lab=s0_13}
 C {ipin.sym} -130 150 0 0 {name=p66 lab=s0_14}
 C {ipin.sym} -130 180 0 0 {name=p67 lab=s0_15}
 C {ipin.sym} -130 210 0 0 {name=p68 lab=vbp}
-C {ipin.sym} -130 240 0 0 {name=p69 lab=evalb}
-C {ipin.sym} -130 270 0 0 {name=p70 lab=mloff}
-C {ipin.sym} -130 300 0 0 {name=p73 lab=en}
-C {ipin.sym} -130 330 0 0 {name=p74 lab=enb}
-C {iopin.sym} -130 360 0 0 {name=p71 lab=vdd}
-C {iopin.sym} -130 390 0 0 {name=p72 lab=vss}
+C {ipin.sym} -130 240 0 0 {name=p69 lab=mloff}
+C {ipin.sym} -130 270 0 0 {name=p70 lab=en}
+C {iopin.sym} -130 300 0 0 {name=p71 lab=vdds}
+C {iopin.sym} -130 330 0 0 {name=p72 lab=vdd}
+C {iopin.sym} -130 360 0 0 {name=p73 lab=vss}
 C {tcam_cmp.sym} 110 110 0 0 {name=xcmp0}
 C {lab_pin.sym} 160 80 0 1 {name=l_xcmp0_ml lab=ml}
 C {lab_pin.sym} 60 80 0 0 {name=l_xcmp0_sl lab=sl0}
@@ -192,204 +191,186 @@ C {lab_pin.sym} 2840 260 0 0 {name=l_xcmp15_slb lab=slb15}
 C {lab_pin.sym} 2840 280 0 0 {name=l_xcmp15_s1 lab=s1_15}
 C {lab_pin.sym} 2840 300 0 0 {name=l_xcmp15_s0 lab=s0_15}
 C {lab_pin.sym} 2940 260 0 1 {name=l_xcmp15_vss lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 70 470 0 0 {name=switch
-w=1.5u
+T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
+T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
+T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
+T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
+T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 490 0 0 {name=switch
+w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 90 500 0 1 {name=l_switch_D lab=gated}
-C {lab_pin.sym} 50 470 0 0 {name=l_switch_G lab=evalb}
-C {lab_pin.sym} 90 440 0 1 {name=l_switch_S lab=vdd}
-C {lab_pin.sym} 90 470 0 1 {name=l_switch_B lab=vdd}
-T {opens at the evalb edge with no gate between; 1.5u keeps the series pair's drop near 0.1 V at 30 uA} 47.5 510.5 0 0 0.25 0.25 {}
-T {race source} 47.5 387.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 470 0 0 {name=source
+C {lab_pin.sym} 100 520 0 1 {name=l_switch_D lab=top}
+C {lab_pin.sym} 60 490 0 0 {name=l_switch_G lab=mloff}
+C {lab_pin.sym} 100 460 0 1 {name=l_switch_S lab=vdds}
+C {lab_pin.sym} 100 490 0 1 {name=l_switch_B lab=vdd}
+T {one switch on one net; 1u drops about 0.1 V at 30 uA} 57.5 530.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 490 0 0 {name=source
 w=3u
 l=0.5u
 ng=3
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 460 500 0 1 {name=l_source_D lab=ml}
-C {lab_pin.sym} 420 470 0 0 {name=l_source_G lab=vbp}
-C {lab_pin.sym} 460 440 0 1 {name=l_source_S lab=top}
-C {lab_pin.sym} 460 470 0 1 {name=l_source_B lab=vdd}
-T {3 fingers of 1u/0.5u against 1.2u in the bias diode; small gate area limits the kick into vbp} 417.5 510.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 470 0 0 {name=stop
-w=1.5u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 2880 500 0 1 {name=l_stop_D lab=top}
-C {lab_pin.sym} 2840 470 0 0 {name=l_stop_G lab=mloff}
-C {lab_pin.sym} 2880 440 0 1 {name=l_stop_S lab=gated}
-C {lab_pin.sym} 2880 470 0 1 {name=l_stop_B lab=vdd}
-T {same size as switch, so the pair drops evenly; stops the source at the mloff edge, before the latch closes} 2837.5 510.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1090 470 0 0 {name=reset
+C {lab_pin.sym} 400 520 0 1 {name=l_source_D lab=ml}
+C {lab_pin.sym} 360 490 0 0 {name=l_source_G lab=vbp}
+C {lab_pin.sym} 400 460 0 1 {name=l_source_S lab=top}
+C {lab_pin.sym} 400 490 0 1 {name=l_source_B lab=vdd}
+T {3 fingers of 1u/0.5u against the bias diode; small gate area limits the kick into vbp} 357.5 530.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 490 0 0 {name=reset
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1110 440 0 1 {name=l_reset_D lab=ml}
-C {lab_pin.sym} 1070 470 0 0 {name=l_reset_G lab=evalb}
-C {lab_pin.sym} 1110 500 0 1 {name=l_reset_S lab=vss}
-C {lab_pin.sym} 1110 470 0 1 {name=l_reset_B lab=vss}
-T {clears ml in about 0.2 ns after the race} 1067.5 510.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 470 0 0 {name=sensep
+C {lab_pin.sym} 700 460 0 1 {name=l_reset_D lab=ml}
+C {lab_pin.sym} 660 490 0 0 {name=l_reset_G lab=mloff}
+C {lab_pin.sym} 700 520 0 1 {name=l_reset_S lab=vss}
+C {lab_pin.sym} 700 490 0 1 {name=l_reset_B lab=vss}
+T {clears ml within the cycle; slow enough that the latch closes first} 657.5 530.5 0 0 0.25 0.25 {}
+T {sense amplifier} 40 620 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 700 0 0 {name=sensep
 w=0.15u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 1420 500 0 1 {name=l_sensep_D lab=sense}
-C {lab_pin.sym} 1380 470 0 0 {name=l_sensep_G lab=ml}
-C {lab_pin.sym} 1420 440 0 1 {name=l_sensep_S lab=vdd}
-C {lab_pin.sym} 1420 470 0 1 {name=l_sensep_B lab=vdd}
-T {weak long pull-up puts the threshold near 0.48 V at typ; longer would slow the dummy's reset} 1377.5 510.5 0 0 0.25 0.25 {}
-T {sense amplifier} 1377.5 387.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1770 470 0 0 {name=sensen
+C {lab_pin.sym} 100 730 0 1 {name=l_sensep_D lab=sense}
+C {lab_pin.sym} 60 700 0 0 {name=l_sensep_G lab=ml}
+C {lab_pin.sym} 100 670 0 1 {name=l_sensep_S lab=vdd}
+C {lab_pin.sym} 100 700 0 1 {name=l_sensep_B lab=vdd}
+T {weak long pull-up puts the threshold near 0.5 V at typ; longer would slow the dummy reset} 57.5 740.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 700 0 0 {name=sensen
 w=1.0u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1790 440 0 1 {name=l_sensen_D lab=sense}
-C {lab_pin.sym} 1750 470 0 0 {name=l_sensen_G lab=ml}
-C {lab_pin.sym} 1790 500 0 1 {name=l_sensen_S lab=vss}
-C {lab_pin.sym} 1790 470 0 1 {name=l_sensen_B lab=vss}
-T {wide input device lowers the threshold; 0.13 um2, about 11 mV sigma} 1747.5 510.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 470 0 0 {name=hitp
+C {lab_pin.sym} 400 670 0 1 {name=l_sensen_D lab=sense}
+C {lab_pin.sym} 360 700 0 0 {name=l_sensen_G lab=ml}
+C {lab_pin.sym} 400 730 0 1 {name=l_sensen_S lab=vss}
+C {lab_pin.sym} 400 700 0 1 {name=l_sensen_B lab=vss}
+T {wide input device lowers the threshold; 0.13 um2, about 11 mV sigma} 357.5 740.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 700 0 0 {name=hitp
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 2180 500 0 1 {name=l_hitp_D lab=hit}
-C {lab_pin.sym} 2140 470 0 0 {name=l_hitp_G lab=sense}
-C {lab_pin.sym} 2180 440 0 1 {name=l_hitp_S lab=vdd}
-C {lab_pin.sym} 2180 470 0 1 {name=l_hitp_B lab=vdd}
-T {buffer keeps the latch charge off the sense node; in the dummy it drives ml_delay} 2137.5 510.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 470 0 0 {name=hitn
+C {lab_pin.sym} 700 730 0 1 {name=l_hitp_D lab=hit}
+C {lab_pin.sym} 660 700 0 0 {name=l_hitp_G lab=sense}
+C {lab_pin.sym} 700 670 0 1 {name=l_hitp_S lab=vdd}
+C {lab_pin.sym} 700 700 0 1 {name=l_hitp_B lab=vdd}
+T {buffer keeps the latch charge off the sense node} 657.5 740.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 700 0 0 {name=hitn
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 2580 440 0 1 {name=l_hitn_D lab=hit}
-C {lab_pin.sym} 2540 470 0 0 {name=l_hitn_G lab=sense}
-C {lab_pin.sym} 2580 500 0 1 {name=l_hitn_S lab=vss}
-C {lab_pin.sym} 2580 470 0 1 {name=l_hitn_B lab=vss}
-T {half the pull-up} 2537.5 510.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 680 0 0 {name=passn
-w=0.15u
+C {lab_pin.sym} 1000 670 0 1 {name=l_hitn_D lab=hit}
+C {lab_pin.sym} 960 700 0 0 {name=l_hitn_G lab=sense}
+C {lab_pin.sym} 1000 730 0 1 {name=l_hitn_S lab=vss}
+C {lab_pin.sym} 1000 700 0 1 {name=l_hitn_B lab=vss}
+T {half the pull-up} 957.5 740.5 0 0 0.25 0.25 {}
+T {output latch, written while en through the pull-down of the side that hit or sense selects} 40 830 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 910 0 0 {name=write
+w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 2160 650 0 1 {name=l_passn_D lab=hit}
-C {lab_pin.sym} 2120 680 0 0 {name=l_passn_G lab=en}
-C {lab_pin.sym} 2160 710 0 1 {name=l_passn_S lab=hold}
-C {lab_pin.sym} 2160 680 0 1 {name=l_passn_B lab=vss}
-T {minimum} 2117.5 720.5 0 0 0.25 0.25 {}
-T {output latch, open while en} 2117.5 597.5 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 680 0 0 {name=passp
+C {lab_pin.sym} 100 880 0 1 {name=l_write_D lab=wr}
+C {lab_pin.sym} 60 910 0 0 {name=l_write_G lab=en}
+C {lab_pin.sym} 100 940 0 1 {name=l_write_S lab=vss}
+C {lab_pin.sym} 100 910 0 1 {name=l_write_B lab=vss}
+T {the one device on en, shared by both sides} 57.5 950.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 910 0 0 {name=setn
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos}
+C {lab_pin.sym} 400 880 0 1 {name=l_setn_D lab=holdb}
+C {lab_pin.sym} 360 910 0 0 {name=l_setn_G lab=hit}
+C {lab_pin.sym} 400 940 0 1 {name=l_setn_S lab=wr}
+C {lab_pin.sym} 400 910 0 1 {name=l_setn_B lab=vss}
+T {with write, overrides the minimum keeper} 357.5 950.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 910 0 0 {name=clrn
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos}
+C {lab_pin.sym} 700 880 0 1 {name=l_clrn_D lab=hold}
+C {lab_pin.sym} 660 910 0 0 {name=l_clrn_G lab=sense}
+C {lab_pin.sym} 700 940 0 1 {name=l_clrn_S lab=wr}
+C {lab_pin.sym} 700 910 0 1 {name=l_clrn_B lab=vss}
+T {same as setn} 657.5 950.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 910 0 0 {name=keepp
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 2560 710 0 1 {name=l_passp_D lab=hit}
-C {lab_pin.sym} 2520 680 0 0 {name=l_passp_G lab=enb}
-C {lab_pin.sym} 2560 650 0 1 {name=l_passp_S lab=hold}
-C {lab_pin.sym} 2560 680 0 1 {name=l_passp_B lab=vdd}
-T {minimum} 2517.5 720.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2850 680 0 0 {name=keepip
-w=0.15u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 2870 710 0 1 {name=l_keepip_D lab=holdb}
-C {lab_pin.sym} 2830 680 0 0 {name=l_keepip_G lab=hold}
-C {lab_pin.sym} 2870 650 0 1 {name=l_keepip_S lab=vdd}
-C {lab_pin.sym} 2870 680 0 1 {name=l_keepip_B lab=vdd}
-T {minimum} 2827.5 720.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 840 0 0 {name=keepin
+C {lab_pin.sym} 1000 940 0 1 {name=l_keepp_D lab=holdb}
+C {lab_pin.sym} 960 910 0 0 {name=l_keepp_G lab=hold}
+C {lab_pin.sym} 1000 880 0 1 {name=l_keepp_S lab=vdd}
+C {lab_pin.sym} 1000 910 0 1 {name=l_keepp_B lab=vdd}
+T {minimum} 957.5 950.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 910 0 0 {name=keepn
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 100 810 0 1 {name=l_keepin_D lab=holdb}
-C {lab_pin.sym} 60 840 0 0 {name=l_keepin_G lab=hold}
-C {lab_pin.sym} 100 870 0 1 {name=l_keepin_S lab=vss}
-C {lab_pin.sym} 100 840 0 1 {name=l_keepin_B lab=vss}
-T {minimum} 57.5 880.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 840 0 0 {name=fbp1
+C {lab_pin.sym} 1300 880 0 1 {name=l_keepn_D lab=holdb}
+C {lab_pin.sym} 1260 910 0 0 {name=l_keepn_G lab=hold}
+C {lab_pin.sym} 1300 940 0 1 {name=l_keepn_S lab=vss}
+C {lab_pin.sym} 1300 910 0 1 {name=l_keepn_B lab=vss}
+T {minimum} 1257.5 950.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 910 0 0 {name=keepbp
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 480 870 0 1 {name=l_fbp1_D lab=fbp}
-C {lab_pin.sym} 440 840 0 0 {name=l_fbp1_G lab=holdb}
-C {lab_pin.sym} 480 810 0 1 {name=l_fbp1_S lab=vdd}
-C {lab_pin.sym} 480 840 0 1 {name=l_fbp1_B lab=vdd}
-T {minimum} 437.5 880.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 840 0 0 {name=fbp2
-w=0.15u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 1080 870 0 1 {name=l_fbp2_D lab=hold}
-C {lab_pin.sym} 1040 840 0 0 {name=l_fbp2_G lab=en}
-C {lab_pin.sym} 1080 810 0 1 {name=l_fbp2_S lab=fbp}
-C {lab_pin.sym} 1080 840 0 1 {name=l_fbp2_B lab=vdd}
-T {minimum} 1037.5 880.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1410 840 0 0 {name=fbn2
+C {lab_pin.sym} 1600 940 0 1 {name=l_keepbp_D lab=hold}
+C {lab_pin.sym} 1560 910 0 0 {name=l_keepbp_G lab=holdb}
+C {lab_pin.sym} 1600 880 0 1 {name=l_keepbp_S lab=vdd}
+C {lab_pin.sym} 1600 910 0 1 {name=l_keepbp_B lab=vdd}
+T {minimum} 1557.5 950.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 910 0 0 {name=keepbn
 w=0.15u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1430 810 0 1 {name=l_fbn2_D lab=hold}
-C {lab_pin.sym} 1390 840 0 0 {name=l_fbn2_G lab=enb}
-C {lab_pin.sym} 1430 870 0 1 {name=l_fbn2_S lab=fbn}
-C {lab_pin.sym} 1430 840 0 1 {name=l_fbn2_B lab=vss}
-T {minimum} 1387.5 880.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1790 840 0 0 {name=fbn1
-w=0.15u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 1810 810 0 1 {name=l_fbn1_D lab=fbn}
-C {lab_pin.sym} 1770 840 0 0 {name=l_fbn1_G lab=holdb}
-C {lab_pin.sym} 1810 870 0 1 {name=l_fbn1_S lab=vss}
-C {lab_pin.sym} 1810 840 0 1 {name=l_fbn1_B lab=vss}
-T {minimum} 1767.5 880.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 840 0 0 {name=outp
+C {lab_pin.sym} 1900 880 0 1 {name=l_keepbn_D lab=hold}
+C {lab_pin.sym} 1860 910 0 0 {name=l_keepbn_G lab=holdb}
+C {lab_pin.sym} 1900 940 0 1 {name=l_keepbn_S lab=vss}
+C {lab_pin.sym} 1900 910 0 1 {name=l_keepbn_B lab=vss}
+T {minimum} 1857.5 950.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1120 0 0 {name=outp
 w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 2180 870 0 1 {name=l_outp_D lab=match}
-C {lab_pin.sym} 2140 840 0 0 {name=l_outp_G lab=holdb}
-C {lab_pin.sym} 2180 810 0 1 {name=l_outp_S lab=vdd}
-C {lab_pin.sym} 2180 840 0 1 {name=l_outp_B lab=vdd}
-T {drives the output pin and encoder} 2137.5 880.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 840 0 0 {name=outn
+C {lab_pin.sym} 100 1150 0 1 {name=l_outp_D lab=match}
+C {lab_pin.sym} 60 1120 0 0 {name=l_outp_G lab=holdb}
+C {lab_pin.sym} 100 1090 0 1 {name=l_outp_S lab=vdd}
+C {lab_pin.sym} 100 1120 0 1 {name=l_outp_B lab=vdd}
+T {drives the output pin and encoder} 57.5 1160.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1120 0 0 {name=outn
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 2580 810 0 1 {name=l_outn_D lab=match}
-C {lab_pin.sym} 2540 840 0 0 {name=l_outn_G lab=holdb}
-C {lab_pin.sym} 2580 870 0 1 {name=l_outn_S lab=vss}
-C {lab_pin.sym} 2580 840 0 1 {name=l_outn_B lab=vss}
-T {drives the output pin and encoder} 2537.5 880.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 400 1090 0 1 {name=l_outn_D lab=match}
+C {lab_pin.sym} 360 1120 0 0 {name=l_outn_G lab=holdb}
+C {lab_pin.sym} 400 1150 0 1 {name=l_outn_S lab=vss}
+C {lab_pin.sym} 400 1120 0 1 {name=l_outn_B lab=vss}
+T {drives the output pin and encoder} 357.5 1160.5 0 0 0.25 0.25 {}

@@ -8,18 +8,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -40 -50 40 -50 40 30 -40 30 -40 -50 {}
-L 4 40 -30 60 -30 {}
-B 5 57.5 -32.5 62.5 -27.5 {name=vbp dir=inout}
-T {vbp} 35 -36 0 1 0.2 0.2 {}
+P 4 5 -40 -30 40 -30 40 50 -40 50 -40 -30 {}
 L 4 40 -10 60 -10 {}
-B 5 57.5 -12.5 62.5 -7.5 {name=vdd dir=inout}
-T {vdd} 35 -16 0 1 0.2 0.2 {}
-L 4 -60 -30 -40 -30 {}
-B 5 -62.5 -32.5 -57.5 -27.5 {name=vddc dir=in}
-T {vddc} -35 -36 0 0 0.2 0.2 {}
+B 5 57.5 -12.5 62.5 -7.5 {name=vbp dir=inout}
+T {vbp} 35 -14 0 1 0.2 0.2 {}
 L 4 40 10 60 10 {}
-B 5 57.5 7.5 62.5 12.5 {name=vss dir=inout}
-T {vss} 35 4 0 1 0.2 0.2 {}
-T {@symname} -40 -80 0 0 0.3 0.3 {}
-T {@name} -40 35 0 0 0.2 0.2 {}
+B 5 57.5 7.5 62.5 12.5 {name=vdd dir=inout}
+T {vdd} 35 6 0 1 0.2 0.2 {}
+L 4 -60 -10 -40 -10 {}
+B 5 -62.5 -12.5 -57.5 -7.5 {name=vddc dir=in}
+T {vddc} -35 -14 0 0 0.2 0.2 {}
+L 4 40 30 60 30 {}
+B 5 57.5 27.5 62.5 32.5 {name=vss dir=inout}
+T {vss} 35 26 0 1 0.2 0.2 {}
+T {@symname} -40 -60 0 0 0.3 0.3 {}
+T {@name} -40 55 0 0 0.2 0.2 {}

@@ -5,145 +5,147 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -130 0 0 0 {name=p1 lab=dhit}
-C {ipin.sym} -130 30 0 0 {name=p2 lab=evalb}
-C {iopin.sym} -130 60 0 0 {name=p3 lab=mloff}
-C {opin.sym} -130 90 0 0 {name=p6 lab=en}
-C {opin.sym} -130 120 0 0 {name=p7 lab=enb}
-C {iopin.sym} -130 150 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -130 180 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 60 0 0 {name=d1p
-w=1.6u
+C {ipin.sym} -520 0 0 0 {name=p1 lab=dhit}
+C {ipin.sym} -520 30 0 0 {name=p2 lab=evalb}
+C {opin.sym} -520 60 0 0 {name=p3 lab=mloff}
+C {opin.sym} -520 90 0 0 {name=p4 lab=done}
+C {opin.sym} -520 120 0 0 {name=p5 lab=en}
+C {iopin.sym} -520 150 0 0 {name=p6 lab=vddn}
+C {iopin.sym} -520 180 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -520 210 0 0 {name=p8 lab=vss}
+T {the row latches are written while en, which is eval itself, so they close one ctrl stage after done} 40 10 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 90 0 0 {name=enp
+w=1.2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 100 90 0 1 {name=l_d1p_D lab=d1}
-C {lab_pin.sym} 60 60 0 0 {name=l_d1p_G lab=dhit}
-C {lab_pin.sym} 100 30 0 1 {name=l_d1p_S lab=vdd}
-C {lab_pin.sym} 100 60 0 1 {name=l_d1p_B lab=vdd}
-T {dummy hit drives only this gate} 57.5 100.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 60 0 0 {name=d1n
-w=0.8u
+C {lab_pin.sym} 100 120 0 1 {name=l_enp_D lab=en}
+C {lab_pin.sym} 60 90 0 0 {name=l_enp_G lab=evalb}
+C {lab_pin.sym} 100 60 0 1 {name=l_enp_S lab=vddn}
+C {lab_pin.sym} 100 90 0 1 {name=l_enp_B lab=vdd}
+T {17 latch write devices and the wire, about 30 fF} 57.5 130.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 90 0 0 {name=enn
+w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 400 30 0 1 {name=l_d1n_D lab=d1}
-C {lab_pin.sym} 360 60 0 0 {name=l_d1n_G lab=dhit}
-C {lab_pin.sym} 400 90 0 1 {name=l_d1n_S lab=vss}
-C {lab_pin.sym} 400 60 0 1 {name=l_d1n_B lab=vss}
-T {fast fall starts mloff} 357.5 100.5 0 0 0.25 0.25 {}
-T {mloff is high while the dummy has crossed and eval is still high, so it falls one stage after eval} 40 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 220 0 0 {name=mlpa
-w=8u
-l=0.13u
-ng=2
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 100 250 0 1 {name=l_mlpa_D lab=mls}
-C {lab_pin.sym} 60 220 0 0 {name=l_mlpa_G lab=evalb}
-C {lab_pin.sym} 100 190 0 1 {name=l_mlpa_S lab=vdd}
-C {lab_pin.sym} 100 220 0 1 {name=l_mlpa_B lab=vdd}
-T {series pair, each twice a 4u inverter pull-up} 57.5 260.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 220 0 0 {name=mlpb
-w=8u
-l=0.13u
-ng=2
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 400 250 0 1 {name=l_mlpb_D lab=mloff}
-C {lab_pin.sym} 360 220 0 0 {name=l_mlpb_G lab=d1}
-C {lab_pin.sym} 400 190 0 1 {name=l_mlpb_S lab=mls}
-C {lab_pin.sym} 400 220 0 1 {name=l_mlpb_B lab=vdd}
-T {drives 17 stop switches, ctrl, the latch enable and the wire, about 70 fF} 357.5 260.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 220 0 0 {name=mlna
-w=2u
-l=0.13u
-ng=2
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 700 190 0 1 {name=l_mlna_D lab=mloff}
-C {lab_pin.sym} 660 220 0 0 {name=l_mlna_G lab=d1}
-C {lab_pin.sym} 700 250 0 1 {name=l_mlna_S lab=vss}
-C {lab_pin.sym} 700 220 0 1 {name=l_mlna_B lab=vss}
-T {clears mloff once the dummy has reset} 657.5 260.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 220 0 0 {name=mlnb
-w=4u
-l=0.13u
-ng=2
-m=1
-model=sg13_lv_nmos}
-C {lab_pin.sym} 1000 190 0 1 {name=l_mlnb_D lab=mloff}
-C {lab_pin.sym} 960 220 0 0 {name=l_mlnb_G lab=evalb}
-C {lab_pin.sym} 1000 250 0 1 {name=l_mlnb_S lab=vss}
-C {lab_pin.sym} 1000 220 0 1 {name=l_mlnb_B lab=vss}
-T {clears mloff as eval falls; twice mlna because it ends the cycle} 957.5 260.5 0 0 0.25 0.25 {}
-
-T {the row latches are open while en, which is high from eval until mloff} 40 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 380 0 0 {name=enpa
+C {lab_pin.sym} 400 60 0 1 {name=l_enn_D lab=en}
+C {lab_pin.sym} 360 90 0 0 {name=l_enn_G lab=evalb}
+C {lab_pin.sym} 400 120 0 1 {name=l_enn_S lab=vss}
+C {lab_pin.sym} 400 90 0 1 {name=l_enn_B lab=vss}
+T {half the pull-up} 357.5 130.5 0 0 0.25 0.25 {}
+T {race = !(evalb | dhit) runs the sources from eval until the dummy hits} 40 220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 300 0 0 {name=rcpa
 w=2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 100 410 0 1 {name=l_enpa_D lab=enm}
-C {lab_pin.sym} 60 380 0 0 {name=l_enpa_G lab=evalb}
-C {lab_pin.sym} 100 350 0 1 {name=l_enpa_S lab=vdd}
-C {lab_pin.sym} 100 380 0 1 {name=l_enpa_B lab=vdd}
-T {series pair; en rises long before the race ends} 57.5 420.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 380 0 0 {name=enpb
+C {lab_pin.sym} 100 330 0 1 {name=l_rcpa_D lab=rcm}
+C {lab_pin.sym} 60 300 0 0 {name=l_rcpa_G lab=evalb}
+C {lab_pin.sym} 100 270 0 1 {name=l_rcpa_S lab=vdd}
+C {lab_pin.sym} 100 300 0 1 {name=l_rcpa_B lab=vdd}
+T {series pair into the mloff driver and done} 57.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 300 0 0 {name=rcpb
 w=2u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 400 410 0 1 {name=l_enpb_D lab=en}
-C {lab_pin.sym} 360 380 0 0 {name=l_enpb_G lab=mloff}
-C {lab_pin.sym} 400 350 0 1 {name=l_enpb_S lab=enm}
-C {lab_pin.sym} 400 380 0 1 {name=l_enpb_B lab=vdd}
-T {same as enpa} 357.5 420.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 380 0 0 {name=enna
+C {lab_pin.sym} 400 330 0 1 {name=l_rcpb_D lab=race}
+C {lab_pin.sym} 360 300 0 0 {name=l_rcpb_G lab=dhit}
+C {lab_pin.sym} 400 270 0 1 {name=l_rcpb_S lab=rcm}
+C {lab_pin.sym} 400 300 0 1 {name=l_rcpb_B lab=vdd}
+T {series pair into the mloff driver and done} 357.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 300 0 0 {name=rcna
 w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 700 350 0 1 {name=l_enna_D lab=en}
-C {lab_pin.sym} 660 380 0 0 {name=l_enna_G lab=evalb}
-C {lab_pin.sym} 700 410 0 1 {name=l_enna_S lab=vss}
-C {lab_pin.sym} 700 380 0 1 {name=l_enna_B lab=vss}
-T {half of ennb} 657.5 420.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 380 0 0 {name=ennb
-w=2u
+C {lab_pin.sym} 700 270 0 1 {name=l_rcna_D lab=race}
+C {lab_pin.sym} 660 300 0 0 {name=l_rcna_G lab=evalb}
+C {lab_pin.sym} 700 330 0 1 {name=l_rcna_S lab=vss}
+C {lab_pin.sym} 700 300 0 1 {name=l_rcna_B lab=vss}
+T {ends the race as eval falls} 657.5 340.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 300 0 0 {name=rcnb
+w=1u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1000 350 0 1 {name=l_ennb_D lab=en}
-C {lab_pin.sym} 960 380 0 0 {name=l_ennb_G lab=mloff}
-C {lab_pin.sym} 1000 410 0 1 {name=l_ennb_S lab=vss}
-C {lab_pin.sym} 1000 380 0 1 {name=l_ennb_B lab=vss}
-T {closes the latches one stage after mloff, 17 rows and the wire} 957.5 420.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 380 0 0 {name=enbp
+C {lab_pin.sym} 1000 270 0 1 {name=l_rcnb_D lab=race}
+C {lab_pin.sym} 960 300 0 0 {name=l_rcnb_G lab=dhit}
+C {lab_pin.sym} 1000 330 0 1 {name=l_rcnb_S lab=vss}
+C {lab_pin.sym} 1000 300 0 1 {name=l_rcnb_B lab=vss}
+T {the stopping edge; one gate load on the dummy hit} 957.5 340.5 0 0 0.25 0.25 {}
+T {mloff switches every source off and resets the match lines} 40 430 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 510 0 0 {name=mlp
 w=4u
 l=0.13u
 ng=2
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 1300 410 0 1 {name=l_enbp_D lab=enb}
-C {lab_pin.sym} 1260 380 0 0 {name=l_enbp_G lab=en}
-C {lab_pin.sym} 1300 350 0 1 {name=l_enbp_S lab=vdd}
-C {lab_pin.sym} 1300 380 0 1 {name=l_enbp_B lab=vdd}
-T {closes the latches with en, about 25 fF; two fingers as drawn} 1257.5 420.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 380 0 0 {name=enbn
-w=2u
+C {lab_pin.sym} 100 540 0 1 {name=l_mlp_D lab=mloff}
+C {lab_pin.sym} 60 510 0 0 {name=l_mlp_G lab=race}
+C {lab_pin.sym} 100 480 0 1 {name=l_mlp_S lab=vddn}
+C {lab_pin.sym} 100 510 0 1 {name=l_mlp_B lab=vdd}
+T {17 switches and resets and the wire, about 60 fF} 57.5 550.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 510 0 0 {name=mln
+w=2.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1600 350 0 1 {name=l_enbn_D lab=enb}
-C {lab_pin.sym} 1560 380 0 0 {name=l_enbn_G lab=en}
-C {lab_pin.sym} 1600 410 0 1 {name=l_enbn_S lab=vss}
-C {lab_pin.sym} 1600 380 0 1 {name=l_enbn_B lab=vss}
-T {half the pull-up} 1557.5 420.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 400 480 0 1 {name=l_mln_D lab=mloff}
+C {lab_pin.sym} 360 510 0 0 {name=l_mln_G lab=race}
+C {lab_pin.sym} 400 540 0 1 {name=l_mln_S lab=vss}
+C {lab_pin.sym} 400 510 0 1 {name=l_mln_B lab=vss}
+T {half the pull-up; the race start} 357.5 550.5 0 0 0.25 0.25 {}
+T {done = !(evalb | race) resets the eval latch in ctrl} 40 640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 720 0 0 {name=dnpa
+w=0.6u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos}
+C {lab_pin.sym} 100 750 0 1 {name=l_dnpa_D lab=dnm}
+C {lab_pin.sym} 60 720 0 0 {name=l_dnpa_G lab=evalb}
+C {lab_pin.sym} 100 690 0 1 {name=l_dnpa_S lab=vdd}
+C {lab_pin.sym} 100 720 0 1 {name=l_dnpa_B lab=vdd}
+T {series pair into two ctrl gates} 57.5 760.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 720 0 0 {name=dnpb
+w=0.6u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos}
+C {lab_pin.sym} 400 750 0 1 {name=l_dnpb_D lab=done}
+C {lab_pin.sym} 360 720 0 0 {name=l_dnpb_G lab=race}
+C {lab_pin.sym} 400 690 0 1 {name=l_dnpb_S lab=dnm}
+C {lab_pin.sym} 400 720 0 1 {name=l_dnpb_B lab=vdd}
+T {series pair into two ctrl gates} 357.5 760.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 720 0 0 {name=dnna
+w=0.3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos}
+C {lab_pin.sym} 700 690 0 1 {name=l_dnna_D lab=done}
+C {lab_pin.sym} 660 720 0 0 {name=l_dnna_G lab=evalb}
+C {lab_pin.sym} 700 750 0 1 {name=l_dnna_S lab=vss}
+C {lab_pin.sym} 700 720 0 1 {name=l_dnna_B lab=vss}
+T {clears done as eval falls} 657.5 760.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 720 0 0 {name=dnnb
+w=0.3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos}
+C {lab_pin.sym} 1000 690 0 1 {name=l_dnnb_D lab=done}
+C {lab_pin.sym} 960 720 0 0 {name=l_dnnb_G lab=race}
+C {lab_pin.sym} 1000 750 0 1 {name=l_dnnb_S lab=vss}
+C {lab_pin.sym} 1000 720 0 1 {name=l_dnnb_B lab=vss}
+T {clears done when the next race starts} 957.5 760.5 0 0 0.25 0.25 {}

@@ -68,7 +68,7 @@ def control_ic(prefix="xmacro.xblocks."):
     have no reset pin. Each flip-flop starts holding 0 with its clock and data low. With eval_state alone set, the
     transient operating point once ended with evalb at 0.71 V, and eval fired before the first clock edge."""
     nodes = {"xctrl.search_pending": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "xctrl.eval_state": 0, "xctrl.eval_hold": 1,
-             "xctrl.set": 0, "evalb": 1, "mloff": 0, "en": 0, "enb": 1}
+             "xctrl.set": 0, "evalb": 1, "mloff": 1, "done": 0, "en": 0}
     for flop in ("xfs", "xfw", "xfr"):
         for node, high in FLOP_IDLE.items():
             nodes[f"xctrl.{flop}.{node}"] = high
@@ -122,7 +122,7 @@ RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
 # control nets that the word and core benches drive, each with its estimated wire
 BENCH_WIRES = [net for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
 # gate and in-row wire charge of one extracted match_row on each enable net, over a full swing at typ, in fF
-ROW_ENABLE_LOAD = {"evalb": 4.2, "mloff": 1.7, "en": 2.0, "enb": 1.7}
+ROW_ENABLE_LOAD = {"mloff": 2.6, "en": 1.2}
 
 
 def probe(nodes, start):
@@ -181,9 +181,9 @@ def stored_pins(entry):
 def word_and_dummy(search, word_supply, dummy_supply, bias_supply):
     s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
     return ["", "* the word, its dummy, bias and delay element",
-            f"xword ml match hit {search} {s1} {s0} vbp evalb mloff en enb {word_supply} 0 match_row", "cmatch match 0 5f",
-            f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp evalb mloff en enb {dummy_supply} 0 match_row",
-            "xdelay dhit evalb mloff en enb vdd 0 ml_delay", f"xbias vbp {bias_supply} vddc 0 ml_bias"]
+            f"xword ml match hit {search} {s1} {s0} vbp mloff en {word_supply} {word_supply} 0 match_row", "cmatch match 0 5f",
+            f"xdummy dml dmatch dhit {search} {' '.join(['0'] * 2 * BITS)} vbp mloff en {dummy_supply} {dummy_supply} 0 match_row",
+            "xdelay dhit evalb mloff done en vdd vdd 0 ml_delay", f"xbias vbp {bias_supply} vddc 0 ml_bias"]
 
 
 def charge_probe():
@@ -201,7 +201,7 @@ def charge_probe():
             lines.append(line.source())
     search = " ".join([f"qsl{bit}" for bit in range(BITS)] + [f"qslb{bit}" for bit in range(BITS)])
     s1, s0 = stored_pins(table.Entry(WORD, table.FULL))
-    lines.append(f"xprobe qml qmatch qhit {search} {s1} {s0} vdd 0 vdd 0 vdd vdd 0 match_row")
+    lines.append(f"xprobe qml qmatch qhit {search} {s1} {s0} vdd 0 vdd vdd vdd 0 match_row")
     return lines, masked, keyed
 
 
@@ -215,7 +215,7 @@ def word_deck():
     named = stimulus.pins(cycles, garbage(SEED))
     lines += ["* clock and operation through 500 ohm"] + [named[name].source() for name in ("clk", "search")]
     lines += ["", "* search lines from the bench, switching before eval as the drivers would",
-              "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
+              "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
     lines += [f"c{name} {name} 0 40f" for name in ("men", "menb", "lp", "lpb")]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
     for bit in range(BITS):
@@ -233,12 +233,12 @@ def word_deck():
     rows = table.entries()
     for row in range(1, ROWS):
         s1, s0 = stored_pins(rows[row])
-        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp evalb mloff en enb vdd 0 match_row")
+        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp mloff en vdd vdd 0 match_row")
     probe_lines, _, _ = charge_probe()
     lines += [""] + probe_lines
     lines += [""] + probe(["ml"], probe_start(cycles))
     lines += control_ic("") + [match_latch_ic(["xword", "xdummy", "xprobe"] + [f"xload{row}" for row in range(1, ROWS)])]
-    saved = ["v(clk)", "v(evalb)", "v(mloff)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vbias)", "v(force)", "v(xword.sense)",
+    saved = ["v(clk)", "v(evalb)", "v(mloff)", "v(done)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vbias)", "v(force)", "v(xword.sense)",
              "v(qml)", "i(vramp)"]
     lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", BLOCK_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
@@ -319,7 +319,13 @@ def leakage_deck():
 
 
 ENERGY_SEARCHES = 10
-BUDGET_PJ = {"vdd_control": 0.2, "vdd_search": 0.51, "vdd_rows": 0.44, "vdd_bias": 0.12, "vdd_word": 0.0, "vdd_column": 0.0, "vddc": 0.0}
+# each group's supplies; the rows' sources are split in time at the dummy's crossing by the post step
+ENERGY_GROUPS = {"race": ["vdd_source"], "window": ["vdd_source"], "dummy_outputs": ["vdd_dummy", "vdd_rows"],
+                 "search_lines": ["vdd_search"], "key_latches": ["vdd_latch"], "control_nets": ["vdd_nets"],
+                 "control_state": ["vdd_control"], "bias": ["vdd_bias"], "write_read": ["vdd_word", "vdd_column", "vddc_supply"]}
+# the search energy budget by block group, pJ a search
+BUDGET_PJ = {"race": 0.33, "window": 0.14, "dummy_outputs": 0.04, "search_lines": 0.38, "key_latches": 0.12, "control_nets": 0.20,
+             "control_state": 0.08, "bias": 0.11, "write_read": 0.0}
 
 
 def energy_cycles():
@@ -342,11 +348,10 @@ def held_keys(cycles):
 
 def energy_deck():
     """Random full-care keys against the searched table, set by initial conditions, each block group on its own supply.
-    The window runs one cycle past the last search, so that its reset and output are counted, and charge returned
-    into a supply is reported apart rather than credited."""
+    The deck writes each supply's current with mloff and the dummy's hit output, from which the post step splits the
+    sources' charge at the dummy's crossing."""
     cycles = energy_cycles()
     tend = stimulus.edge(len(cycles))
-    start, stop = stimulus.edge(1), stimulus.edge(2 + ENERGY_SEARCHES)
     rows = table.entries()
     lines = head("* haaf-match energy bench: random keys, each block group on its own supply", tend)
     lines = [line for line in lines if not line.startswith("vdd vdd_supply")]
@@ -358,25 +363,10 @@ def energy_deck():
     lines += ["", "* the searched table"]
     lines += [line.replace("xmacro.xblocks.", "xmacro.") for line in storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))]
     lines += control_ic("xmacro.") + latch_ic("xmacro.")
-    supplies = levels.SUPPLIES + ["vddc"]
-    source = {name: "vddc" if name == "vddc" else f"v{name}" for name in supplies}
-    currents = " ".join(f"i({source[name]})" for name in supplies)
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, f"save {currents} v(vddc_supply) v(vdd_control)", "run"]
-    for name in supplies:
-        lines.append(f"let drawn_{name} = (abs(i({source[name]})) - i({source[name]})) / 2")
-        lines.append(f"let returned_{name} = (abs(i({source[name]})) + i({source[name]})) / 2")
-        lines.append(f"meas tran charge_{name} integ drawn_{name} from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
-        lines.append(f"meas tran back_{name} integ returned_{name} from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
-    lines.append(f"meas tran storage avg v(vddc_supply) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
-    lines.append(f"meas tran periphery avg v(vdd_control) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
-    for name in supplies:
-        volts = "storage" if name == "vddc" else "periphery"
-        lines.append(f"let e_{name}_pj = charge_{name} * {volts} / {ENERGY_SEARCHES} * 1e12")
-        lines.append(f"let budget_{name}_pj = {BUDGET_PJ[name]}")
-        lines.append(f"let returned_{name}_fc = back_{name} / {ENERGY_SEARCHES} * 1e15")
-    total = " + ".join(f"e_{name}_pj" for name in supplies)
-    lines += [f"let e_search_pj = {total}", f"let fj_per_bit = e_search_pj * 1000 / {ROWS * BITS}",
-              "print " + " ".join(f"e_{name}_pj budget_{name}_pj returned_{name}_fc" for name in supplies) + " e_search_pj fj_per_bit", ".endc", ".end"]
+    source = {name: f"v{name}" for name in levels.SUPPLIES} | {"vddc_supply": "vddc"}
+    saved = ["v(clk)", "v(xmacro.mloff)", "v(xmacro.dhit)", "v(vddc_supply)"] + [f"i({source[name]})" for name in source]
+    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
+              "set wr_singlescale", "set wr_vecnames", "wrdata energy.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
 
@@ -389,7 +379,7 @@ def core_cycles():
 
 def core_deck():
     """One word and its dummy as drawn, with ctrl, the sixteen search-line drivers and the bias as schematics. The
-    other fifteen rows stand as load on the search lines and on evalb, mloff, en and enb, and not on vbp."""
+    other fifteen rows stand as load on the search lines and on mloff and en, and not on vbp."""
     cycles = core_cycles()
     tend = stimulus.edge(len(cycles))
     lines = ["* haaf-match core bench: one word and its dummy on the drawn core, with ctrl, drivers and bias",
@@ -398,7 +388,7 @@ def core_deck():
               "vddc vddc 0 {vddc}", "vdd vdd 0 {vdd}", ""]
     named = stimulus.pins(cycles, garbage(SEED + 5))
     lines += ["* inputs through 500 ohm"] + [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
-    lines += ["", "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
+    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
     lines += ["* the other fifteen rows on the enable nets"]
     lines += [f"c{net}rows {net} 0 {(ROWS - 1) * load:.1f}f" for net, load in ROW_ENABLE_LOAD.items()]
@@ -419,8 +409,8 @@ def core_deck():
               "let edge = sl_rise", "if slb_fall gt sl_rise", "  let edge = slb_fall", "end",
               "meas tran match_rise when v(match)=$&half rise=1 td=$&edge",
               "meas tran mloff_rise when v(mloff)=$&half rise=1 td=$&edge",
-              "let done = match_rise", "if mloff_rise gt match_rise", "  let done = mloff_rise", "end",
-              "let delay_ns = (done - edge) * 1e9"]
+              "let finish = match_rise", "if mloff_rise gt match_rise", "  let finish = mloff_rise", "end",
+              "let delay_ns = (finish - edge) * 1e9"]
     samples = [stimulus.edge(index + 1) - 0.05e-9 for index in range(len(cycles))]
     lines += [f"meas tran seen{index} find v(match) at={moment * 1e9:.3f}n" for index, moment in enumerate(samples)]
     wrong = " + ".join(f"(seen{index} {'lt' if (cycle.key ^ WORD) & cycle.care == 0 else 'gt'} half)" for index, cycle in enumerate(cycles))

@@ -15,7 +15,7 @@ def column_nets(column):
 
 def array_ports():
     bit_lines = [net for column in range(BITS) for net in column_nets(column)]
-    return bit_lines + bus("wl", ROWS) + bus("sl") + bus("slb") + bus("match", ROWS) + ["dhit", "vbp", "evalb", "mloff", "en", "enb", "vdd_rows", "vddc_cells", "vss"]
+    return bit_lines + bus("wl", ROWS) + bus("sl") + bus("slb") + bus("match", ROWS) + ["dhit", "vbp", "mloff", "en", "vdd_source", "vdd_rows", "vdd_dummy", "vddc_cells", "vss"]
 
 
 def array():
@@ -27,14 +27,15 @@ def array():
     search = " ".join(bus("sl") + bus("slb"))
     for row in range(ROWS):
         stored = " ".join([f"s1_{row}_{column}" for column in range(BITS)] + [f"s0_{row}_{column}" for column in range(BITS)])
-        lines.append(f"xrow{row} ml{row} match{row} hit{row} {search} {stored} vbp evalb mloff en enb vdd_rows vss match_row")
+        lines.append(f"xrow{row} ml{row} match{row} hit{row} {search} {stored} vbp mloff en vdd_source vdd_rows vss match_row")
     lines += ["", "* dummy row, every storage pin at vss (stored x)"]
-    lines.append(f"xdummy dml dmatch dhit {search} {' '.join(['vss'] * 2 * BITS)} vbp evalb mloff en enb vdd_rows vss match_row")
+    lines.append(f"xdummy dml dmatch dhit {search} {' '.join(['vss'] * 2 * BITS)} vbp mloff en vdd_dummy vdd_dummy vss match_row")
     lines.append(".ends")
     return lines
 
 
-SUPPLIES = ["vdd_control", "vdd_search", "vdd_rows", "vdd_bias", "vdd_word", "vdd_column"]
+# one periphery supply a block group, so that the energy bench can weigh each group apart
+SUPPLIES = ["vdd_nets", "vdd_control", "vdd_latch", "vdd_search", "vdd_source", "vdd_rows", "vdd_dummy", "vdd_bias", "vdd_word", "vdd_column"]
 
 
 def macro_ports(supplies=("vdd_pin",), storage="vddc_pin"):
@@ -45,15 +46,15 @@ def macro_ports(supplies=("vdd_pin",), storage="vddc_pin"):
 
 
 # nets that run the length of the array or its periphery
-CONTROL_NETS = ["evalb", "mloff", "en", "enb", "vbp", "lp", "lpb", "men", "menb", "wlen", "preb", "ren", "renb", "wen"]
+CONTROL_NETS = ["evalb", "mloff", "en", "vbp", "lp", "lpb", "men", "menb", "wlen", "preb", "ren", "renb", "wen"]
 
 
 def blocks():
     """The macro with each group of blocks on its own periphery supply, so that a bench can weigh their energy apart."""
     lines = [".subckt tcam_blocks " + " ".join(macro_ports(SUPPLIES, "vddc_cells")), "", "* control"]
-    lines.append("xctrl clk search write read mloff addr0 addr1 addr2 addr3 men menb lp lpb evalb wlen preb wen ren renb "
+    lines.append("xctrl clk search write read done addr0 addr1 addr2 addr3 men menb lp lpb evalb wlen preb wen ren renb "
                  "at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd_control vss ctrl")
-    lines.append("xdelay dhit evalb mloff en enb vdd_control vss ml_delay")
+    lines.append("xdelay dhit evalb mloff done en vdd_nets vdd_control vss ml_delay")
     lines += [f"x{net}wire {net} vss control_wire" for net in CONTROL_NETS]
     lines.append("xbias vbp vdd_bias vddc_cells vss ml_bias")
     lines += ["", "* search lines"]

@@ -170,7 +170,7 @@ def word_figures(waves, cycles, word, vdd, charge_ramps=None):
     window = probe_window(waves, cycles)
     vth = threshold(column(waves, "v(force)")[window], column(waves, "v(xword.sense)")[window], half)
     mloff = column(waves, "v(mloff)")
-    mloff_rise, mloff_fall = crossings(time, mloff, half, +1), crossings(time, mloff, half, -1)
+    mloff_rise, done_fall = crossings(time, mloff, half, +1), crossings(time, column(waves, "v(done)"), half, -1)
     eval_rise = crossings(time, column(waves, "v(evalb)"), half, -1)
     line, bias = column(waves, "v(ml)"), column(waves, "v(vbp)")
     word_current, bias_current = (-column(waves, f"i({name})") for name in ("vword", "vbias"))
@@ -192,9 +192,9 @@ def word_figures(waves, cycles, word, vdd, charge_ramps=None):
         matching = (cycle.key ^ word) & cycle.care == 0
         level = value_at(time, line, closing)
         margins.append(level - vth if matching else vth - level)
-        ended = first_after(mloff_fall, closing)
+        ended = first_after(done_fall, closing)
         if ended is None:
-            raise BadRun(f"mloff rose at {closing * 1e9:.2f} ns and never fell")
+            raise BadRun(f"mloff rose at {closing * 1e9:.2f} ns and done never fell after it")
         slacks.append(stimulus.edge(index + 1) - ended)
         if ended >= stimulus.edge(index + 1):
             late += 1
@@ -260,3 +260,49 @@ def readback_figures(waves, cycles, vdd):
     if not bits:
         raise BadRun("the bench holds no read")
     return {"errors": errors, "bits": bits}
+
+
+def drawn_charge(time, current, start, stop):
+    """Charge drawn from a supply source over start to stop; charge flowing back in is not credited."""
+    inside = (time >= start) & (time <= stop)
+    if time[0] > start or time[-1] < stop - 1e-12:
+        raise BadRun(f"the run does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float(np.trapezoid(np.clip(-current[inside], 0, None), time[inside]))
+
+
+def energy_figures(waves, cycles, groups, budgets, vdd, bits):
+    """Energy a search of each block group over the searches and one cycle after them, and per bit. The sources'
+    supply is split at each search's race: from mloff falling to the dummy's hit output rising is the race, and the
+    rest of the cycle the window."""
+    time = column(waves, "time")
+    half = vdd / 2
+    searches = [index for index, cycle in enumerate(cycles) if cycle.op == "search"]
+    if not searches:
+        raise BadRun("the bench holds no search")
+    start, stop = stimulus.edge(searches[0]), stimulus.edge(searches[-1] + 2)
+    races = np.zeros_like(time, dtype=bool)
+    starts, crossings_seen = crossings(time, column(waves, "v(xmacro.mloff)"), half, -1), crossings(time, column(waves, "v(xmacro.dhit)"), half, +1)
+    for index in searches:
+        began = first_after(starts, stimulus.edge(index), stimulus.edge(index + 1))
+        crossed = first_after(crossings_seen, began, stimulus.edge(index + 1)) if began is not None else None
+        if began is None or crossed is None:
+            raise BadRun(f"search {index} has no race start or no dummy crossing in its cycle")
+        races |= (time >= began) & (time < crossed)
+    inside = (time >= start) & (time <= stop)
+    storage = float(np.mean(column(waves, "v(vddc_supply)")[inside]))
+    figures = {}
+    for group, supplies in groups.items():
+        energy = 0.0
+        for supply in supplies:
+            current = column(waves, "i(vddc)" if supply == "vddc_supply" else f"i(v{supply})")
+            if group == "race":
+                current = np.where(races, current, 0.0)
+            elif group == "window":
+                current = np.where(races, 0.0, current)
+            energy += drawn_charge(time, current, start, stop) * (storage if supply == "vddc_supply" else vdd)
+        figures[f"e_{group}_pj"] = energy / len(searches) * 1e12
+        figures[f"budget_{group}_pj"] = budgets[group]
+    total = sum(figures[f"e_{group}_pj"] for group in groups)
+    figures["e_search_pj"] = total
+    figures["fj_per_bit"] = total * 1000 / bits
+    return figures

@@ -46,8 +46,8 @@ def bench_source(name, points):
     return [f"v{name} {name}_in 0 pwl({words})", f"r{name} {name}_in {name} {stimulus.SOURCE_OHMS}"]
 
 
-def eval_edge():
-    return bench_source("evalb", [(0, "{vdd}"), (EVAL_FALL, "{vdd}"), (EVAL_FALL + stimulus.EDGE, "0")])
+def eval_edge(net="evalb"):
+    return bench_source(net, [(0, "{vdd}"), (EVAL_FALL, "{vdd}"), (EVAL_FALL + stimulus.EDGE, "0")])
 
 
 def enable_loads(rows):
@@ -60,7 +60,7 @@ def enable_loads(rows):
 def grounded_row(name, line, vbp, storage="0"):
     search = " ".join(["0"] * 2 * BITS)
     pins = " ".join([storage] * 2 * BITS)
-    return f"x{name} {line} {name}_match {name}_hit {search} {pins} {vbp} evalb mloff en enb vdd 0 match_row"
+    return f"x{name} {line} {name}_match {name}_hit {search} {pins} {vbp} mloff en vdd vdd 0 match_row"
 
 
 def control(saved, end, data, operating_point=decks.BLOCK_OPERATING_POINT, analysis=None):
@@ -70,16 +70,16 @@ def control(saved, end, data, operating_point=decks.BLOCK_OPERATING_POINT, analy
 
 
 def source_deck():
-    """Seventeen rows on the bias, every source switched on by one eval edge, each line held at its own level."""
+    """Seventeen rows on the bias, every source switched on by one mloff edge, each line held at its own level."""
     lines = ["* haaf-match model block bench: row source current against the match-line level, with the full vbp load"]
-    lines += supplies() + [""] + eval_edge() + ["vmloff mloff 0 0", "ven en 0 {vdd}", "venb enb 0 0"]
-    lines += [f"x{net}wire {net} 0 control_wire" for net in ("evalb", "mloff", "en", "enb", "vbp")]
+    lines += supplies() + [""] + eval_edge("mloff") + ["ven en 0 {vdd}"]
+    lines += [f"x{net}wire {net} 0 control_wire" for net in ("mloff", "en", "vbp")]
     lines += ["", "xbias vbp vdd vddc 0 ml_bias"]
     for index, level in enumerate(LEVELS):
         lines.append(grounded_row(f"row{index}", f"ml{index}", "vbp"))
         lines.append(f"vml{index} ml{index} 0 {level:.3f}")
     lines.append(decks.match_latch_ic([f"xrow{index}" for index in range(len(LEVELS))]))
-    saved = ["v(evalb)", "v(vbp)"] + [f"i(vml{index})" for index in range(len(LEVELS))]
+    saved = ["v(mloff)", "v(vbp)"] + [f"i(vml{index})" for index in range(len(LEVELS))]
     return lines + control(saved, SOURCE_END, "source.txt")
 
 
@@ -102,7 +102,7 @@ def charge_deck():
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
     s1, s0 = decks.stored_pins(table.Entry(WORD, table.FULL))
-    lines.append(f"xprobe line match hit {search} {s1} {s0} vdd 0 vdd 0 vdd vdd 0 match_row")
+    lines.append(f"xprobe line match hit {search} {s1} {s0} vdd 0 vdd vdd vdd 0 match_row")
     lines.append("cmatch match 0 5f")
     lines.append(decks.match_latch_ic(["xprobe"]))
     saved = ["v(line)", "i(vramp)", "v(xprobe.sense)"]
@@ -115,7 +115,7 @@ def pulldown_deck():
     lines = ["* haaf-match model block bench: one mismatching compare stack's current against the match-line level"]
     search = " ".join(["vdd"] + ["0"] * (2 * BITS - 1))
     storage = " ".join(["0"] * BITS + ["vddc"] + ["0"] * (BITS - 1))
-    lines += supplies() + ["", f"xrow line match hit {search} {storage} vdd 0 vdd 0 vdd vdd 0 match_row", "vline line 0 0"]
+    lines += supplies() + ["", f"xrow line match hit {search} {storage} vdd 0 vdd vdd vdd 0 match_row", "vline line 0 0"]
     return lines + ["", decks.TIGHT_OPTIONS, ".dc vline 0 0.9 0.01", "", ".control", "save v(line) i(vline)", "run",
                     "set wr_singlescale", "set wr_vecnames", "wrdata pulldown.txt v(line) i(vline)", ".endc", ".end"]
 
@@ -138,8 +138,8 @@ def launch_deck():
         rise, fall = stimulus.edge(index) + 1.5e-9, stimulus.edge(index) + 3.0e-9
         points += [(rise, "0"), (rise + stimulus.EDGE, "{vdd}"), (fall, "{vdd}"), (fall + stimulus.EDGE, "0")]
     lines += bench_source("dhit", points)
-    lines += ["", "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl",
-              "xdelay dhit evalb mloff en enb vdd 0 ml_delay"]
+    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl",
+              "xdelay dhit evalb mloff done en vdd vdd 0 ml_delay"]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES if net != "vbp"]
     lines += [f"c{net}rows {net} 0 {(ROWS + 1) * load:.1f}f" for net, load in ROW_ENABLE_LOAD.items()]
     for bit in range(BITS):
@@ -161,10 +161,10 @@ def delay_deck():
     lines.append(grounded_row("dummy", "dummy_line", "vdd"))
     s1, s0 = decks.stored_pins(table.Entry(WORD, table.FULL))
     search = " ".join(["0"] * 2 * BITS)
-    lines.append(f"xword word_line match hit {search} {s1} {s0} vdd evalb mloff en enb vdd 0 match_row")
-    lines += ["cmatch match 0 5f", "xdelay dummy_hit evalb mloff en enb vdd 0 ml_delay"]
+    lines.append(f"xword word_line match hit {search} {s1} {s0} vdd mloff en vdd vdd 0 match_row")
+    lines += ["cmatch match 0 5f", "xdelay dummy_hit evalb mloff done en vdd vdd 0 ml_delay"]
     lines += enable_loads(ROWS - 1)
-    lines += [decks.match_latch_ic(["xdummy", "xword"]), ".ic v(mloff)=0 v(en)=0 v(enb)={vdd}"]
+    lines += [decks.match_latch_ic(["xdummy", "xword"]), ".ic v(mloff)={vdd} v(done)=0 v(en)=0"]
     saved = ["v(evalb)", "v(dummy_line)", "v(mloff)", "v(match)"]
     return lines + control(saved, DELAY_END, "delay.txt")
 
@@ -178,7 +178,7 @@ def search_deck():
     lines += supplies() + [""]
     named = stimulus.pins(cycles, decks.garbage(decks.SEED + 5))
     lines += [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
-    lines += ["", "xctrl clk search 0 0 mloff 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
+    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
     for bit in range(BITS):
         lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
@@ -189,7 +189,7 @@ def search_deck():
     rows = table.entries()
     for row in range(1, ROWS):
         s1, s0 = decks.stored_pins(rows[row])
-        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp evalb mloff en enb vdd 0 match_row")
+        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp mloff en vdd vdd 0 match_row")
     lines += [""] + decks.control_ic("") + decks.latch_ic("")[:BITS]
     lines.append(decks.match_latch_ic(["xword", "xdummy"] + [f"xload{row}" for row in range(1, ROWS)]))
     saved = ["v(clk)", "v(sl7)", "v(slb7)", "v(evalb)", "v(mloff)", "v(match)", "v(ml)", "v(vbp)"]
@@ -212,9 +212,9 @@ def write_decks(folder):
 def source_currents(waves, level_count, window):
     """Mean source current into each held line over the window after the eval edge, in amperes."""
     time = measure.column(waves, "time")
-    falls = measure.crossings(time, measure.column(waves, "v(evalb)"), float(np.max(measure.column(waves, "v(evalb)"))) / 2, -1)
+    falls = measure.crossings(time, measure.column(waves, "v(mloff)"), float(np.max(measure.column(waves, "v(mloff)"))) / 2, -1)
     if not falls.size:
-        raise measure.BadRun("evalb never fell in the source bench")
+        raise measure.BadRun("mloff never fell in the source bench")
     start = falls[0]
     if time[-1] < start + window:
         raise measure.BadRun(f"the source bench ends {(start + window - time[-1]) * 1e9:.2f} ns before its window")
@@ -308,15 +308,15 @@ def timed_line_edge(waves, half):
 
 
 def launch_figures(waves, vdd):
-    """Clock edge to the bit 7 search-line edge, and that edge to the eval edge, in the second search."""
+    """Clock edge to the bit 7 search-line edge, and that edge to the race start (mloff falling), in the second search."""
     time = measure.column(waves, "time")
     half = vdd / 2
     clock = stimulus.edge(1)
     line_edge = timed_line_edge(waves, half)
     clock_edge = measure.first_after(measure.crossings(time, measure.column(waves, "v(clk)"), half, +1), clock - 0.5e-9)
-    race = measure.first_after(measure.crossings(time, measure.column(waves, "v(evalb)"), half, -1), clock)
+    race = measure.first_after(measure.crossings(time, measure.column(waves, "v(mloff)"), half, -1), clock)
     if clock_edge is None or race is None:
-        raise measure.BadRun("the launch bench has no clk rise or no eval edge in its second search")
+        raise measure.BadRun("the launch bench has no clk rise or no race start in its second search")
     return {"t_launch": line_edge - clock_edge, "t_sl": race - line_edge}
 
 

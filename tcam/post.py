@@ -25,7 +25,12 @@ def readback(folder, vdd):
     return measure.readback_figures(measure.read_waves(folder / "readback.txt"), decks.readback_cycles(), vdd)
 
 
-BENCHES = {"array": array, "word": word, "readback": readback}
+def energy(folder, vdd):
+    waves = measure.read_waves(folder / "energy.txt")
+    return measure.energy_figures(waves, decks.energy_cycles(), decks.ENERGY_GROUPS, decks.BUDGET_PJ, vdd, table.ROWS * table.BITS)
+
+
+BENCHES = {"array": array, "word": word, "readback": readback, "energy": energy}
 
 
 def main(argv):

@@ -77,12 +77,13 @@ def array_run(cycles, rows, outputs_of, line_at_close, thresholds, dips=None):
     for name in ["sl", "slb"]:
         for bit in range(table.BITS):
             waves.setdefault(f"v(xmacro.xblocks.{name}{bit})", np.zeros_like(time))
+    # mloff idles high, falls as the race starts and rises as the dummy crosses
     mloff_levels = []
     mloff_times = []
     for moment in mloff_moments:
-        mloff_times += [moment, moment + 0.5e-9]
+        mloff_times += [moment - 0.6e-9, moment]
         mloff_levels += [VDD, 0.0]
-    waves["v(xmacro.xblocks.mloff)"] = ramp_signal(time, mloff_times, mloff_levels)
+    waves["v(xmacro.xblocks.mloff)"] = VDD - ramp_signal(time, mloff_times, mloff_levels)
     waves["v(xmacro.xblocks.xarray.dml)"] = np.zeros_like(time)
     searches = [index for index, cycle in enumerate(cycles) if cycle.op == "search"]
     bias = np.full_like(time, 0.4)
@@ -219,7 +220,7 @@ def word_run(match_level, mismatch_level, late_index=None, skipped_index=None, e
     cycles = decks.word_cycles()
     ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
     time = np.arange(0, ramp_start + 12.5e-9, 5e-12)
-    evalb_moments, evalb_levels, mloff_moments, mloff_levels = [], [], [], []
+    evalb_moments, evalb_levels, mloff_moments, mloff_levels, done_moments, done_levels = [], [], [], [], [], []
     if early:
         evalb_moments += [1.0e-9, 1.5e-9]
         evalb_levels += [0.0, VDD]
@@ -231,14 +232,17 @@ def word_run(match_level, mismatch_level, late_index=None, skipped_index=None, e
         fall = 2.0e-9 if index != late_index else 5.5e-9
         evalb_moments += [start + 0.5e-9, start + 1.6e-9]
         evalb_levels += [0.0, VDD]
-        mloff_moments += [start + 1.5e-9, start + fall]
+        mloff_moments += [start + 0.6e-9, start + 1.5e-9]
         mloff_levels += [VDD, 0.0]
+        done_moments += [start + 1.5e-9, start + fall]
+        done_levels += [VDD, 0.0]
         level = match_level if (cycle.key ^ decks.WORD) & cycle.care == 0 else mismatch_level
         line = np.where((time > start + 1.2e-9) & (time < start + 1.8e-9), level, line)
     force = np.where(time < ramp_start, 0.3, 0.3 + 0.033e9 * (time - ramp_start))
     evalb = VDD - ramp_signal(time, evalb_moments, [VDD - level for level in evalb_levels])
     return cycles, {
-        "time": time, "v(evalb)": evalb, "v(mloff)": ramp_signal(time, mloff_moments, mloff_levels),
+        "time": time, "v(evalb)": evalb, "v(mloff)": VDD - ramp_signal(time, mloff_moments, mloff_levels),
+        "v(done)": ramp_signal(time, done_moments, done_levels),
         "v(ml)": line, "v(vbp)": np.full_like(time, 0.4), "i(vword)": np.full_like(time, -30e-6),
         "i(vbias)": np.full_like(time, -50e-6), "v(force)": force,
         "v(xword.sense)": VDD - VDD / (1 + np.exp(-(force - 0.5) / 0.005)),
@@ -293,3 +297,82 @@ def test_array_vbp_step_is_the_largest_dip(dips):
     waves = array_run(cycles, rows, lambda number, row: expected[number][row], lambda number, row: 0.2 if not expected[number][row] else 0.7,
                       [0.45] * table.ROWS, dips)
     assert measure.array_figures(waves, cycles, rows, VDD)[0]["vbp_step_mv"] == pytest.approx(12, abs=0.1)
+
+
+# energy bench
+
+def energy_run(race_ua=100.0, window_ua=20.0, returned_ua=50.0, crossing=1.0e-9, lost=None):
+    """Each search: mloff falls 1 ns after its clk edge, the dummy's sense output falls crossing later; the sources draw
+    race_ua until the crossing and window_ua for 0.5 ns after it; the bias draws 10 uA throughout and takes
+    returned_ua back for 0.2 ns of each cycle."""
+    from tcam import decks, levels
+    cycles = decks.energy_cycles()
+    time = np.arange(0, stimulus.edge(len(cycles)) + 1e-12, 1e-12)
+    waves = {"time": time, "v(clk)": np.zeros_like(time), "v(vddc_supply)": np.full_like(time, 0.8)}
+    mloff_times, mloff_levels, sense_times, sense_levels = [], [], [], []
+    source = np.zeros_like(time)
+    bias = np.full_like(time, -10e-6)
+    for index, cycle in enumerate(cycles):
+        start = stimulus.edge(index)
+        bias = np.where((time >= start + 3e-9) & (time < start + 3.2e-9), returned_ua * 1e-6, bias)
+        if cycle.op != "search":
+            continue
+        began = start + 1.0e-9
+        mloff_times += [began, began + crossing + 0.2e-9]
+        mloff_levels += [VDD, 0.0]
+        if index != lost:
+            sense_times += [began + crossing, began + 2.5e-9]
+            sense_levels += [VDD, 0.0]
+        source = np.where((time >= began) & (time < began + crossing), -race_ua * 1e-6, source)
+        source = np.where((time >= began + crossing) & (time < began + crossing + 0.5e-9), -window_ua * 1e-6, source)
+    waves["v(xmacro.mloff)"] = VDD - ramp_signal(time, mloff_times, mloff_levels, width=1e-12)
+    waves["v(xmacro.dhit)"] = ramp_signal(time, sense_times, sense_levels, width=1e-12)
+    for name in levels.SUPPLIES:
+        waves[f"i(v{name})"] = np.zeros_like(time)
+    waves["i(vvdd_source)"] = source
+    waves["i(vvdd_bias)"] = bias
+    waves["i(vddc)"] = np.zeros_like(time)
+    return cycles, waves
+
+
+def energy_of(cycles, waves):
+    from tcam import decks
+    return measure.energy_figures(waves, cycles, decks.ENERGY_GROUPS, decks.BUDGET_PJ, VDD, 256)
+
+
+def test_energy_splits_the_sources_at_the_dummy_crossing():
+    figures = energy_of(*energy_run())
+
+    # 100 uA for 1 ns and 20 uA for 0.5 ns at 1.2 V; the bias draws 10 uA over the ten searches and the cycle after them,
+    # 11 x 4.8 ns once the 0.2 ns of each cycle in which it takes charge back are left out
+    assert figures["e_race_pj"] == pytest.approx(0.12, rel=2e-3)
+    assert figures["e_window_pj"] == pytest.approx(0.012, rel=2e-2)
+    assert figures["e_bias_pj"] == pytest.approx(10e-6 * 11 * 4.8e-9 / 10 * VDD * 1e12, rel=5e-3)
+    assert figures["e_search_pj"] == pytest.approx(0.12 + 0.012 + 0.06336, rel=5e-3)
+    assert figures["fj_per_bit"] == pytest.approx(figures["e_search_pj"] * 1000 / 256)
+
+
+def test_energy_moves_charge_between_race_and_window_with_the_crossing():
+    early, late = energy_of(*energy_run(crossing=0.5e-9)), energy_of(*energy_run(crossing=1.5e-9))
+    assert early["e_race_pj"] == pytest.approx(0.06, rel=5e-3)
+    assert late["e_race_pj"] == pytest.approx(0.18, rel=5e-3)
+    assert early["e_window_pj"] == pytest.approx(0.012, rel=2e-2)
+    assert late["e_window_pj"] == pytest.approx(0.012, rel=2e-2)
+
+
+def test_energy_credits_no_returned_charge():
+    assert energy_of(*energy_run(returned_ua=500.0))["e_bias_pj"] == pytest.approx(energy_of(*energy_run())["e_bias_pj"], rel=1e-6)
+
+
+def test_energy_refuses_a_search_without_a_crossing_and_a_missing_supply():
+    cycles, waves = energy_run(lost=4)
+    with pytest.raises(measure.BadRun):
+        energy_of(cycles, waves)
+    cycles, waves = energy_run()
+    del waves["i(vvdd_nets)"]
+    with pytest.raises(measure.BadRun):
+        energy_of(cycles, waves)
+    cycles, waves = energy_run()
+    cut = {name: values[waves["time"] < 40e-9] for name, values in waves.items()}
+    with pytest.raises(measure.BadRun):
+        energy_of(cycles, cut)

@@ -25,7 +25,7 @@ def source_run(first, later, step=0.25e-9, leak=5e-6):
     """Held lines that carry leak before the eval edge, first[k] for step after it and later[k] from then on."""
     time = np.arange(0, model.SOURCE_END, 0.5e-12)
     start = model.EVAL_FALL + 25e-12
-    waves = {"time": time, "v(evalb)": falling(time, [model.EVAL_FALL], [0.0]), "v(vbp)": np.full_like(time, 0.55)}
+    waves = {"time": time, "v(mloff)": falling(time, [model.EVAL_FALL], [0.0]), "v(vbp)": np.full_like(time, 0.55)}
     for index, (early, late) in enumerate(zip(first, later)):
         waves[f"i(vml{index})"] = np.where(time < start, leak, np.where(time < start + step, early, late))
     return waves
@@ -51,7 +51,7 @@ def test_source_currents_refuse_a_window_past_the_end_and_a_missing_eval_edge():
     waves = source_run(first, later)
     with pytest.raises(measure.BadRun):
         model.source_currents(waves, len(model.LEVELS), 4.5e-9)
-    waves["v(evalb)"] = np.full_like(waves["time"], VDD)
+    waves["v(mloff)"] = np.full_like(waves["time"], VDD)
     with pytest.raises(measure.BadRun):
         model.source_currents(waves, len(model.LEVELS), 1e-9)
 
@@ -260,8 +260,7 @@ def launch_run(later_edges=(7.55e-9, 7.70e-9), race=7.9e-9, end=stimulus.edge(2)
     time = np.arange(0, end, 1e-12)
     sl7, slb7 = search_lines(time, later_edges)
     return {"time": time, "v(clk)": clock(time), "v(sl7)": sl7, "v(slb7)": slb7,
-            "v(evalb)": falling(time, [2.8e-9, 4.6e-9, race, 9.6e-9], [0.0, VDD, 0.0, VDD]),
-            "v(mloff)": ramp_signal(time, [4.0e-9, 4.5e-9, 9.0e-9, 9.5e-9], [VDD, 0.0, VDD, 0.0])}
+            "v(mloff)": falling(time, [2.8e-9, 4.0e-9, race, 9.0e-9], [0.0, VDD, 0.0, VDD])}
 
 
 @pytest.mark.parametrize("later_edges", [(7.55e-9, 7.70e-9), (7.70e-9, 7.55e-9)])
@@ -381,9 +380,9 @@ FIGURES = {
 }
 
 
-@pytest.mark.parametrize("bench, name", [("source", "v(evalb)"), ("source", "i(vml16)"), ("charge", "v(line)"),
+@pytest.mark.parametrize("bench, name", [("source", "v(mloff)"), ("source", "i(vml16)"), ("charge", "v(line)"),
                                          ("charge", "i(vramp)"), ("charge", "v(xprobe.sense)"), ("launch", "v(clk)"),
-                                         ("launch", "v(slb7)"), ("launch", "v(evalb)"), ("delay", "v(dummy_line)"),
+                                         ("launch", "v(slb7)"), ("launch", "v(mloff)"), ("delay", "v(dummy_line)"),
                                          ("delay", "v(mloff)"), ("delay", "v(match)"), ("search", "v(sl7)"),
                                          ("search", "v(mloff)"), ("search", "v(match)"), ("search", "v(ml)")])
 def test_each_figure_refuses_a_missing_column(bench, name):
