@@ -1,9 +1,9 @@
 * estimated wire loads, kept out of the leaves so that a drawn leaf can drop them
 
 .subckt sl_wire sl slb bl1b bl0b vss
-* 70 um of metal 2 down 17 rows
-csl sl vss 15f
-cslb slb vss 15f
+* 70 um of metal 2 down 17 rows, less the 2.34 um over each drawn row's stacks that its extraction carries: 30 um
+csl sl vss 6.4f
+cslb slb vss 6.4f
 * side coupling to the sensed bit lines of the same column
 csl_bl sl bl0b 2.7f
 cslb_bl slb bl1b 2.7f

@@ -123,6 +123,8 @@ RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
 BENCH_WIRES = [net for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
 # gate and in-row wire charge of one extracted match_row on each enable net, over a full swing at typ, in fF
 ROW_ENABLE_LOAD = {"mloff": 2.6, "en": 1.2}
+# one extracted row on a search line: 0.82 fF of wire and the top device's gate, in fF
+ROW_SEARCH_LOAD = 1.2
 
 
 def probe(nodes, start):
@@ -395,8 +397,8 @@ def core_deck():
     for bit in range(BITS):
         lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
-        lines.append(f"csl{bit} sl{bit} 0 4.5f")
-        lines.append(f"cslb{bit} slb{bit} 0 4.5f")
+        lines.append(f"csl{bit} sl{bit} 0 {(ROWS - 1) * ROW_SEARCH_LOAD:.1f}f")
+        lines.append(f"cslb{bit} slb{bit} 0 {(ROWS - 1) * ROW_SEARCH_LOAD:.1f}f")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
     lines += word_and_dummy(search, "vdd", "vdd", "vdd") + [""]
     lines += control_ic("") + latch_ic("")[:BITS] + [match_latch_ic(["xword", "xdummy"])]

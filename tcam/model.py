@@ -18,7 +18,7 @@ BENCHES = ["source", "charge", "pulldown", "launch", "delay", "search"]
 # a matching line
 LEVELS = [0.07 * step for step in range(17)]
 EVAL_FALL = 1e-9
-SOURCE_END = 5e-9
+SOURCE_END = 10e-9
 
 # charge bench: the line ramped with every search line low, with the word's key, then slowly for the threshold
 CHARGE_RAMP = 4e-9
@@ -32,8 +32,6 @@ SLOW = (10.0e-9, 18.0e-9)
 RAMP_START = EVAL_FALL + 0.05e-9
 DELAY_END = 6e-9
 
-# search-line gate load of the seventeen rows, which the launch bench leaves out
-SEARCH_LINE_ROWS = "5.1f"
 
 
 def supplies():
@@ -145,7 +143,7 @@ def launch_deck():
     for bit in range(BITS):
         lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
-        lines += [f"csl{bit} sl{bit} 0 {SEARCH_LINE_ROWS}", f"cslb{bit} slb{bit} 0 {SEARCH_LINE_ROWS}"]
+        lines += [f"csl{bit} sl{bit} 0 {(ROWS + 1) * decks.ROW_SEARCH_LOAD:.1f}f", f"cslb{bit} slb{bit} 0 {(ROWS + 1) * decks.ROW_SEARCH_LOAD:.1f}f"]
     lines += decks.control_ic("") + decks.latch_ic("")[:BITS]
     saved = ["v(clk)", "v(sl7)", "v(slb7)", "v(evalb)", "v(mloff)"]
     return lines + control(saved, end, "launch.txt")

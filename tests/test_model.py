@@ -50,7 +50,7 @@ def test_source_currents_refuse_a_window_past_the_end_and_a_missing_eval_edge():
     first, later = stepped_currents()
     waves = source_run(first, later)
     with pytest.raises(measure.BadRun):
-        model.source_currents(waves, len(model.LEVELS), 4.5e-9)
+        model.source_currents(waves, len(model.LEVELS), model.SOURCE_END - 0.5e-9)
     waves["v(mloff)"] = np.full_like(waves["time"], VDD)
     with pytest.raises(measure.BadRun):
         model.source_currents(waves, len(model.LEVELS), 1e-9)
