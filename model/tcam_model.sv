@@ -2,7 +2,7 @@
 
 // defaults are the model bench's fit at typ; the bench passes its own fit at each corner
 module tcam_model #(
-    parameter real T_LAUNCH_NS = 0.574,   // clk rise to search-line edge
+    parameter real T_LAUNCH_NS = 0.574,   // clk rise to search-line edge, negative as the line follows the key before clk
     parameter real T_SL_NS = 0.151,       // search-line edge to eval (race start)
     parameter real Q_FIXED_FC = 12.27,    // match-line charge to threshold, no stack conducting
     parameter real Q_STACK_FC = 0.460,    // added charge of each cared bit's conducting top device

@@ -192,10 +192,6 @@ C {lab_pin.sym} 2840 280 0 0 {name=l_xcmp15_s1 lab=s1_15}
 C {lab_pin.sym} 2840 300 0 0 {name=l_xcmp15_s0 lab=s0_15}
 C {lab_pin.sym} 2940 260 0 1 {name=l_xcmp15_vss lab=vss}
 T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
-T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
-T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
-T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
-T {race source, on while mloff is low} 40 410 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 490 0 0 {name=switch
 w=1u
 l=0.13u

@@ -17,6 +17,15 @@ def garbage(seed):
         yield rng.getrandbits(16), rng.getrandbits(16)
 
 
+def complements(cycles):
+    """Between edges, each cycle's key and care inverted, so that every search line moves when the search's key
+    arrives one setup time before its edge, and the timed line edge comes from the key and not from clk fall."""
+    for cycle in cycles:
+        yield ~cycle.key & table.FULL, table.FULL
+    while True:
+        yield 0, 0
+
+
 def write_order():
     return [(5 * step + 3) % ROWS for step in range(ROWS)]
 
@@ -64,12 +73,13 @@ def storage_ic(value_of):
 
 
 def control_ic(prefix="xmacro.xblocks."):
-    """Power-up state of the operation flip-flops, every storage node of them, and both nodes of the eval latch, which
-    have no reset pin. Each flip-flop starts holding 0 with its clock and data low. With eval_state alone set, the
-    transient operating point once ended with evalb at 0.71 V, and eval fired before the first clock edge."""
-    nodes = {"xctrl.search_pending": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "xctrl.eval_state": 0, "xctrl.eval_hold": 1,
-             "xctrl.set": 0, "evalb": 1, "mloff": 1, "done": 0, "en": 0}
-    for flop in ("xfs", "xfw", "xfr"):
+    """Power-up state of ctrl with clk and every operation low: the access flip-flops holding 0, every node of them,
+    and both nodes of each latch, which have no reset pin. With eval_state alone set, the transient operating point
+    once ended with evalb at 0.71 V, and eval fired before the first clock edge."""
+    nodes = {"xctrl.clkb": 1, "xctrl.clk_d1": 0, "xctrl.clk_d2": 1, "xctrl.clk_late": 0, "xctrl.search_m": 0, "xctrl.search_mb": 1,
+             "xctrl.set": 0, "xctrl.eval_hold": 1, "xctrl.eval_state": 0, "xctrl.access_idle": 1, "xctrl.access_idle_b": 0,
+             "xctrl.aclk": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "evalb": 1, "men": 0, "menb": 1, "mloff": 1, "done": 0, "en": 0}
+    for flop in ("xfw", "xfr"):
         for node, high in FLOP_IDLE.items():
             nodes[f"xctrl.{flop}.{node}"] = high
     return [".ic " + " ".join(f"v({prefix}{node})={'{vdd}' if high else 0}" for node, high in nodes.items())]
@@ -84,7 +94,7 @@ def latch_ic(prefix="xmacro.xblocks."):
     """Idle state of the key, care, match and read latches: search lines low, match outputs low, read nodes reset."""
     lines = []
     for bit in range(BITS):
-        nodes = {"key_master": 0, "key_master_b": 1, "care_master": 0, "care_master_b": 1, "sl_slave": 0, "sl_slave_b": 1, "slb_slave": 0, "slb_slave_b": 1}
+        nodes = {"key_master": 0, "key_master_b": 1, "care_master": 0, "care_master_b": 1}
         lines.append(".ic " + " ".join(f"v({prefix}xsearch{bit}.{node})={'{vdd}' if high else 0}" for node, high in nodes.items()))
     for bit in range(BITS):
         nodes = {"read1b": 0, "read1": 1, "read0b": 0, "read0": 1}
@@ -120,7 +130,7 @@ BLOCK_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
 
 # control nets that the word and core benches drive, each with its estimated wire
-BENCH_WIRES = [net for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "en", "enb", "vbp", "men", "menb", "lp", "lpb")]
+BENCH_WIRES = [net for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "en", "vbp", "men", "menb")]
 # gate and in-row wire charge of one extracted match_row on each enable net, over a full swing at typ, in fF
 ROW_ENABLE_LOAD = {"mloff": 2.6, "en": 1.2}
 # one extracted row on a search line: 0.82 fF of wire and the top device's gate, in fF
@@ -159,7 +169,7 @@ def array_deck():
 
 WORD = 0xA5C3
 IDLE_GAP = 2
-SEARCH_LINE_DELAY = 0.3e-9
+SEARCH_LINE_DELAY = -0.1e-9
 CHARGE_RAMP = 4e-9
 CHARGE_RAMP_TO = 0.7
 
@@ -217,8 +227,8 @@ def word_deck():
     named = stimulus.pins(cycles, garbage(SEED))
     lines += ["* clock and operation through 500 ohm"] + [named[name].source() for name in ("clk", "search")]
     lines += ["", "* search lines from the bench, switching before eval as the drivers would",
-              "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
-    lines += [f"c{name} {name} 0 40f" for name in ("men", "menb", "lp", "lpb")]
+              "xctrl clk search 0 0 done 0 0 0 0 men menb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd vdd 0 ctrl"]
+    lines += [f"c{name} {name} 0 8f" for name in ("men", "menb")]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
     for bit in range(BITS):
         for name, level_of in ((f"sl{bit}", lambda cycle: cycle.care >> bit & cycle.key >> bit & 1),
@@ -388,21 +398,22 @@ def core_deck():
              ".include ../spice/wires.spice"] + [f".include ../netlist/{leaf}.spice" for leaf in ["tcam_cmp", "match_row", "ml_delay", "ml_bias", "ctrl", "sl_driver"]]
     lines += ["", "* defaults for a run by hand; the corner's values come later and win", ".param vdd=1.2 vddc=0.8", "",
               "vddc vddc 0 {vddc}", "vdd vdd 0 {vdd}", ""]
-    named = stimulus.pins(cycles, garbage(SEED + 5))
+    named = stimulus.pins(cycles, complements(cycles))
     lines += ["* inputs through 500 ohm"] + [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
-    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
+    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd vdd 0 ctrl"]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
     lines += ["* the other fifteen rows on the enable nets"]
     lines += [f"c{net}rows {net} 0 {(ROWS - 1) * load:.1f}f" for net, load in ROW_ENABLE_LOAD.items()]
     for bit in range(BITS):
-        lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
+        lines.append(f"xsearch{bit} key{bit} care{bit} men menb sl{bit} slb{bit} vdd vdd 0 sl_driver")
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
         lines.append(f"csl{bit} sl{bit} 0 {(ROWS - 1) * ROW_SEARCH_LOAD:.1f}f")
         lines.append(f"cslb{bit} slb{bit} 0 {(ROWS - 1) * ROW_SEARCH_LOAD:.1f}f")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
     lines += word_and_dummy(search, "vdd", "vdd", "vdd") + [""]
     lines += control_ic("") + latch_ic("")[:BITS] + [match_latch_ic(["xword", "xdummy"])]
-    timed = stimulus.edge(1)
+    # the timed key arrives one setup time before the second edge, and its lines follow it before clk rises
+    timed = stimulus.edge(1) - stimulus.KEY_SETUP
     lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", BLOCK_OPERATING_POINT,
               "save v(vdd) v(sl7) v(slb7) v(mloff) v(match)", "run", "let half = v(vdd)[0] / 2",
               "* the matching search: bit 7 changes back to the stored value",

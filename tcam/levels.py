@@ -46,20 +46,20 @@ def macro_ports(supplies=("vdd_pin",), storage="vddc_pin"):
 
 
 # nets that run the length of the array or its periphery
-CONTROL_NETS = ["evalb", "mloff", "en", "vbp", "lp", "lpb", "men", "menb", "wlen", "preb", "ren", "renb", "wen"]
+CONTROL_NETS = ["evalb", "mloff", "en", "vbp", "men", "menb", "wlen", "preb", "ren", "renb", "wen"]
 
 
 def blocks():
     """The macro with each group of blocks on its own periphery supply, so that a bench can weigh their energy apart."""
     lines = [".subckt tcam_blocks " + " ".join(macro_ports(SUPPLIES, "vddc_cells")), "", "* control"]
-    lines.append("xctrl clk search write read done addr0 addr1 addr2 addr3 men menb lp lpb evalb wlen preb wen ren renb "
-                 "at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd_control vss ctrl")
+    lines.append("xctrl clk search write read done addr0 addr1 addr2 addr3 men menb evalb wlen preb wen ren renb "
+                 "at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd_nets vdd_control vss ctrl")
     lines.append("xdelay dhit evalb mloff done en vdd_nets vdd_control vss ml_delay")
     lines += [f"x{net}wire {net} vss control_wire" for net in CONTROL_NETS]
     lines.append("xbias vbp vdd_bias vddc_cells vss ml_bias")
     lines += ["", "* search lines"]
     for column in range(BITS):
-        lines.append(f"xsearch{column} key{column} care{column} men menb lp lpb sl{column} slb{column} vdd_search vss sl_driver")
+        lines.append(f"xsearch{column} key{column} care{column} men menb sl{column} slb{column} vdd_search vdd_latch vss sl_driver")
         lines.append(f"xslwire{column} sl{column} slb{column} bl1b_{column} bl0b_{column} vss sl_wire")
     lines += ["", "* word lines"]
     for row in range(ROWS):

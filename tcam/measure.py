@@ -113,7 +113,7 @@ def array_figures(waves, cycles, entries, vdd):
             if len(wrong) == 1:
                 checked_positions.add(wrong[0])
         closing = first_after(mloff, start, stop)
-        edges = [last_within(times, start, start + 2e-9) for times in lines]
+        edges = [last_within(times, start - stimulus.KEY_SETUP, start + 2e-9) for times in lines]
         edges = [moment for moment in edges if moment is not None]
         delay = None
         if closing is not None and edges:

@@ -129,19 +129,19 @@ def launch_deck():
     end = stimulus.edge(len(cycles))
     lines = ["* haaf-match model block bench: clk to search-line edge and search-line edge to eval"]
     lines += supplies() + [""]
-    named = stimulus.pins(cycles, decks.garbage(decks.SEED + 5))
+    named = stimulus.pins(cycles, decks.complements(cycles))
     lines += [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
     points = [(0, "0")]
     for index in range(len(cycles)):
         rise, fall = stimulus.edge(index) + 1.5e-9, stimulus.edge(index) + 3.0e-9
         points += [(rise, "0"), (rise + stimulus.EDGE, "{vdd}"), (fall, "{vdd}"), (fall + stimulus.EDGE, "0")]
     lines += bench_source("dhit", points)
-    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl",
+    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd vdd 0 ctrl",
               "xdelay dhit evalb mloff done en vdd vdd 0 ml_delay"]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES if net != "vbp"]
     lines += [f"c{net}rows {net} 0 {(ROWS + 1) * load:.1f}f" for net, load in ROW_ENABLE_LOAD.items()]
     for bit in range(BITS):
-        lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
+        lines.append(f"xsearch{bit} key{bit} care{bit} men menb sl{bit} slb{bit} vdd vdd 0 sl_driver")
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
         lines += [f"csl{bit} sl{bit} 0 {(ROWS + 1) * decks.ROW_SEARCH_LOAD:.1f}f", f"cslb{bit} slb{bit} 0 {(ROWS + 1) * decks.ROW_SEARCH_LOAD:.1f}f"]
     lines += decks.control_ic("") + decks.latch_ic("")[:BITS]
@@ -174,12 +174,12 @@ def search_deck():
     end = stimulus.edge(len(cycles))
     lines = ["* haaf-match model bench: one search on transistors at full care"]
     lines += supplies() + [""]
-    named = stimulus.pins(cycles, decks.garbage(decks.SEED + 5))
+    named = stimulus.pins(cycles, decks.complements(cycles))
     lines += [named[name].source() for name in ["clk", "search"] + [f"key{bit}" for bit in range(BITS)] + [f"care{bit}" for bit in range(BITS)]]
-    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb lp lpb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd 0 ctrl"]
+    lines += ["", "xctrl clk search 0 0 done 0 0 0 0 men menb evalb wlen preb wen ren renb at0 at1 at2 at3 ab0 ab1 ab2 ab3 vdd vdd 0 ctrl"]
     lines += [f"x{net}wire {net} 0 control_wire" for net in BENCH_WIRES]
     for bit in range(BITS):
-        lines.append(f"xsearch{bit} key{bit} care{bit} men menb lp lpb sl{bit} slb{bit} vdd 0 sl_driver")
+        lines.append(f"xsearch{bit} key{bit} care{bit} men menb sl{bit} slb{bit} vdd vdd 0 sl_driver")
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
     lines += decks.word_and_dummy(search, "vdd", "vdd", "vdd")
@@ -296,12 +296,14 @@ def mloff_swing(masked, keyed, levels, currents, threshold, t_delay):
 
 
 def timed_line_edge(waves, half):
-    """The later of bit 7's two search-line edges after the second clk edge, where the timed search changes that bit."""
+    """The later of bit 7's two search-line edges from the timed key's arrival, one setup time before the second clk
+    edge, where the timed search changes that bit. The lines follow the key in the low half of clk, so they move
+    before the edge."""
     time = measure.column(waves, "time")
-    clock = stimulus.edge(1)
-    edges = [measure.first_after(measure.crossings(time, measure.column(waves, name), half), clock, clock + 3e-9) for name in ("v(sl7)", "v(slb7)")]
+    arrival = stimulus.edge(1) - stimulus.KEY_SETUP
+    edges = [measure.first_after(measure.crossings(time, measure.column(waves, name), half), arrival, arrival + 3e-9) for name in ("v(sl7)", "v(slb7)")]
     if None in edges:
-        raise measure.BadRun("bit 7's search lines did not both switch after the second clk edge")
+        raise measure.BadRun("bit 7's search lines did not both switch after the timed key's arrival")
     return max(edges)
 
 
