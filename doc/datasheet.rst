@@ -667,7 +667,7 @@ Open items
 ----------
 
 The rows below stand on the open list of ``signoff/pending``. The first is a row of the specification that is not
-met, the next two are the design's own checks that are not met, and the last is a part not built yet.
+met, and the other two are the design's own checks that are not met.
 
 .. list-table::
    :header-rows: 1
@@ -687,11 +687,6 @@ met, the next two are the design's own checks that are not met, and the last is 
      - Not met. The vbp step of the search in which every row matches is 6.6 mV in the array bench at slow_cold
        against 7.7 mV mean over the 40 word samples, 17 % apart against 10 %. The word bench starts from a DC
        operating point and the array bench from a 400 ns transient. The two are not compared at typ.
-   * - model_fault
-     - Not built. Every circuit slip tried moved the fitted figures, and the model followed it within the 15 %
-       of model_delay. In the model bench at typ: the source switch pair at 0.5 um length gave 5.6 %, the pair ten
-       times wide 11.6 % and four times wide 0.1 %, ctrl's eval pull-down at 2.6 um 0.9 %, and the slb slave pass
-       device of every search-line driver at 0.5, 1.3, 2.6 and 4 um 4.7, 4.9, 5.2 and 4.8 %.
 
 Three further points are not covered by any run. The 1 us wait after power-up is a hand estimate, setup times of
 the operation inputs shorter than 4.8 ns have not been run, and the area of the whole macro is not known because

@@ -197,8 +197,14 @@ bench took 2.8 minutes. The model's margin there is 301 mV, set by the matching 
 matching line 417 mV above threshold, so the model's slope of a matching line above threshold is low (no row compares
 the two).
 
-No planted circuit fault is aimed at model_delay yet, because every slip tried moved the fitted figures and the model
-followed it (signoff/pending lists them). The block benches take their row loads from the drawn row, except the
+No planted circuit fault is aimed at model_delay, because every slip tried moved the fitted figures and the model
+followed it within the 15 %. At typ the source switch pair at 0.5 um length gave 5.6 %, the pair ten times wide
+11.6 % and four times wide 0.1 %, ctrl's eval pull-down at 2.6 um 0.9 %, and the slb slave pass device of every
+search-line driver at 0.5, 1.3, 2.6 and 4 um 4.7, 4.9, 5.2 and 4.8 %. The planted fault
+`tests/faults/compare_top_long.patch` draws the search-line device of every compare stack 0.38 um long and is aimed at
+model_margin. In `signoff sim` of the model bench at typ it brings the model's margin from 341.5 mV to 38.7 mV, set by
+the line with one mismatching bit, while the search on transistors still gives the right match vector with 124.7 mV
+of margin (300.3 mV without it). The block benches take their row loads from the drawn row, except the
 search-line and enable-net loads of the launch and delay benches, which are the per-row estimates that the core bench
 also uses.
 
