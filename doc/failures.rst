@@ -169,3 +169,100 @@ Encoder core too narrow for the grid
 The first encoder floorplan, a 40 um core at about 40 % utilisation, stopped the stock flow's grid step with
 PDN-0185: the platform's grid asked for 40 um of TopMetal1 strap width at a 13.6 um offset, and the core gave
 39.4 um. The core is now 60 um wide on a 95 um die, which leaves the encoder at about 23 % utilisation.
+
+Row latch written through one n-channel device
+----------------------------------------------
+
+A first output latch for the single-switch row was written by an n-channel pass device from the hit node. In the
+word-bench prototypes of the new row it could not write a 1: the held node rose no higher than about 0.5 V, which
+the keepers then pulled back. The latch is now a pair of cross-coupled minimum inverters set and cleared by two
+n-channel devices (from hit and from the sense node) through one write device gated by en, so each side is only
+ever pulled down.
+
+Race enable from the dummy's hit
+--------------------------------
+
+With en made as NOR(evalb, dhit), the output latches closed at the dummy's crossing, while the slowest matching
+row was still driving its hit output, so in the prototypes a matching row could be latched as a mismatch. en is now
+the inverse of evalb alone, so the latches close one ctrl stage after done, and mloff alone ends the race.
+
+Race start through the dummy's sense node
+-----------------------------------------
+
+A race start made as NAND(en, dummy sense) put one more gate before the sources and loaded the dummy's sense node
+with the NAND's input, which slowed the dummy's own crossing and every search with it. mloff is now the inverse
+of race = NOR(evalb, dhit), taken from the dummy's buffered hit output.
+
+Match line in metal 3
+---------------------
+
+A match line drawn in metal 3 instead of metal 1, with vias down to every compare stack, came out of extraction at
+15 fF against 13.1 fF in metal 1. The match line stays in metal 1.
+
+Key latch too slow for eval at slow_cold
+----------------------------------------
+
+With the key latches driving the line drivers directly, the first cut had minimum pass devices and a minimum
+inverter into the slb gate. In a core bench run at slow_cold by hand, with the key one setup time before clk, slb
+settled 0.61 ns after the key and 0.1 ns before evalb fell. The pass devices are now 0.3 um and the inverter twice
+minimum, which gives 0.15 ns between slb settling and eval at slow_cold in the same run.
+
+Search energy, fourth attempt
+-----------------------------
+
+The fourth attempt builds the plan's budget by group. Each row has one source switch on mloff, the line drivers
+follow the key latches without slave latches, ctrl starts eval from a clock pulse through a set-reset latch and
+clocks its access flip-flops only for writes and reads, and the bias has one replica string. The energy bench at
+typ (``signoff sim`` on commit 80004bb) gave 7.27 fJ per bit, 1.86 pJ a search, against 9.44 fJ before ctrl and the
+drivers changed and 10.64 fJ in the third attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - pJ a search
+     - budget
+   * - race to the dummy's crossing
+     - 0.626
+     - 0.33
+   * - window after the crossing
+     - 0.071
+     - 0.14
+   * - dummy, sense and outputs
+     - 0.127
+     - 0.04
+   * - search lines
+     - 0.373
+     - 0.38
+   * - key and care latches
+     - 0.138
+     - 0.12
+   * - control nets
+     - 0.280
+     - 0.20
+   * - control state
+     - 0.115
+     - 0.08
+   * - bias
+     - 0.121
+     - 0.11
+
+Four groups end more than 20 % over their lines. The race takes 16 rows times about 33 fC at 1.2 V. Every source
+runs at its full current until the dummy crosses, matching or not, so the race charge is the dummy's charge to its
+threshold (20.2 fC in the word bench at typ, 12.4 fC of it fixed load) times the sixteen rows, plus the lag of the
+dummy's sense and hit stages, while mismatching rows keep their sources in saturation and draw more than the
+dummy. The budget assumed a shorter, less coupled match line; the drawn line in metal 1 carries 13.1 fF, and the
+metal-3 line was worse. The dummy group draws 0.108 pJ from the dummy row alone, whose line is charged almost to
+VDD every search before mloff resets it. The control nets are mloff and en across seventeen rows (0.16 pJ) and men,
+menb and evalb (0.12 pJ). The control state still clocks its eval pulse chain and both latches every cycle. The next
+levers are a dummy whose source is stronger than a row's, so that mloff rises earlier and the race shortens while
+the matching side, which holds about 200 mV more margin than the mismatching side at typ, pays for it, and a
+shorter match line. Neither is built, so the row stays open with 7.27 fJ as its best figure.
+
+Access clock two gates behind clk
+---------------------------------
+
+The access flip-flops were first clocked by aclk = NOR(clkb, access idle), two gate delays behind clk. The word-line
+pulse and the read strobe's start moved later by that much while the read latches still closed at clk fall, and
+the readback bench at slow_cold (``signoff sim``) read 18 of 96 bits wrong. clk now reaches the flip-flops through a
+pass gate opened while a write or read is latched, and the same run read every bit.

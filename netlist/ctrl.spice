@@ -55,10 +55,9 @@ XMA7 access_idle_b access_idle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMA8 access_idle_b access_idle vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMA9 access_idle access_idle_b vss vss sg13_lv_nmos w=0.15u l=1.0u ng=1 m=1
 XMA10 access_idle access_idle_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XMA11 aclk clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMA12 aclk access_idle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMA13 aclk_stack access_idle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMA14 aclk clkb aclk_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMA11 clk access_idle_b aclk vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMA12 clk access_idle aclk vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMA13 aclk access_idle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XFW write_pending aclk write access_clear_b vdd vss sg13g2_dfrbpq_1
 XFR read_pending aclk read access_clear_b vdd vss sg13g2_dfrbpq_1
 XG1 access write_pending read_pending vdd vss sg13g2_or2_1

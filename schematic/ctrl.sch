@@ -523,7 +523,7 @@ C {lab_pin.sym} 1960 -1250 0 0 {name=l_MM12_G lab=evalb}
 C {lab_pin.sym} 2000 -1220 0 1 {name=l_MM12_D lab=menb}
 C {lab_pin.sym} 2000 -1250 0 1 {name=l_MM12_B lab=vdd}
 T {off the closing edge} 1957.5 -1209.5 0 0 0.25 0.25 {}
-T {access clock, aclk = clk & (write | read) latched while clk is low; the flip-flops idle through searches} 0 -1210 0 0 0.4 0.4 {}
+T {access clock, clk passed to the flip-flops while a write or read is latched; the enable changes only while clk is low, so aclk cannot glitch, and the flip-flops idle through searches} 0 -1210 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -1040 0 0 {name=MA1
 w=0.15u
 l=0.13u
@@ -600,7 +600,7 @@ C {lab_pin.sym} 2380 -1070 0 1 {name=l_MA7_D lab=access_idle_b}
 C {lab_pin.sym} 2340 -1040 0 0 {name=l_MA7_G lab=access_idle}
 C {lab_pin.sym} 2380 -1010 0 1 {name=l_MA7_S lab=vss}
 C {lab_pin.sym} 2380 -1040 0 1 {name=l_MA7_B lab=vss}
-T {keeper} 2337.5 -999.5 0 0 0.25 0.25 {}
+T {keeper and the clock pass gate} 2337.5 -999.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2740 -1040 0 0 {name=MA8
 w=0.3u
 l=0.13u
@@ -611,7 +611,7 @@ C {lab_pin.sym} 2760 -1070 0 1 {name=l_MA8_S lab=vdd}
 C {lab_pin.sym} 2720 -1040 0 0 {name=l_MA8_G lab=access_idle}
 C {lab_pin.sym} 2760 -1010 0 1 {name=l_MA8_D lab=access_idle_b}
 C {lab_pin.sym} 2760 -1040 0 1 {name=l_MA8_B lab=vdd}
-T {keeper} 2717.5 -999.5 0 0 0.25 0.25 {}
+T {keeper and the clock pass gate} 2717.5 -999.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 -830 0 0 {name=MA9
 w=0.15u
 l=1.0u
@@ -635,49 +635,38 @@ C {lab_pin.sym} 480 -800 0 1 {name=l_MA10_D lab=access_idle}
 C {lab_pin.sym} 480 -830 0 1 {name=l_MA10_B lab=vdd}
 T {weak keeper, pass gate overrides} 437.5 -789.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -830 0 0 {name=MA11
-w=0.3u
+w=0.6u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 860 -860 0 1 {name=l_MA11_D lab=aclk}
-C {lab_pin.sym} 820 -830 0 0 {name=l_MA11_G lab=clkb}
-C {lab_pin.sym} 860 -800 0 1 {name=l_MA11_S lab=vss}
+C {lab_pin.sym} 860 -860 0 1 {name=l_MA11_D lab=clk}
+C {lab_pin.sym} 820 -830 0 0 {name=l_MA11_G lab=access_idle_b}
+C {lab_pin.sym} 860 -800 0 1 {name=l_MA11_S lab=aclk}
 C {lab_pin.sym} 860 -830 0 1 {name=l_MA11_B lab=vss}
-T {two flip-flop clocks} 817.5 -789.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 -830 0 0 {name=MA12
+T {passes clk with no gate delay, so the word line keeps its timing} 817.5 -789.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -830 0 0 {name=MA12
+w=0.6u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos}
+C {lab_pin.sym} 1240 -860 0 1 {name=l_MA12_S lab=aclk}
+C {lab_pin.sym} 1200 -830 0 0 {name=l_MA12_G lab=access_idle}
+C {lab_pin.sym} 1240 -800 0 1 {name=l_MA12_D lab=clk}
+C {lab_pin.sym} 1240 -830 0 1 {name=l_MA12_B lab=vdd}
+T {passes clk with no gate delay, so the word line keeps its timing} 1197.5 -789.5 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -830 0 0 {name=MA13
 w=0.3u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos}
-C {lab_pin.sym} 1240 -860 0 1 {name=l_MA12_D lab=aclk}
-C {lab_pin.sym} 1200 -830 0 0 {name=l_MA12_G lab=access_idle}
-C {lab_pin.sym} 1240 -800 0 1 {name=l_MA12_S lab=vss}
-C {lab_pin.sym} 1240 -830 0 1 {name=l_MA12_B lab=vss}
-T {two flip-flop clocks} 1197.5 -789.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -830 0 0 {name=MA13
-w=0.6u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 1620 -860 0 1 {name=l_MA13_S lab=vdd}
+C {lab_pin.sym} 1620 -860 0 1 {name=l_MA13_D lab=aclk}
 C {lab_pin.sym} 1580 -830 0 0 {name=l_MA13_G lab=access_idle}
-C {lab_pin.sym} 1620 -800 0 1 {name=l_MA13_D lab=aclk_stack}
-C {lab_pin.sym} 1620 -830 0 1 {name=l_MA13_B lab=vdd}
-T {series pair, two flip-flop clocks} 1577.5 -789.5 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -830 0 0 {name=MA14
-w=0.6u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 2000 -860 0 1 {name=l_MA14_S lab=aclk_stack}
-C {lab_pin.sym} 1960 -830 0 0 {name=l_MA14_G lab=clkb}
-C {lab_pin.sym} 2000 -800 0 1 {name=l_MA14_D lab=aclk}
-C {lab_pin.sym} 2000 -830 0 1 {name=l_MA14_B lab=vdd}
-T {series pair, two flip-flop clocks} 1957.5 -789.5 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1620 -800 0 1 {name=l_MA13_S lab=vss}
+C {lab_pin.sym} 1620 -830 0 1 {name=l_MA13_B lab=vss}
+T {holds aclk low in searches} 1577.5 -789.5 0 0 0.25 0.25 {}
 C {sg13g2_dfrbpq_1.sym} 450 130 0 0 {name=XFW}
 C {lab_pin.sym} 510 80 0 1 {name=l_XFW_Q lab=write_pending}
 C {lab_pin.sym} 510 100 0 1 {name=l_XFW_CLK lab=aclk}

@@ -135,6 +135,11 @@ BENCH_WIRES = [net for net in levels.CONTROL_NETS if net in ("evalb", "mloff", "
 ROW_ENABLE_LOAD = {"mloff": 2.6, "en": 1.2}
 # one extracted row on a search line: 0.82 fF of wire and the top device's gate, in fF
 ROW_SEARCH_LOAD = 1.2
+# a search line by hand from the drawing: seventeen extracted rows, 30 um of wire beyond them and the side coupling
+# to the bit lines, as in sl_wire
+SEARCH_LINE_DRAWN_FF = (ROWS + 1) * ROW_SEARCH_LOAD + 6.4 + 2.7
+# the word bench weighs this search line's charge
+TIMED_LINE = 7
 
 
 def probe(nodes, start):
@@ -251,7 +256,7 @@ def word_deck():
     lines += [""] + probe(["ml"], probe_start(cycles))
     lines += control_ic("") + [match_latch_ic(["xword", "xdummy", "xprobe"] + [f"xload{row}" for row in range(1, ROWS)])]
     saved = ["v(clk)", "v(evalb)", "v(mloff)", "v(done)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vbias)", "v(force)", "v(xword.sense)",
-             "v(qml)", "i(vramp)"]
+             "v(qml)", "i(vramp)", f"v(sl{TIMED_LINE})", f"i(vsl{TIMED_LINE})"]
     lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", BLOCK_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata word.txt " + " ".join(saved), ".endc", ".end"]
     return lines

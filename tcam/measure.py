@@ -235,6 +235,25 @@ def word_figures(waves, cycles, word, vdd, charge_ramps=None):
     return figures
 
 
+def line_capacitance(waves, line, source, vdd, before=0.3e-9, after=1.5e-9):
+    """Mean capacitance of a line driven from a bench source, from the charge of each of its rising edges over the
+    step it made."""
+    time, volts, current = column(waves, "time"), column(waves, f"v({line})"), -column(waves, f"i({source})")
+    values = []
+    for rise in crossings(time, volts, vdd / 2, +1):
+        start, stop = rise - before, rise + after
+        if start < time[0] or stop > time[-1]:
+            continue
+        step = value_at(time, volts, stop) - value_at(time, volts, start)
+        if step < 0.9 * vdd:
+            raise BadRun(f"{line} rose by only {step:.3f} V around {rise * 1e9:.2f} ns")
+        inside = (time >= start) & (time <= stop)
+        values.append(float(np.trapezoid(current[inside], time[inside])) / step)
+    if not values:
+        raise BadRun(f"{line} has no complete rising edge")
+    return float(np.mean(values))
+
+
 def readback_figures(waves, cycles, vdd):
     """Each read is sampled just before the next clk rise, against the last write to its row."""
     time = column(waves, "time")

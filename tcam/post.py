@@ -18,7 +18,11 @@ def array(folder, vdd):
 
 def word(folder, vdd):
     _, masked, keyed = decks.charge_probe()
-    return measure.word_figures(measure.read_waves(folder / "word.txt"), decks.word_cycles(), decks.WORD, vdd, (masked, keyed))
+    waves = measure.read_waves(folder / "word.txt")
+    figures = measure.word_figures(waves, decks.word_cycles(), decks.WORD, vdd, (masked, keyed))
+    line = measure.line_capacitance(waves, f"sl{decks.TIMED_LINE}", f"vsl{decks.TIMED_LINE}", vdd)
+    figures.update({"sl_cap_ff": line * 1e15, "sl_cap_drawn_ff": decks.SEARCH_LINE_DRAWN_FF})
+    return figures
 
 
 def readback(folder, vdd):

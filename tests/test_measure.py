@@ -376,3 +376,33 @@ def test_energy_refuses_a_search_without_a_crossing_and_a_missing_supply():
     cut = {name: values[waves["time"] < 40e-9] for name, values in waves.items()}
     with pytest.raises(measure.BadRun):
         energy_of(cycles, cut)
+
+
+def line_edges(capacitance, rises, end=12e-9):
+    """A line charged through 500 ohm from a source stepping to VDD at each moment in rises and back to 0 between."""
+    time = np.arange(0, end, 1e-12)
+    target = np.zeros_like(time)
+    for number, rise in enumerate(rises):
+        fall = rises[number + 1] - 1.5e-9 if number + 1 < len(rises) else end
+        target[(time >= rise) & (time < fall)] = VDD
+    volts = np.zeros_like(time)
+    tau = 500 * capacitance
+    for index in range(1, len(time)):
+        volts[index] = volts[index - 1] + (target[index - 1] - volts[index - 1]) * (time[index] - time[index - 1]) / tau
+    current = (target - volts) / 500
+    return {"time": time, "v(sl7)": volts, "i(vsl7)": -current}
+
+
+def test_line_capacitance_of_a_known_line():
+    waves = line_edges(30e-15, [2e-9, 7e-9])
+    assert measure.line_capacitance(waves, "sl7", "vsl7", VDD) == pytest.approx(30e-15, rel=0.02)
+
+
+def test_line_capacitance_refuses_a_line_without_an_edge():
+    waves = line_edges(30e-15, [])
+    with pytest.raises(measure.BadRun):
+        measure.line_capacitance(waves, "sl7", "vsl7", VDD)
+    waves = line_edges(30e-15, [2e-9])
+    del waves["i(vsl7)"]
+    with pytest.raises(measure.BadRun):
+        measure.line_capacitance(waves, "sl7", "vsl7", VDD)

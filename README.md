@@ -10,23 +10,22 @@ storage supply drops.
 ```
  key, care        clk, search, write, read       addr, wdata, wcare
      |                      |                            |
- +---v----------+    +------v------+   mloff     +-------v------+
+ +---v----------+    +------v------+   done      +-------v------+
  | sl_driver x16|<---| ctrl        |<------+     | wl_driver x16|  last stage on VDDC
- | master/slave |    +--+-------+--+       |     +-------+------+
+ | key latches  |men +--+-------+--+       |     +-------+------+
  +---+----------+       |       |wlen      |             | wl[15:0]
      | sl, slb     evalb|       +----------|-------------+
  +---v------------------v------------------|-------------v-------------+
  | tcam_store x256 (VDDC) --s1,s0--> tcam_cmp x256 --ml--> match_row x16 --> match[15:0]
- | dummy match_row, storage pins at VSS --dhit--> ml_delay --> mloff, en, enb --+
+ | dummy match_row, storage pins at VSS --dhit--> ml_delay --> mloff, en -+
  +---^------------------^--------------------------------------------------+
      | vbp              | bl1, bl1b, bl0, bl0b (x16)
  +---+----------+   +---+------------------------------------+
  | ml_bias      |   | bl_column x16: precharge and write     |--> rdata, rcare
  | replica      |   | drivers on VDDC, read inverters on VDD |
- | strings      |   +----------------------------------------+
+ | string       |   +----------------------------------------+
  +--------------+
 ```
-
 ## Results
 
 Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit c74460a on
@@ -152,9 +151,14 @@ search lines low and matches every entry.
 | key, care | 0.3 ns | 0.2 ns |
 | addr, wdata, wcare | 0.7 ns | until clk fall |
 
-Key and care pass through master latches that are open while clk is low before a search edge and close at clk
-rise, so a key launched by a flip-flop on the same clk edge is not captured. Slave latches then drive the search
-lines once the previous search has ended (eval and mloff low). Each row's source runs from the fall of evalb to the rise of mloff through a series switch pair whose gates are those two nets, and the output latches close on en, which ml_delay makes once for every row from evalb and mloff. The word-line pulse is timed from clk rise and ends
+Key and care pass through latches that are open while clk is low before a search edge (search high) and close at
+clk rise, so a key launched by a flip-flop on the same clk edge is not captured. Each latch drives its search-line
+driver directly, so the lines follow the key in the low half of clk and have settled when clk rises. The latches
+stay closed in cycles without a search and through a race that runs past clk fall. At a clk rise with search high,
+ctrl sets its eval latch from a pulse three gate delays long, evalb falls, and ml_delay lowers mloff, which turns on
+every row's source through one switch, and raises en, which opens the output latches. When the dummy row's line
+crosses its threshold, ml_delay raises mloff, which stops the sources and resets the lines, and done, which resets
+the eval latch. The output latches close when en falls behind evalb. The word-line pulse is timed from clk rise and ends
 before clk fall (0.17 ns before it at slow_cold in a column bench), so address and data may change at clk fall. The
 write drivers turn off with the word line, and the read latches close at clk fall. The array and readback benches change every input at
 these limits: operations and a random key one hold time after the previous edge, the search key one setup time
