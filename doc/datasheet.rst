@@ -15,27 +15,28 @@ Block diagram
 
 ::
 
-    key, care        clk, search, write, read       addr, wdata, wcare
-        |                      |                            |
-    +---v----------+    +------v------+   mloff     +-------v------+
-    | sl_driver x16|<---| ctrl        |<------+     | wl_driver x16|  last stage on VDDC
-    | master/slave |    +--+-------+--+       |     +-------+------+
-    +---+----------+       |       |wlen      |             | wl[15:0]
-        | sl, slb     evalb|       +----------|-------------+
-    +---v------------------v------------------|-------------v-------------+
-    | tcam_store x256 (VDDC) --s1,s0--> tcam_cmp x256 --ml--> match_row x16 --> match[15:0]
-    | dummy match_row, storage pins at VSS --dhit--> ml_delay --> mloff, en, enb --+
-    +---^------------------^--------------------------------------------------+
-        | vbp              | bl1, bl1b, bl0, bl0b (x16)
-    +---+----------+   +---+------------------------------------+
-    | ml_bias      |   | bl_column x16: precharge and write     |--> rdata, rcare
-    | replica      |   | drivers on VDDC, read inverters on VDD |
-    | strings      |   +----------------------------------------+
-    +--------------+
+     key, care        clk, search, write, read       addr, wdata, wcare
+         |                      |                            |
+     +---v----------+    +------v------+   done      +-------v------+
+     | sl_driver x16|<---| ctrl        |<------+     | wl_driver x16|  last stage on VDDC
+     | key latches  |men +--+-------+--+       |     +-------+------+
+     +---+----------+       |       |wlen      |             | wl[15:0]
+         | sl, slb     evalb|       +----------|-------------+
+     +---v------------------v------------------|-------------v-------------+
+     | tcam_store x256 (VDDC) --s1,s0--> tcam_cmp x256 --ml--> match_row x16 --> match[15:0]
+     | dummy match_row, storage pins at VSS --dhit--> ml_delay --> mloff, en -+
+     +---^------------------^--------------------------------------------------+
+         | vbp              | bl1, bl1b, bl0, bl0b (x16)
+     +---+----------+   +---+------------------------------------+
+     | ml_bias      |   | bl_column x16: precharge and write     |--> rdata, rcare
+     | replica      |   | drivers on VDDC, read inverters on VDD |
+     | string       |   +----------------------------------------+
+     +--------------+
 
-A search starts at the fall of evalb, which switches every row's source on. A matching line charges up through the
-sense threshold, and a line with a conducting compare stack settles below it. The dummy row matches every key, and
-its crossing raises mloff through ml_delay, which switches every source off and closes the output latches.
+A search starts at the fall of evalb, after which ml_delay lowers mloff and every row's source switches on. A
+matching line charges up through the sense threshold, and a line with a conducting compare stack settles below it.
+The dummy row matches every key, and its crossing raises mloff through ml_delay, which switches every source off and
+resets the lines. The output latches close when evalb rises again.
 
 Pins and ports
 --------------
@@ -132,8 +133,10 @@ tighter ones.
      - 0.7 ns
      - until clk fall
 
-Key and care pass through master latches that are open while clk is low and close at clk rise, so a key launched by a
-flip-flop on the same clk edge is not captured by that edge. Slave latches then drive the search lines once the previous search has ended.
+Key and care pass through latches that are open while clk is low before a search edge and close at clk rise, so a
+key launched by a flip-flop on the same clk edge is not captured by that edge. The latches drive the search-line
+drivers directly, so the lines follow the key in the low half of clk and have settled when clk rises. They stay
+closed in cycles without a search and through a race that runs past clk fall.
 
 Search
 ~~~~~~

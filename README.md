@@ -26,6 +26,7 @@ storage supply drops.
  | string       |   +----------------------------------------+
  +--------------+
 ```
+
 ## Results
 
 Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit c74460a on
