@@ -30,9 +30,14 @@ decks: tcam/decks.py tcam/model.py tcam/stimulus.py tcam/table.py tcam/levels.py
 	$(PYTHON) -m tcam.decks benches
 	$(PYTHON) -m tcam.model decks benches
 
-# the whole macro at typ, printing each search's match vector
+# the whole macro at typ: each search's key, care, expected and measured match vector and delay, then the run time
+SIM := build/sim
+
 sim: all
-	$(SIGNOFF) sim $(CONFIG) array --corner typ
+	@rm -rf $(SIM); start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) array --corner typ --out $(SIM); status=$$?; \
+	cat $(SIM)/spec/array/typ/searches.txt; \
+	echo "run time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # the priority encoder's benches in Icarus, and its stock OpenROAD flow in build/flow
 encoder:

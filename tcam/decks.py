@@ -58,73 +58,128 @@ def sources(cycles, seed):
     return [pin.source() for pin in stimulus.pins(cycles, garbage(seed)).values()]
 
 
-def storage_ic(value_of):
-    """value_of(row, column) gives (s1, s0) as 0 or 1, in vddc units."""
-    lines = []
-    for row in range(ROWS):
-        words = []
-        for column in range(BITS):
-            s1, s0 = value_of(row, column)
-            for name, value in (("s1", s1), ("s0", s0)):
-                words.append(f"v(xmacro.xblocks.xarray.{name}_{row}_{column})={'{vddc}' if value else 0}")
-                words.append(f"v(xmacro.xblocks.xarray.xstore{row}_{column}.{name}b)={0 if value else '{vddc}'}")
-        lines.append(".ic " + " ".join(words))
-    return lines
-
-
-def control_ic(prefix="xmacro.xblocks."):
-    """Power-up state of ctrl with clk and every operation low: the access flip-flops holding 0, every node of them,
-    and both nodes of each latch, which have no reset pin. With eval_state alone set, the transient operating point
-    once ended with evalb at 0.71 V, and eval fired before the first clock edge."""
-    nodes = {"xctrl.clkb": 1, "xctrl.clk_d1": 0, "xctrl.clk_d2": 1, "xctrl.clk_late": 0, "xctrl.search_m": 0, "xctrl.search_mb": 1,
-             "xctrl.set": 0, "xctrl.eval_hold": 1, "xctrl.eval_state": 0, "xctrl.access_idle": 1, "xctrl.access_idle_b": 0,
-             "xctrl.aclk": 0, "xctrl.write_pending": 0, "xctrl.read_pending": 0, "evalb": 1, "men": 0, "menb": 1, "mloff": 1, "done": 0, "en": 0}
-    for flop in ("xfw", "xfr"):
-        for node, high in FLOP_IDLE.items():
-            nodes[f"xctrl.{flop}.{node}"] = high
-    return [".ic " + " ".join(f"v({prefix}{node})={'{vdd}' if high else 0}" for node, high in nodes.items())]
-
-
+# internal nodes that the benches start from, named as in the schematics; a latch is (node, the node its inverter
+# drives, idle level of the first)
+MACRO = "xmacro.xblocks."
+CONTROL_IDLE = {"xctrl.clkb": 1, "xctrl.clk_d1": 0, "xctrl.clk_d2": 1, "xctrl.clk_late": 0, "xctrl.search_m": 0, "xctrl.search_mb": 1,
+                "xctrl.set": 0, "xctrl.eval_hold": 1, "xctrl.eval_state": 0, "xctrl.access_idle": 1, "xctrl.access_idle_b": 0, "xctrl.aclk": 0,
+                "xctrl.write_pending": 0, "xctrl.read_pending": 0, "evalb": 1, "men": 0, "menb": 1, "mloff": 1, "done": 0, "en": 0}
+OPERATION_FLOPS = ("xfw", "xfr")
 # sg13g2_dfrbpq_1 holding 0 with clk and d low: master transparent on db, slave closed on net5
 FLOP_IDLE = {"net5": 0, "net1": 1, "net2": 1, "net12": 0, "net3": 0, "db": 1, "net6": 1, "net4": 0, "net7": 1, "net8": 0, "net9": 0,
              "net10": 0, "net11": 0, "clkneg": 1, "clkpos": 0}
+SEARCH_LATCHES = [("key_master", "key_master_b", 0), ("care_master", "care_master_b", 0)]
+READ_LATCHES = [("read1b", "read1", 0), ("read0b", "read0", 0)]
+MATCH_LATCH = ("hold", "holdb", 0)
+STORAGE_LATCH = ("xarray.{name}_{row}_{column}", "xarray.xstore{row}_{column}.{name}b")
 
 
-def latch_ic(prefix="xmacro.xblocks."):
+def ic_line(levels):
+    return ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items())
+
+
+def level(high, supply="{vdd}"):
+    return supply if high else 0
+
+
+def latch_levels(prefix, latches):
+    levels = {}
+    for node, follower, high in latches:
+        levels[f"{prefix}{node}"] = level(high)
+        levels[f"{prefix}{follower}"] = level(not high)
+    return levels
+
+
+def storage_levels(value_of, prefix=MACRO):
+    """value_of(row, column) gives (s1, s0) as 0 or 1, in vddc units; one dict a row."""
+    rows = []
+    for row in range(ROWS):
+        levels = {}
+        for column in range(BITS):
+            for name, high in zip(("s1", "s0"), value_of(row, column)):
+                node, follower = (f"{prefix}{part.format(name=name, row=row, column=column)}" for part in STORAGE_LATCH)
+                levels[node] = level(high, "{vddc}")
+                levels[follower] = level(not high, "{vddc}")
+        rows.append(levels)
+    return rows
+
+
+def control_levels(prefix=MACRO):
+    """Power-up state of ctrl with clk and every operation low: the access flip-flops holding 0, every node of them,
+    and both nodes of each latch, which have no reset pin. With eval_state alone set, the transient operating point
+    once ended with evalb at 0.71 V, and eval fired before the first clock edge."""
+    nodes = dict(CONTROL_IDLE)
+    for flop in OPERATION_FLOPS:
+        for node, high in FLOP_IDLE.items():
+            nodes[f"xctrl.{flop}.{node}"] = high
+    return {f"{prefix}{node}": level(high) for node, high in nodes.items()}
+
+
+def latch_level_groups(prefix=MACRO):
     """Idle state of the key, care, match and read latches: search lines low, match outputs low, read nodes reset."""
-    lines = []
-    for bit in range(BITS):
-        nodes = {"key_master": 0, "key_master_b": 1, "care_master": 0, "care_master_b": 1}
-        lines.append(".ic " + " ".join(f"v({prefix}xsearch{bit}.{node})={'{vdd}' if high else 0}" for node, high in nodes.items()))
-    for bit in range(BITS):
-        nodes = {"read1b": 0, "read1": 1, "read0b": 0, "read0": 1}
-        lines.append(".ic " + " ".join(f"v({prefix}xcolumn{bit}.{node})={'{vdd}' if high else 0}" for node, high in nodes.items()))
-    lines.append(match_latch_ic([f"{prefix}xarray.xrow{row}" for row in range(ROWS)] + [f"{prefix}xarray.xdummy"]))
-    return lines
+    groups = [latch_levels(f"{prefix}xsearch{bit}.", SEARCH_LATCHES) for bit in range(BITS)]
+    groups += [latch_levels(f"{prefix}xcolumn{bit}.", READ_LATCHES) for bit in range(BITS)]
+    groups.append(match_levels([f"{prefix}xarray.xrow{row}" for row in range(ROWS)] + [f"{prefix}xarray.xdummy"]))
+    return groups
+
+
+def match_levels(rows):
+    levels = {}
+    for row in rows:
+        levels |= latch_levels(f"{row}.", [MATCH_LATCH])
+    return levels
+
+
+def control_ic(prefix=MACRO):
+    return [ic_line(control_levels(prefix))]
+
+
+def latch_ic(prefix=MACRO):
+    return [ic_line(levels) for levels in latch_level_groups(prefix)]
 
 
 def match_latch_ic(rows):
-    return ".ic " + " ".join(f"v({row}.hold)=0 v({row}.holdb)={{vdd}}" for row in rows)
+    return ic_line(match_levels(rows))
 
 
-# the operating point comes from a transient with every latch started by .ic, for 400 ns so that vbp settles on its
-# decoupling. On the macro, direct and gmin stepping never converged and source stepping cost about 6,000 Newton
-# iterations against 600 at 4 ns steps. The word bench tries gmin stepping first: its transient operating point
-# failed at the first timepoint in one of 13 to 40 samples at slow_cold whatever the step (0.5, 1, 2 or 4 ns), while
-# gmin stepping converged in every sample tried and settles vbp exactly, about 30 mV below where 400 ns of transient
-# leave it at slow_cold. Gear, because trapezoidal steps of 4 ns ring and leave a false operating point. reltol 2e-3
-# saves a fifth of the transient's iterations.
+# The word and core benches take their operating point by gmin stepping, with every latch started by .ic. The word
+# bench's transient operating point had failed at the first timepoint in one of 13 to 40 samples at slow_cold whatever
+# the step (0.5, 1, 2 or 4 ns), while gmin stepping converged in every sample tried and settles vbp exactly. Gear,
+# because trapezoidal steps of 4 ns ring and leave a false operating point.
 OPTIONS = ".option method=gear reltol=2e-3"
 # at reltol 2e-3 the array bench at sf_cold and word sample 25 at slow_cold stopped at a clk edge with a timestep too
 # small, and both ran on at 1e-3
 TIGHT_OPTIONS = ".option method=gear reltol=1e-3"
-OPERATING_POINT = "optran 0 0 0 4n 400n 0"
-# the readback bench's transient operating point failed at its first timepoint at VDD 1.32 V, VDDC 0.84 V, -40 C,
-# and converged at 2 ns steps
-READBACK_OPERATING_POINT = "optran 0 0 0 2n 400n 0"
-# the core bench's failed the same way at VDD 1.32 V, VDDC 0.76 V, -40 C, and gmin stepping converged as in the word
-# bench
+# the core bench's transient operating point failed at its first timepoint at VDD 1.32 V, VDDC 0.76 V, -40 C, and gmin
+# stepping converged as in the word bench
 BLOCK_OPERATING_POINT = "optran 0 1 0 0.5n 400n 0"
+
+# The macro benches take a true operating point, by gmin stepping and then source stepping, with every latch and
+# storage cell held by a switch to its level that opens 0.1 ns into the transient. .ic would hold them the same way,
+# but ngspice then searches the matrix along every circuit node for each held node in each Newton iteration, about
+# 3 s an iteration on the macro against 0.06 s. The 400 ns transient fallback stays as the last resort; signoff
+# notes it when it runs.
+MACRO_OPERATING_POINT = "optran 0 1 1 4n 400n 0"
+# KLU factors the macro's matrix in a fraction of Sparse's time and gives the same waves; the device models take most
+# of what is left, about 0.05 s a Newton iteration
+MACRO_OPTIONS = ".option method=gear reltol=1e-3 klu"
+MACRO_LOOSE_OPTIONS = ".option method=gear reltol=2e-3 klu"
+HOLD_RAILS = {"0": "0", "{vdd}": "hold_high", "{vddc}": "hold_storage"}
+
+
+def hold_switches(groups):
+    lines = ["* latches and cells held until the transient starts", ".model hold_switch sw vt=0.01 vh=0 ron=1 roff=1e12",
+             "vhold_on hold_on 0 pwl(0 1 50p 1 100p 0)", "vhold_high hold_high 0 {vdd}", "vhold_storage hold_storage 0 {vddc}"]
+    count = 0
+    for levels in groups:
+        for node, value in levels.items():
+            lines.append(f"shold{count} {node} {HOLD_RAILS[str(value)]} hold_on 0 hold_switch")
+            count += 1
+    return lines
+
+
+def held_start(value_of, prefix=MACRO):
+    return hold_switches(storage_levels(value_of, prefix) + [control_levels(prefix)] + latch_level_groups(prefix))
 
 
 RAMP, RAMP_FROM, RAMP_TO = stimulus.RAMP, stimulus.RAMP_FROM, stimulus.RAMP_TO
@@ -162,12 +217,12 @@ def array_deck():
     tend = start + RAMP + 1e-9
     lines = head("* haaf-match array bench: sixteen writes, then directed searches", tend)
     lines += ["", "* inputs through 500 ohm"] + sources(cycles, SEED) + [""] + macro_instance()
-    lines += [""] + probe([f"xmacro.xblocks.xarray.ml{row}" for row in range(ROWS)], start)
-    lines += ["", "* power-up state: every entry x"] + storage_ic(lambda row, column: (0, 0)) + control_ic() + latch_ic()
-    saved = ["v(clk)", "v(xmacro.xblocks.mloff)", "v(xmacro.xblocks.xarray.dml)", "v(xmacro.xblocks.vbp)", "v(force)"] + [f"v(match{row})" for row in range(ROWS)]
-    saved += [f"v(xmacro.xblocks.xarray.ml{row})" for row in range(ROWS)] + [f"v(xmacro.xblocks.xarray.xrow{row}.sense)" for row in range(ROWS)]
-    saved += [f"v(xmacro.xblocks.sl{bit})" for bit in range(BITS)] + [f"v(xmacro.xblocks.slb{bit})" for bit in range(BITS)]
-    lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += [""] + probe([f"{MACRO}xarray.ml{row}" for row in range(ROWS)], start)
+    lines += ["", "* power-up state: every entry x"] + held_start(lambda row, column: (0, 0))
+    saved = ["v(clk)", f"v({MACRO}evalb)", f"v({MACRO}mloff)", f"v({MACRO}xarray.dml)", f"v({MACRO}vbp)", "v(force)"] + [f"v(match{row})" for row in range(ROWS)]
+    saved += [f"v({MACRO}xarray.ml{row})" for row in range(ROWS)] + [f"v({MACRO}xarray.xrow{row}.sense)" for row in range(ROWS)]
+    saved += [f"v({MACRO}{name}{bit})" for name in ("sl", "slb") for bit in range(BITS)]
+    lines += ["", MACRO_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", MACRO_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata array.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -298,10 +353,9 @@ def readback_deck():
     start = {cycle.addr: ~cycle.wdata & table.FULL for cycle in cycles if cycle.op == "write"}
     other = start[READ_ROWS[0]]
     lines += ["", "* read rows hold their data inverted, other rows the first row's"]
-    lines += storage_ic(lambda row, column: (start.get(row, other) >> column & 1, 1 - (start.get(row, other) >> column & 1)))
-    lines += control_ic() + latch_ic()
+    lines += held_start(lambda row, column: (start.get(row, other) >> column & 1, 1 - (start.get(row, other) >> column & 1)))
     saved = ["v(clk)"] + [f"v(rdata{bit})" for bit in range(BITS)] + [f"v(rcare{bit})" for bit in range(BITS)]
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", READBACK_OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", MACRO_LOOSE_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", MACRO_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata readback.txt " + " ".join(saved), ".endc", ".end"]
     return lines
 
@@ -324,12 +378,11 @@ def leakage_deck():
     lines = head("* haaf-match leakage bench: idle storage current at two storage supplies", tend)
     lines += ["", "* inputs through 500 ohm, all low"] + sources([Cycle("idle")], SEED + 2) + [""] + macro_instance()
     lines += ["", "* the searched table"]
-    lines += storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))
-    lines += control_ic() + latch_ic()
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save i(vddc) i(vdd) v(vddc_supply) v(vdd_supply)", "run"]
+    lines += held_start(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))
+    lines += ["", MACRO_LOOSE_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", MACRO_OPERATING_POINT, "save i(vddc) i(vdd) v(vddc_supply) v(vdd_supply)", "run"]
     lines += idle_power("low", tend * 0.5, tend)
     lines += ["* reset starts a new plot, so the first figures are kept as variables"] + [f'set {name} = "$&{name}"' for name in kept]
-    lines += ["alterparam vddc = 1.2", "reset", OPERATING_POINT, "run"] + idle_power("high", tend * 0.5, tend)
+    lines += ["alterparam vddc = 1.2", "reset", MACRO_OPERATING_POINT, "run"] + idle_power("high", tend * 0.5, tend)
     lines += [f"let {name} = ${name}" for name in kept]
     lines += ["let ratio = power_low / power_high", "print power_low power_high ratio power_total_low power_total_high", ".endc", ".end"]
     return lines
@@ -378,12 +431,66 @@ def energy_deck():
     lines.append("xmacro " + " ".join(nets) + " tcam_blocks")
     lines += [f"c{name} {name} 0 {OUTPUT_LOAD}" for name in [f"match{row}" for row in range(ROWS)] + [f"rdata{bit}" for bit in range(BITS)] + [f"rcare{bit}" for bit in range(BITS)]]
     lines += ["", "* the searched table"]
-    lines += [line.replace("xmacro.xblocks.", "xmacro.") for line in storage_ic(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1))]
-    lines += control_ic("xmacro.") + latch_ic("xmacro.")
+    lines += held_start(lambda row, column: (rows[row].data >> column & 1, (rows[row].care & ~rows[row].data) >> column & 1), "xmacro.")
     source = {name: f"v{name}" for name in levels.SUPPLIES} | {"vddc_supply": "vddc"}
     saved = ["v(clk)", "v(xmacro.mloff)", "v(xmacro.dhit)", "v(vddc_supply)"] + [f"i({source[name]})" for name in source]
-    lines += ["", OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", OPERATING_POINT, "save " + " ".join(saved), "run",
+    lines += ["", MACRO_LOOSE_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", MACRO_OPERATING_POINT, "save " + " ".join(saved), "run",
               "set wr_singlescale", "set wr_vecnames", "wrdata energy.txt " + " ".join(saved), ".endc", ".end"]
+    return lines
+
+
+# power-up: each supply ramps from 0 V through the ramp resistance, one after the other, in one order and then the other
+SUPPLY_OHMS = 1
+SUPPLY_RAMP = 1e-6
+SUPPLY_START = 10e-9
+SUPPLY_ORDERS = {"vdd_first": (SUPPLY_START, SUPPLY_START + SUPPLY_RAMP), "vddc_first": (SUPPLY_START + SUPPLY_RAMP, SUPPLY_START)}
+# fully masked searches after the later supply's 90 % point, which match every row whatever the cells powered up
+# holding, so the bench writes nothing
+WAKE_SEARCHES = [0.2e-6, 0.5e-6, 1.0e-6, 2.0e-6]
+POWERUP_TAIL = 1.0e-6
+
+
+def supplies_up():
+    return SUPPLY_START + SUPPLY_RAMP + 0.9 * SUPPLY_RAMP
+
+
+def powerup_searches():
+    return [supplies_up() + delay for delay in WAKE_SEARCHES]
+
+
+def powerup_pins():
+    """Every input low through the ramps; search high from one cycle before the first search on, and one clk pulse a
+    search."""
+    names = ["clk", "search", "write", "read"] + [f"{group}{bit}" for group, count in (("key", BITS), ("care", BITS), ("addr", 4), ("wdata", BITS), ("wcare", BITS))
+                                                  for bit in range(count)]
+    pins = {name: stimulus.Pin(name) for name in names}
+    moments = powerup_searches()
+    pins["search"].set(moments[0] - stimulus.PERIOD + stimulus.HOLD, 1)
+    for moment in moments:
+        pins["clk"].set(moment, 1)
+        pins["clk"].set(moment + stimulus.PERIOD / 2, 0)
+    return pins
+
+
+def powerup_deck():
+    """Both supplies from 0 V, first in one order and then, after a reset, in the other. No node is set: the run
+    starts from 0 V everywhere, as unpowered supplies leave the macro."""
+    tend = powerup_searches()[-1] + POWERUP_TAIL
+    lines = [line for line in head("* haaf-match power-up bench: both supplies ramped from 0 V in either order, then fully masked searches", tend)
+             if not line.startswith(("vdd ", "vddc "))]
+    vdd_on, vddc_on = SUPPLY_ORDERS["vdd_first"]
+    ramp = f"{SUPPLY_RAMP * 1e9:g}n"
+    lines += [f".param vdd_on={vdd_on * 1e9:g}n vddc_on={vddc_on * 1e9:g}n", "", f"* supplies ramped through {SUPPLY_OHMS} ohm",
+              f"vdd vdd_ramp 0 pwl(0 0 {{vdd_on}} 0 {{vdd_on + {ramp}}} {{vdd}})", f"rvdd vdd_ramp vdd_supply {SUPPLY_OHMS}",
+              f"vddc vddc_ramp 0 pwl(0 0 {{vddc_on}} 0 {{vddc_on + {ramp}}} {{vddc}})", f"rvddc vddc_ramp vddc_supply {SUPPLY_OHMS}"]
+    lines += ["", "* inputs through 500 ohm"] + [pin.source() for pin in powerup_pins().values()] + [""] + macro_instance()
+    saved = ["v(vdd_supply)", "v(vddc_supply)", f"v({MACRO}vbp)", "v(clk)"] + [f"v(match{row})" for row in range(ROWS)]
+    lines += ["", MACRO_LOOSE_OPTIONS, f".tran 10n {tend * 1e9:.3f}n uic", "", ".control"]
+    for order, (vdd_on, vddc_on) in SUPPLY_ORDERS.items():
+        if order != "vdd_first":
+            lines += [f"alterparam vdd_on={vdd_on * 1e9:g}n", f"alterparam vddc_on={vddc_on * 1e9:g}n", "reset"]
+        lines += ["save " + " ".join(saved), "run", "set wr_singlescale", "set wr_vecnames", f"wrdata powerup_{order}.txt " + " ".join(saved)]
+    lines += [".endc", ".end"]
     return lines
 
 
@@ -439,7 +546,8 @@ def core_deck():
 def main(folder):
     folder = Path(folder)
     note = "* generated by python3 -m tcam.decks; do not edit"
-    for name, lines in (("array", array_deck()), ("word", word_deck()), ("readback", readback_deck()), ("leakage", leakage_deck()), ("energy", energy_deck()), ("core", core_deck())):
+    for name, lines in (("array", array_deck()), ("word", word_deck()), ("readback", readback_deck()), ("leakage", leakage_deck()), ("energy", energy_deck()), ("core", core_deck()),
+                        ("powerup", powerup_deck())):
         (folder / f"{name}.sp").write_text(lines[0] + "\n" + note + "\n" + "\n".join(lines[1:]) + "\n")
 
 

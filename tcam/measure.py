@@ -52,6 +52,12 @@ def last_within(times, start, stop):
     return inside[-1] if inside.size else None
 
 
+def settling(time, value, vdd):
+    """Times at which a rail-to-rail line crosses 10 % or 90 % of vdd, in order; the last one in a window is where it
+    settled."""
+    return np.sort(np.concatenate([crossings(time, value, 0.1 * vdd), crossings(time, value, 0.9 * vdd)]))
+
+
 def threshold(force, sense, level):
     """The match-line voltage at which the sense inverter's output first falls through level."""
     found = crossings(force, sense, level, -1)
@@ -90,11 +96,16 @@ def array_figures(waves, cycles, entries, vdd):
     lines = [crossings(time, column(waves, f"v(xmacro.xblocks.{name}{bit})"), half) for name in ("sl", "slb") for bit in range(table.BITS)]
     outputs = [column(waves, f"v(match{row})") for row in range(table.ROWS)]
     rising = [crossings(time, output, half, +1) for output in outputs]
+    changes = [crossings(time, output, half) for output in outputs]
     match_lines = [column(waves, f"v(xmacro.xblocks.xarray.ml{row})") for row in range(table.ROWS)]
     bias = column(waves, "v(xmacro.xblocks.vbp)")
+    clock = crossings(time, column(waves, "v(clk)"), half, +1)
+    eval_rise = crossings(time, column(waves, "v(xmacro.xblocks.evalb)"), half, -1)
+    settled = [settling(time, column(waves, f"v(xmacro.xblocks.{name}{bit})"), vdd) for name in ("sl", "slb") for bit in range(table.BITS)]
 
     errors, checked_positions, results = 0, set(), []
     full_delays, masked_delays, margins, steps, matched_steps = [], [], [], [], []
+    clk_to_eval, clk_to_match, sl_to_eval = [], [], []
     for index, cycle in enumerate(cycles):
         if cycle.op != "search":
             continue
@@ -124,6 +135,11 @@ def array_figures(waves, cycles, entries, vdd):
                 full_delays.append(delay)
             elif cycle.care == 0:
                 masked_delays.append(delay)
+        timing = search_timing(start, stop, closing, clock, eval_rise, settled, changes)
+        clk_to_eval.append(timing["clk_to_eval"])
+        clk_to_match.append(timing["clk_to_match"])
+        if timing["sl_to_eval"] is not None:
+            sl_to_eval.append(timing["sl_to_eval"])
         if closing is None:
             errors += 1
         else:
@@ -150,8 +166,31 @@ def array_figures(waves, cycles, entries, vdd):
         "threshold_max_mv": max(thresholds) * 1e3,
         "vbp_step_mv": max(steps) * 1e3 if steps else math.nan,
         "vbp_step_match_mv": max(matched_steps) * 1e3 if matched_steps else math.nan,
+        "sl_to_eval_ns": float(np.min(sl_to_eval)) * 1e9 if sl_to_eval else math.nan,
+        "clk_to_eval_ns": float(np.max(clk_to_eval)) * 1e9,
+        "clk_to_match_ns": float(np.max(clk_to_match)) * 1e9,
     }
     return figures, results
+
+
+def search_timing(start, stop, closing, clock, eval_rise, settled, changes):
+    """Times of the search cycle from start to stop. The lines follow the key from its arrival one setup time before
+    the edge, and the next search's key may move them once mloff has risen, so they are timed between those two. The
+    search-line figure is None when no line moved in that span. A search without its clk rise, eval rise or mloff
+    rise gives nan, so that the worst over the searches is nan."""
+    rise = first_after(clock, start - stimulus.PERIOD / 4, start + stimulus.PERIOD / 4)
+    began = first_after(eval_rise, start, stop)
+    lines = [moment for moment in (last_within(times, start - stimulus.KEY_SETUP, closing if closing is not None else stop) for times in settled)
+             if moment is not None]
+    outputs = [moment for moment in (last_within(times, start, stop) for times in changes) if moment is not None]
+    timing = {"clk_to_eval": math.nan, "clk_to_match": math.nan, "sl_to_eval": math.nan if lines else None}
+    if rise is not None and began is not None:
+        timing["clk_to_eval"] = began - rise
+    if rise is not None and closing is not None:
+        timing["clk_to_match"] = max([closing] + outputs) - rise
+    if lines and began is not None:
+        timing["sl_to_eval"] = began - max(lines)
+    return timing
 
 
 def ramp_charge(time, volts, current, start, stop, level):
@@ -324,4 +363,82 @@ def energy_figures(waves, cycles, groups, budgets, vdd, bits):
     total = sum(figures[f"e_{group}_pj"] for group in groups)
     figures["e_search_pj"] = total
     figures["fj_per_bit"] = total * 1000 / bits
+    return figures
+
+
+def supplies_up(waves, levels):
+    """The moment at which the later supply first reaches 90 % of its level; levels maps each supply's column to it."""
+    time = column(waves, "time")
+    moments = []
+    for name, level in levels.items():
+        reached = crossings(time, column(waves, name), 0.9 * level, +1)
+        if not reached.size:
+            raise BadRun(f"{name} never reached 90 % of {level:.3f} V")
+        moments.append(float(reached[0]))
+    return max(moments)
+
+
+def correct_searches(waves, searches, expected, vdd):
+    """For each search from its clk rise, whether every match output holds its expected level, away from mid-supply,
+    just before the next search could start."""
+    time = column(waves, "time")
+    outputs = [column(waves, f"v(match{row})") for row in range(len(expected))]
+    found = []
+    for moment in searches:
+        sample = moment + stimulus.PERIOD - 0.05e-9
+        if sample > time[-1]:
+            raise BadRun(f"the run ends at {time[-1] * 1e6:.3f} us, before the search at {moment * 1e6:.3f} us ends")
+        levels = [value_at(time, output, sample) for output in outputs]
+        found.append(all(abs(level - vdd / 2) >= 0.3 * vdd and (level > vdd / 2) == wanted for level, wanted in zip(levels, expected)))
+    return found
+
+
+def settled_after(time, value, start, quiet, band):
+    """The last moment after start, within quiet, at which value lies more than band from its final level, its mean
+    over the last stretch of quiet; start itself when it never does."""
+    tail = quiet & (time > time[-1] - TAIL)
+    if np.count_nonzero(tail) < 2:
+        raise BadRun("the run has no quiet stretch at its end to take the final level from")
+    final = float(np.mean(value[tail]))
+    if np.ptp(value[tail]) > band / 2:
+        raise BadRun(f"the level still moves by {np.ptp(value[tail]) * 1e3:.1f} mV over the end of the run")
+    outside = time[quiet & (time >= start) & (np.abs(value - final) > band)]
+    return (float(outside[-1]) if outside.size else start), final
+
+
+TAIL = 0.5e-6
+
+
+def wake_up(waves, searches, expected, supplies, vdd, band=10e-3, recovery=100e-9):
+    """Time from the later supply's 90 % point to the clk rise of the first search from which every search returns the
+    expected vector, and vbp's settling time from the same point, leaving out each search's cycle and the recovery
+    after it."""
+    time = column(waves, "time")
+    up = supplies_up(waves, supplies)
+    right = correct_searches(waves, searches, expected, vdd)
+    if not right[-1]:
+        raise BadRun(f"the last search, {(searches[-1] - up) * 1e6:.3f} us after the supplies, returns a wrong vector")
+    first = len(right) - 1
+    while first > 0 and right[first - 1]:
+        first -= 1
+    quiet = np.ones_like(time, dtype=bool)
+    for moment in searches:
+        quiet &= (time < moment) | (time > moment + stimulus.PERIOD + recovery)
+    settled, final = settled_after(time, column(waves, "v(xmacro.xblocks.vbp)"), up, quiet, band)
+    return {"wake": searches[first] - up, "vbp_settle": settled - up, "vbp_final": final, "right": sum(right)}
+
+
+def powerup_figures(runs, searches, expected, supplies, vdd):
+    """runs maps each supply order to its waves; the worse order gives each figure."""
+    if not runs:
+        raise BadRun("the power-up bench holds no run")
+    figures = {}
+    for order, waves in runs.items():
+        found = wake_up(waves, searches, expected, supplies, vdd)
+        figures[f"wake_{order}_us"] = found["wake"] * 1e6
+        figures[f"vbp_settle_{order}_us"] = found["vbp_settle"] * 1e6
+        figures[f"vbp_final_{order}_mv"] = found["vbp_final"] * 1e3
+        figures[f"right_searches_{order}"] = found["right"]
+    figures["wake_us"] = max(figures[f"wake_{order}_us"] for order in runs)
+    figures["vbp_settle_us"] = max(figures[f"vbp_settle_{order}_us"] for order in runs)
     return figures

@@ -5,14 +5,26 @@ from pathlib import Path
 from tcam import decks, measure, table
 
 
+def hex_vector(states):
+    return f"{sum(1 << row for row, state in enumerate(states) if state):04x}"
+
+
+def search_table(results):
+    """One line a search: key, care, expected and measured match vectors as hex with row 0 in bit 0, and the delay."""
+    lines = ["cycle  key   care  expected  measured  delay_ns  purpose"]
+    for index, cycle, expected, seen, delay in results:
+        timing = f"{delay * 1e9:.3f}" if delay is not None else "none"
+        wrong = "" if list(seen) == list(expected) else "  (wrong)"
+        lines.append(f"{index:5d}  {cycle.key:04x}  {cycle.care:04x}  {hex_vector(expected):8s}  {hex_vector(seen):8s}  {timing:8s}  {cycle.note}{wrong}")
+    return "\n".join(lines) + "\n"
+
+
 def array(folder, vdd):
     waves = measure.read_waves(folder / "array.txt")
     figures, results = measure.array_figures(waves, decks.array_cycles(), table.entries(), vdd)
-    for index, cycle, expected, seen, delay in results:
-        shown = "".join("1" if state else "0" for state in reversed(seen))
-        wanted = "".join("1" if state else "0" for state in reversed(expected))
-        timing = f"{delay * 1e9:.3f} ns" if delay is not None else "no delay"
-        print(f"search {index:2d} key {cycle.key:04x} care {cycle.care:04x}: match[15:0] {shown} expected {wanted}, {timing} ({cycle.note})")
+    searches = search_table(results)
+    (folder / "searches.txt").write_text(searches)
+    print(searches, end="")
     return figures
 
 
@@ -34,7 +46,15 @@ def energy(folder, vdd):
     return measure.energy_figures(waves, decks.energy_cycles(), decks.ENERGY_GROUPS, decks.BUDGET_PJ, vdd, table.ROWS * table.BITS)
 
 
-BENCHES = {"array": array, "word": word, "readback": readback, "energy": energy}
+def powerup(folder, vdd):
+    runs = {order: measure.read_waves(folder / f"powerup_{order}.txt") for order in decks.SUPPLY_ORDERS}
+    # the corner's storage supply is the level that its ramp ends at
+    storage = min(float(measure.column(waves, "v(vddc_supply)")[-1]) for waves in runs.values())
+    supplies = {"v(vdd_supply)": vdd, "v(vddc_supply)": storage}
+    return measure.powerup_figures(runs, decks.powerup_searches(), [True] * table.ROWS, supplies, vdd)
+
+
+BENCHES = {"array": array, "word": word, "readback": readback, "energy": energy, "powerup": powerup}
 
 
 def main(argv):

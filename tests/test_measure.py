@@ -60,43 +60,45 @@ def test_read_waves_refuses_missing_and_garbled_files(tmp_path):
         measure.read_waves(short)
 
 
-def array_run(cycles, rows, outputs_of, line_at_close, thresholds, dips=None):
-    """Synthetic array waves: one search-line edge 0.2 ns after each search edge, mloff 1 ns after it, and vbp
-    dipping by the given volts between 0.5 and 0.9 ns after each search edge."""
+def array_run(cycles, rows, outputs_of, line_at_close, thresholds, dips=None, sl_delays=None, eval_delays=None, output_delays=None):
+    """Synthetic array waves: clk rising at every cycle edge and falling half a period later; in each search one
+    search-line edge 0.2 ns after the edge, eval rising 0.6 ns after it and falling 1.6 ns after it, the match
+    outputs moving 1.0 ns after it, mloff falling 0.6 ns and rising 1.2 ns after it, and vbp dipping by the given
+    volts between 0.5 and 0.9 ns after it. Every edge takes 50 ps, so a line crosses 10 % and 90 % of its swing 5 ps
+    and 45 ps after it starts, and half supply 25 ps after."""
     ramp_start = stimulus.edge(len(cycles)) + 1.0e-9
     end = ramp_start + 12.5e-9
     time = np.arange(0, end, 5e-12)
-    waves = {"time": time, "v(clk)": np.zeros_like(time)}
-    sl_moments, mloff_moments = [], []
-    for index, cycle in enumerate(cycles):
-        if cycle.op == "search":
-            sl_moments.append(stimulus.edge(index) + 0.2e-9)
-            mloff_moments.append(stimulus.edge(index) + 1.2e-9)
+    searches = [index for index, cycle in enumerate(cycles) if cycle.op == "search"]
+    sl_delays = sl_delays or [0.2e-9] * len(searches)
+    eval_delays = eval_delays or [0.6e-9] * len(searches)
+    output_delays = output_delays or [1.0e-9] * len(searches)
+    clock_moments = [moment for index in range(len(cycles)) for moment in (stimulus.edge(index), stimulus.edge(index) + stimulus.PERIOD / 2)]
+    waves = {"time": time, "v(clk)": ramp_signal(time, clock_moments, [VDD, 0.0] * len(cycles))}
+    sl_moments = [stimulus.edge(index) + delay for index, delay in zip(searches, sl_delays)]
     toggles = [VDD if k % 2 == 0 else 0.0 for k in range(len(sl_moments))]
     waves["v(xmacro.xblocks.sl0)"] = ramp_signal(time, sl_moments, toggles)
     for name in ["sl", "slb"]:
         for bit in range(table.BITS):
             waves.setdefault(f"v(xmacro.xblocks.{name}{bit})", np.zeros_like(time))
-    # mloff idles high, falls as the race starts and rises as the dummy crosses
-    mloff_levels = []
-    mloff_times = []
-    for moment in mloff_moments:
-        mloff_times += [moment - 0.6e-9, moment]
+    eval_moments, eval_levels, mloff_moments, mloff_levels = [], [], [], []
+    for index, delay in zip(searches, eval_delays):
+        eval_moments += [stimulus.edge(index) + delay, stimulus.edge(index) + 1.6e-9]
+        eval_levels += [VDD, 0.0]
+        # mloff idles high, falls as the race starts and rises as the dummy crosses
+        mloff_moments += [stimulus.edge(index) + 0.6e-9, stimulus.edge(index) + 1.2e-9]
         mloff_levels += [VDD, 0.0]
-    waves["v(xmacro.xblocks.mloff)"] = VDD - ramp_signal(time, mloff_times, mloff_levels)
+    waves["v(xmacro.xblocks.evalb)"] = VDD - ramp_signal(time, eval_moments, eval_levels)
+    waves["v(xmacro.xblocks.mloff)"] = VDD - ramp_signal(time, mloff_moments, mloff_levels)
     waves["v(xmacro.xblocks.xarray.dml)"] = np.zeros_like(time)
-    searches = [index for index, cycle in enumerate(cycles) if cycle.op == "search"]
     bias = np.full_like(time, 0.4)
     for number, index in enumerate(searches):
         dip = dips[number] if dips else 0.0
         bias = np.where((time > stimulus.edge(index) + 0.5e-9) & (time < stimulus.edge(index) + 0.9e-9), 0.4 - dip, bias)
     waves["v(xmacro.xblocks.vbp)"] = bias
     for row in range(table.ROWS):
-        levels, moments, lines = [], [], []
-        for number, index in enumerate(searches):
-            state = outputs_of(number, row)
-            moments.append(stimulus.edge(index) + 1.0e-9)
-            levels.append(VDD if state else 0.0)
+        moments = [stimulus.edge(index) + output_delays[number] for number, index in enumerate(searches)]
+        levels = [VDD if outputs_of(number, row) else 0.0 for number in range(len(searches))]
         waves[f"v(match{row})"] = ramp_signal(time, moments, levels)
         line = np.zeros_like(time)
         for number, index in enumerate(searches):
@@ -406,3 +408,146 @@ def test_line_capacitance_refuses_a_line_without_an_edge():
     del waves["i(vsl7)"]
     with pytest.raises(measure.BadRun):
         measure.line_capacitance(waves, "sl7", "vsl7", VDD)
+
+
+# search timing of the array bench
+
+def timed_case(**delays):
+    """Row 3's output moves in every search, so that each search has an output edge to time."""
+    rows, cycles, _ = small_case()
+    waves = array_run(cycles, rows, lambda number, row: row == 3 and number % 2 == 0, lambda number, row: 0.2, [0.45] * table.ROWS, **delays)
+    return measure.array_figures(waves, cycles, rows, VDD)[0]
+
+
+def test_array_search_timing_of_known_edges():
+    # clk crosses half supply 25 ps after each edge; the search line settles at its 10 % or 90 % point 245 ps after
+    # it, eval rises through half supply 625 ps after it, row 3's output moves 1025 ps after it and mloff rises
+    # 1225 ps after it
+    figures = timed_case()
+    assert figures["sl_to_eval_ns"] == pytest.approx(0.380, abs=0.003)
+    assert figures["clk_to_eval_ns"] == pytest.approx(0.600, abs=0.003)
+    assert figures["clk_to_match_ns"] == pytest.approx(1.200, abs=0.003)
+
+
+def test_array_clk_to_match_takes_an_output_later_than_mloff():
+    figures = timed_case(output_delays=[1.0e-9, 1.5e-9, 1.0e-9])
+    assert figures["clk_to_match_ns"] == pytest.approx(1.500, abs=0.003)
+
+
+@pytest.mark.parametrize("late", [0, 2])
+def test_array_search_timing_takes_the_worst_search_in_either_order(late):
+    eval_delays, sl_delays, output_delays = [0.6e-9] * 3, [0.2e-9] * 3, [1.0e-9] * 3
+    eval_delays[late] = 0.9e-9
+    sl_delays[2 - late] = 0.5e-9
+    output_delays[late] = 1.4e-9
+    figures = timed_case(eval_delays=eval_delays, sl_delays=sl_delays, output_delays=output_delays)
+    assert figures["clk_to_eval_ns"] == pytest.approx(0.900, abs=0.003)
+    assert figures["sl_to_eval_ns"] == pytest.approx(0.080, abs=0.003)
+    assert figures["clk_to_match_ns"] == pytest.approx(1.400, abs=0.003)
+
+
+def test_array_search_line_settling_after_eval_is_negative():
+    figures = timed_case(sl_delays=[0.2e-9, 0.7e-9, 0.2e-9])
+    assert figures["sl_to_eval_ns"] == pytest.approx(-0.120, abs=0.003)
+
+
+def test_array_search_timing_refuses_a_missing_or_silent_eval():
+    rows, cycles, expected = small_case()
+    waves = array_run(cycles, rows, lambda number, row: expected[number][row], lambda number, row: 0.5, [0.45] * table.ROWS)
+    del waves["v(xmacro.xblocks.evalb)"]
+    with pytest.raises(measure.BadRun):
+        measure.array_figures(waves, cycles, rows, VDD)
+    waves = array_run(cycles, rows, lambda number, row: expected[number][row], lambda number, row: 0.5, [0.45] * table.ROWS)
+    waves["v(xmacro.xblocks.evalb)"] = np.full_like(waves["time"], VDD)
+    figures = measure.array_figures(waves, cycles, rows, VDD)[0]
+    assert math.isnan(figures["clk_to_eval_ns"]) and math.isnan(figures["sl_to_eval_ns"])
+
+
+# power-up bench
+
+UP = 2.0e-6
+SEARCHES = [UP + delay for delay in (0.2e-6, 0.5e-6, 1.0e-6, 2.0e-6)]
+SUPPLIES = {"v(vdd_supply)": VDD, "v(vddc_supply)": 0.8}
+
+
+def powerup_run(wrong=0, settle_from=UP, tau=0.2e-6, kick=0.1, later="vddc", end=SEARCHES[-1] + 1.0e-6, dip=0.008):
+    """Supplies ramped over 1 us, the later one reaching 90 % at UP; vbp decaying from kick above its final 0.4 V with
+    time constant tau from settle_from, and dipping by dip during each search; the first `wrong` searches return
+    row 5 low."""
+    time = np.arange(0, end, 1e-9)
+    first, second = UP - 1.9e-6, UP - 0.9e-6
+    ramps = {"vdd": first if later == "vddc" else second, "vddc": second if later == "vddc" else first}
+    waves = {"time": time}
+    for name, level in (("vdd", VDD), ("vddc", 0.8)):
+        waves[f"v({name}_supply)"] = level * np.clip((time - ramps[name]) / 1e-6, 0, 1)
+    bias = 0.4 + kick * np.exp(-np.clip(time - settle_from, 0, None) / tau)
+    for moment in SEARCHES:
+        bias = np.where((time > moment + 0.5e-9) & (time < moment + 2e-9), bias - dip, bias)
+    waves["v(xmacro.xblocks.vbp)"] = bias
+    for row in range(table.ROWS):
+        level = np.zeros_like(time)
+        for number, moment in enumerate(SEARCHES):
+            high = not (number < wrong and row == 5)
+            level = np.where(time >= moment + 1.5e-9, VDD if high else 0.0, level)
+        waves[f"v(match{row})"] = level
+    return waves
+
+
+def powerup_of(runs):
+    return measure.powerup_figures(runs, SEARCHES, [True] * table.ROWS, SUPPLIES, VDD)
+
+
+def test_powerup_wake_is_the_first_search_of_a_right_run():
+    assert powerup_of({"one": powerup_run()})["wake_us"] == pytest.approx(0.2, abs=1e-3)
+    assert powerup_of({"one": powerup_run(wrong=2)})["wake_us"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_powerup_wake_waits_for_every_later_search():
+    waves = powerup_run()
+    waves["v(match9)"] = np.where((waves["time"] > SEARCHES[1]) & (waves["time"] < SEARCHES[2]), 0.0, waves["v(match9)"])
+    assert powerup_of({"one": waves})["wake_us"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_powerup_vbp_settles_by_its_time_constant():
+    # 100 mV decaying with 0.2 us to within 10 mV takes 0.2 us times ln(10), from 0.3 us after the supplies
+    figures = powerup_of({"one": powerup_run(settle_from=UP + 0.3e-6)})
+    assert figures["vbp_settle_us"] == pytest.approx(0.3 + 0.2 * math.log(10), abs=2e-3)
+    assert figures["vbp_final_one_mv"] == pytest.approx(400, abs=0.1)
+
+
+def test_powerup_vbp_already_settled_counts_from_the_supplies():
+    assert powerup_of({"one": powerup_run(settle_from=0.0)})["vbp_settle_us"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("worse", ["vdd_first", "vddc_first"])
+def test_powerup_takes_the_worse_supply_order(worse):
+    runs = {order: powerup_run(wrong=3 if order == worse else 0, tau=0.3e-6 if order == worse else 0.1e-6, later="vddc" if order == "vdd_first" else "vdd")
+            for order in ("vdd_first", "vddc_first")}
+    figures = powerup_of(runs)
+    assert figures["wake_us"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["vbp_settle_us"] == pytest.approx(0.3 * math.log(10), abs=2e-3)
+
+
+def test_powerup_times_from_the_later_supply():
+    # the same waves with either supply later give the same figures
+    early, late = powerup_of({"one": powerup_run(later="vdd")}), powerup_of({"one": powerup_run(later="vddc")})
+    assert early["wake_us"] == pytest.approx(late["wake_us"]) == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["last_wrong", "vbp_moving", "no_vbp", "supply_short", "cut"])
+def test_powerup_refuses_a_run_it_cannot_judge(case):
+    waves = powerup_run()
+    if case == "last_wrong":
+        waves = powerup_run(wrong=4)
+    elif case == "vbp_moving":
+        waves = powerup_run(tau=3e-6)
+    elif case == "no_vbp":
+        del waves["v(xmacro.xblocks.vbp)"]
+    elif case == "supply_short":
+        waves["v(vddc_supply)"] = np.minimum(waves["v(vddc_supply)"], 0.7)
+    elif case == "cut":
+        waves = {name: values[waves["time"] < SEARCHES[-1]] for name, values in waves.items()}
+    with pytest.raises(measure.BadRun):
+        powerup_of({"one": waves})
+    with pytest.raises(measure.BadRun):
+        powerup_of({})
