@@ -141,20 +141,28 @@ closed in cycles without a search and through a race that runs past clk fall.
 Search
 ~~~~~~
 
-The search lines switch about 0.57 ns after clk rise and evalb falls about 0.15 ns after them (the
-model's fit at typ). The search delay runs from the search-line edge to the last valid match output, and is at most
-2.56 ns at full care over the five corners (slow_cold), against the specification's 3 ns. The match vector is valid
-one search delay after the search-line edge, which comes to about 3.5 ns after clk rise at the slow corner. It is
-held until the next search's eval, because the output latches open at eval and pass the reset lines. That comes at
-the earliest about 0.2 ns after the next clk rise. When no search follows, the outputs hold. The cycle slack from the end of a
-search (mloff fall) to the next clk rise is at least 0.93 ns over 40 mismatch samples at slow_cold.
+The search lines follow the key while clk is low, so with the key at its setup time they settle close to clk rise.
+At slow_cold evalb falls 0.51 ns after clk rise, and the last search line settles 0.130 ns before that. The search
+delay runs from the search-line edge of a key at its setup time to the last valid match output, and is 2.57 ns at
+full care at slow_cold, against the specification's 3 ns, and the match vector is valid 2.83 ns after clk rise there
+(array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519; the other corners have not been run on
+this design). A key that arrives earlier moves its lines earlier, and the outputs still follow clk. The match
+vector is held until the next search's eval, because the output latches open at eval and pass the reset lines.
+When no search follows, the outputs hold. The key latches open only after the previous search has ended, so a search
+whose race ended less than the key's setup time before the next clk rise would take the previous key. The cycle
+slack row of the word bench (done fall to the next clk rise, at least 0.5 ns in all 40 samples at slow_cold) keeps
+every search clear of that. The nominal word sample at slow_cold and 0.7 V storage gave 0.87 ns of it on commit
+80004bb.
 
 Encoder outputs
 ~~~~~~~~~~~~~~~
 
 The encoder registers the match vector of a search at the next clk rise, so ``addr`` and ``hit`` for a
 search taken at one rise appear one cycle later, a clock-to-output delay after the following rise, and hold until
-the rise after that. Its constraints give match a maximum input delay of 3.5 ns and a minimum of 0.2 ns from clk.
+the rise after that. Its constraints give match a maximum input delay of 3.5 ns and a minimum of 0.2 ns from clk. The array bench at
+slow_cold gave 2.83 ns from clk rise to valid match on the decks of commit fd96519. The outputs of the next search
+can move no earlier than its eval, which the array bench prints as clk_to_eval at fast_hot; that corner has not been
+run on this design.
 
 Write and read
 ~~~~~~~~~~~~~~
@@ -169,7 +177,9 @@ Power-up
 ~~~~~~~~
 
 No search may be taken for 1 us after the supplies come up, because vbp starts near VDD on its
-decoupling and the bias needs about 0.5 us to pull it down. This figure is estimated by hand and has not been run.
+decoupling and the single bias string needs time to pull it down. This figure is estimated by hand and has not been
+run: the power-up bench, which ramps both supplies from 0 V in either order and then searches, stops with a timestep
+too small during the ramps, and stands in the pending list.
 
 Operating conditions
 --------------------
@@ -243,309 +253,201 @@ ranges with typical models. These runs are recorded in *Crossings of the operati
 Results
 -------
 
-Each figure comes from one of the runs below. The macro benches simulate the match rows and ml_delay as extracted
-from their drawing and every other block from its schematic, which the table calls *schematic, extracted core*.
+The macro benches simulate the match rows and ml_delay as extracted from their drawing and every other block from
+its schematic. Each figure below comes from a ``signoff sim`` run of one bench on the decks and netlists of commit
+fd96519, or of the earlier commit named in the row, which has the same search path. A whole ``.ci/run`` of commit
+fd96519 had not finished when this was written, so a row without a figure at a corner has not been run there on
+this design.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
-
-   * - run
-     - command
-   * - CI c74460a
-     - ``signoff run signoff/tcam.toml`` in a local run of ``.ci/run`` on a clean clone of commit c74460a, on
-       2026-12-23, which ended SIGNOFF OPEN with every failed row on the open list. The core configuration in the
-       same run found no DRC violation and an LVS match.
-   * - core 62aa44c
-     - ``signoff run signoff/core.toml`` on commit 62aa44c, with the gate charge of the fifteen absent rows on the
-       enable nets. It passed DRC and LVS.
-   * - CI 8745816
-     - ``signoff run signoff/tcam.toml`` in a local run of ``.ci/run`` on a clean clone of commit 8745816, on
-       2026-12-23, the first with the model, encoder and flow benches. Its macro figures equal those of CI c74460a to
-       the digits of the table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 18 9 5 5 5 9 5 12 9 9
-   :width: 100%
+   :widths: 34 8 7 7 7 9 7 12
 
    * - row
-     - figure
      - limit
      - typ
      - fast_hot
      - fs_hot
      - slow_cold
      - sf_cold
-     - from
-     - run
      - status
-   * - function_typ
-     - array.match_errors
-     - 0
+   * - function_typ, function: array.match_errors
      - 0
      -
      -
      -
+     - 0
      -
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - function
-     - array.match_errors
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - onebit_positions
-     - array.onebit_positions
-     - at least 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - dontcare_bits
-     - array.dontcare_bits
-     - at least 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - search_delay
-     - array.delay_ns, full care
-     - at most 3 ns
-     - 1.33
-     - 0.88
-     - 1.55
-     - 2.56
-     - 1.54
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * -
-     - array.delay_masked_ns, fully masked key
+     - met where run
+   * - onebit_positions, dontcare_bits
+     - 16 each
      -
-     - 1.09
-     - 0.74
-     - 1.29
-     - 2.09
-     - 1.19
-     - schematic, extracted core
-     - CI c74460a
+     -
+     -
+     - 16, 16
+     -
+     - met where run
+   * - search_delay: array.delay_ns (full care)
+     - 3 ns
+     -
+     -
+     -
+     - 2.57
+     -
+     - met where run
+   * - array.delay_masked_ns (fully masked key)
+     -
+     -
+     -
+     -
+     - 2.29
+     -
      - printed
-   * - core_search_delay
-     - core.delay_ns
-     - at most 3 ns
-     - 1.32
-     - 0.88
-     - 1.56
-     - 2.47
-     - 1.50
-     - schematic, extracted core (one word)
-     - core 62aa44c
+   * - margin: array.margin_mv
+     - 80 mV
+     -
+     -
+     -
+     - 343
+     -
+     - met where run
+   * - sl_to_eval: array.sl_to_eval_ns (own row)
+     - 0 ns
+     -
+     -
+     -
+     - 0.130
+     -
+     - met where run
+   * - clk_to_match: array.clk_to_match_ns (own row)
+     - 3.5 ns
+     -
+     -
+     -
+     - 2.83
+     -
+     - met where run
+   * - clk_to_eval: array.clk_to_eval_ns (own row)
+     - 1.5 ns
+     -
+     -
+     -
+     - 0.51
+     -
+     - met where run
+   * - core_search_delay: core.delay_ns (one word, commit 80004bb)
+     - 3 ns
+     - 1.55
+     - 1.13
+     - 1.79
+     - 2.55
+     - 1.72
      - met
-   * - margin
-     - array.margin_mv
-     - at least 80 mV
-     - 332
-     - 185
-     - 269
-     - 342
-     - 285
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - margin_mismatch
-     - word.margin_mv, mean less 3 sigma of 40 samples
-     - above 20 mV
+   * - margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample (commit 80004bb)
+     - 40 mV
+     - 320
+     -
+     -
+     - 268
+     -
+     - met where run
+   * - search_energy: energy.fj_per_bit
+     - 6 fJ
+     - 7.59
      -
      -
      -
-     - 303 (mean 350, sigma 15.5)
      -
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - late_searches
-     - word.late_searches, every sample
+     - not met
+   * - readback: readback.errors at 0.76 V storage
      - 0
      -
      -
      -
-     - 0 in each of 40
-     -
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - cycle_slack
-     - word.cycle_slack_ns, every sample
-     - at least 0.5 ns
-     -
-     -
-     -
-     - 0.93 least, 1.09 mean
-     -
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - margin_0v7 (stretch)
-     - word.margin_mv at VDDC 0.7 V
-     - at least 40 mV
-     -
-     -
-     -
-     - 267
-     -
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - static_power_ratio
-     - leakage.ratio at 85 C
-     - at most 0.4
-     - 0.393
-     -
-     -
-     -
-     -
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - search_energy
-     - energy.fj_per_bit
-     - at most 6 fJ
-     - 10.64
-     -
-     -
-     -
-     -
-     - schematic, extracted core
-     - CI c74460a
-     - **not met**
-   * - readback
-     - readback.errors at VDDC 0.76 V
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - schematic, extracted core
-     - CI c74460a
-     - met
-   * - readback_bits
-     - readback.bits at VDDC 0.76 V
-     - at least 64
+     -
+     - met where run
+   * - readback_bits: readback.bits
+     - 64
+     -
+     -
+     -
      - 96
-     - 96
-     - 96
-     - 96
-     - 96
-     - schematic, extracted core
-     - CI c74460a
+     -
+     - met where run
+   * - model_delay: model.delay_error_pct (commit 5021a28)
+     - 15 %
+     - 1.70
+     -
+     -
+     -
+     -
      - met
-   * - model_delay
-     - model.delay_error_pct
-     - at most 15 %
-     - see `Model`_
+   * - model_margin: model.margin_mv, own row (commit 5021a28)
+     - 80 mV
+     - 341.5
      -
      -
      -
      -
-     - model against schematic, extracted core
-     - CI 8745816
      - met
 
-Search energy is not met. A search of random full-care keys at typ costs 2.72 pJ, which is 10.64 fJ per bit
-against the specification's 6 fJ. The energy bench puts each block group on its own supply and counts drawn charge
-over the ten searches and one cycle after them. 19 fC a search flows back into the storage supply and is not
-credited. The idle macro at typ and 85 C draws 0.308 uW from the storage supply at 0.8 V against 0.783 uW at 1.2 V,
-and 21.4 uW against 25.8 uW from both supplies, most of it in the bias strings.
-
-The encoder rows have no corner. Its bench is logic in Icarus with no delays, and the flow times the slow and fast
-Liberty corners itself, one at a time, with a 5 % derate on every path.
+The search energy is not met. The energy bench puts each block group on its own supply and counts drawn charge
+over the ten searches and one cycle after them, with key and care changing once a cycle. At typ a search of random
+full-care keys costs 1.94 pJ, 7.59 fJ per bit:
 
 .. list-table::
    :header-rows: 1
 
-   * - row
-     - figure
-     - limit
-     - value
-     - from
-     - run
-     - status
-   * - encoder_bench
-     - encoder.failures
+   * - group
+     - pJ a search
+     - budget
+   * - race to the dummy's crossing
+     - 0.672
+     - 0.33
+   * - source node and window after the crossing
+     - 0.090
+     - 0.14
+   * - dummy, sense and outputs
+     - 0.133
+     - 0.04
+   * - search lines
+     - 0.372
+     - 0.38
+   * - key and care latches
+     - 0.137
+     - 0.12
+   * - control nets (evalb, mloff, en, men, menb)
+     - 0.280
+     - 0.20
+   * - control state
+     - 0.115
+     - 0.08
+   * - bias string
+     - 0.131
+     - 0.11
+   * - write and read blocks, idle
+     - 0.011
      - 0
-     - 0
-     - RTL encoder behind the model, in Icarus
-     - CI 8745816
-     - met
-   * - encoder_reset
-     - encoder.reset_unknowns
-     - 0
-     - 0
-     - RTL encoder, in Icarus
-     - CI 8745816
-     - met
-   * - flow_violations
-     - flow.violations
-     - 0
-     - 0
-     - routed layout
-     - CI 8745816
-     - met
-   * - setup_slack_slow
-     - flow.setup_slack_slow_ns
-     - at least 0 ns
-     - 0.676
-     - routed layout, extracted
-     - CI 8745816
-     - met
-   * - hold_slack_slow
-     - flow.hold_slack_slow_ns
-     - at least 0 ns
-     - 0.247
-     - routed layout, extracted
-     - CI 8745816
-     - met
-   * - setup_slack_fast
-     - flow.setup_slack_fast_ns
-     - at least 0 ns
-     - 1.112
-     - routed layout, extracted
-     - CI 8745816
-     - met
-   * - hold_slack_fast
-     - flow.hold_slack_fast_ns
-     - at least 0 ns
-     - 0.189
-     - routed layout, extracted
-     - CI 8745816
-     - met
+   * - whole search
+     - 1.942
+     - 1.40
 
-The planted faults were caught in the runs above. The read inverter's swapped strobes failed the readback row in
-5.8 minutes in CI c74460a, the swapped storage pins of the drawn row failed LVS in both configuration runs, and the
-encoder's hit flag without row 15 gave 5 failures in the encoder bench.
+The encoder rows have no corner. Its bench is logic in Icarus with no delays, and the flow times the slow and fast
+Liberty corners itself, one at a time, with a 5 % derate on every path. ``signoff sim`` of the encoder and flow
+benches on commit 7fc3d2b gave 0 failures, 0 unknown outputs after reset, no flow violation, setup slack 0.546 ns
+(slow) and 1.059 ns (fast), and hold slack 0.175 ns (slow) and 0.133 ns (fast), all met.
+
+The planted faults are the read inverter's swapped strobes (aimed at readback), the swapped storage pins of the
+drawn row (caught by LVS in the core configuration), the encoder's hit flag without row 15 (3 failures in the
+encoder bench) and the compare stacks' search-line device drawn 0.38 um long (model margin 38.7 mV at typ against
+the 80 mV of the model_margin row, with the transistor search still right).
 
 Area
 ----
 
 The drawn core is one row's source, sense amplifier and mloff gating with the sixteen compare stacks of one word
-(match_row), which covers 804 um2, and the delay element (ml_delay), which covers 255 um2. The routed encoder holds 66 cells in 780 um2
+(match_row), which covers 757.7 um2, and the delay element (ml_delay), which covers 139.2 um2. The routed encoder holds 69 cells in 867 um2 (flow bench on commit 7fc3d2b)
 on a 95 um die with a 60 um core. The storage array, the drivers, ctrl, the bias and the columns are schematics
 only, so the area of the whole macro is not known yet.
 
@@ -644,33 +546,34 @@ The table holds every figure of the model bench at typ, the fit and the comparis
 Curves
 ------
 
-The three plots are generated files. ``make plots`` runs the word bench at typ with ``signoff sim signoff/tcam.toml
+The plots are generated files. ``make plots`` runs the word bench at typ with ``signoff sim signoff/tcam.toml
 word --corner typ --samples 0 --at vddc=0.8 --out build/plots/word`` and then ``python3 doc/plots.py`` on the
 ``spec/values.csv`` of a sign-off run, given as ``VALUES``.
 
 .. figure:: match_line.png
 
-   The word's match line at typ for the matching search and for its worst one-bit mismatch (bit 0), each from its
-   own eval edge, with the sense threshold and the rise of mloff. Made by the commands of ``make plots`` from the word
-   bench on the decks of commit 825d803. In that run the threshold is 513 mV, mloff rises 1.19 to 1.21 ns after eval, and the
-   margin is 329 mV on the mismatch side and 417 mV on the match side.
+   The word's match line at typ for the matching search and for its worst one-bit mismatch (bit 15), each from its
+   own eval edge, with the sense threshold and the rise of mloff. Drawn by ``match_line`` of ``doc/plots.py`` from the
+   word bench run above on commit fd96519. In that run the threshold is 524 mV and the margin is 323 mV on the
+   mismatch side and 409 mV on the match side.
 
 .. figure:: margin_corners.png
 
    Margin and full-care search delay of the array bench at the five corners, against the specification's 80 mV and
-   3 ns. Made by ``make plots`` from the values of a local CI run of commit ca9c55f, whose macro figures equal those
-   of CI c74460a to the digits of the results table.
+   3 ns, for the earlier design with a source switch pair and slave latches (local CI run of commit ca9c55f). It has
+   not been drawn again, because the array bench has been run only at slow_cold on this design.
 
 .. figure:: energy_blocks.png
 
-   Search energy at typ by block group, against the specification's 6 fJ per bit, which is 1.536 pJ for a search of
-   256 bits. Made by ``make plots`` from the values and the energy bench's log of the same run of commit ca9c55f.
+   Search energy at typ by block group, beside each group's budget. Drawn by ``energy_blocks`` of
+   ``doc/plots.py`` from the values and the energy bench's post log of ``signoff sim`` of the energy bench at typ on
+   the decks of commit fd96519.
 
 Open items
 ----------
 
-The rows below stand on the open list of ``signoff/pending``. The first is a row of the specification that is not
-met, and the other two are the design's own checks that are not met.
+The items below stand on the open list of ``signoff/pending``. The first is a row of the specification that is not
+met, and the others are the design's own checks and the parts not built.
 
 .. list-table::
    :header-rows: 1
@@ -679,18 +582,22 @@ met, and the other two are the design's own checks that are not met.
    * - item
      - state
    * - search_energy
-     - Not met. 10.64 fJ per bit at typ against the specification's 6 fJ, in drawn charge only over one more cycle.
-       The match rows take 0.87 pJ a search, the search-line drivers 0.79 pJ, control 0.89 pJ and the bias
-       0.17 pJ, and control and the drivers alone take 6.6 fJ per bit. This is the third attempt. The first gave
-       9.27 fJ and the second 12.17 fJ.
+     - Not met. 7.59 fJ per bit at typ against the specification's 6 fJ, in drawn charge only over one more cycle,
+       1.94 pJ a search against a budget of 1.40 pJ. The race, the dummy and outputs, the control nets and the
+       control state end more than 20 % over their lines. This is the fourth attempt. The earlier ones gave 9.27,
+       12.17 and 10.64 fJ.
    * - race_charge
      - Not met. The match line needs 21.9 fC to reach its threshold at slow_cold on the extracted core (mean of
-       40 samples), 14.2 fC of it fixed load and 7.7 fC in the stacks, against a design budget of 12.6 fC.
+       40 samples on the earlier design), 14.2 fC of it fixed load and 7.7 fC in the stacks, against a design budget
+       of 12.6 fC.
    * - vbp_agreement
-     - Not met. The vbp step of the search in which every row matches is 6.6 mV in the array bench at slow_cold
-       against 7.7 mV mean over the 40 word samples, 17 % apart against 10 %. The word bench starts from a DC
-       operating point and the array bench from a 400 ns transient. The two are not compared at typ.
+     - Not met on the earlier design, where the array bench started from a 400 ns transient. Not compared again
+       since the array bench takes a DC operating point.
+   * - ci_cpu
+     - The whole CI took 283 CPU minutes on the earlier design, against 180. Not measured again.
+   * - powerup
+     - Not built. The power-up bench stops with a timestep too small during the supply ramps, so the 1 us wait
+       after power-up stays a hand estimate.
 
-Three further points are not covered by any run. The 1 us wait after power-up is a hand estimate, setup times of
-the operation inputs shorter than 4.8 ns have not been run, and the area of the whole macro is not known because
-only the core is drawn.
+Setup times of the operation inputs shorter than 4.8 ns have not been run, and the area of the whole macro is not
+known because only the core is drawn.

@@ -240,3 +240,102 @@ small ngspice decks of the leaves (16 rows, dummy, ctrl, ml_delay and ml_bias, s
      - minor
      - The macro takes no search for 1 us after the supplies are up (Ports and timing in the README).
      - Seen once in a reviewer's deck that was not kept. Not run again.
+
+Review of the energy plan and of the built macro
+------------------------------------------------
+
+The first macro missed only search energy. A split-supply copy of the energy bench gave the charge account on which
+the plan's energy budget by block group was built. One reviewer worked a first revision of that plan, which moved
+the search lines and their drivers to VDDC, by hand calculation from the kit's model values and the built netlists.
+A second reviewer read the model, the encoder, its flow and the datasheet and ran the encoder bench against mutants
+in a scratch copy. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - R21
+     - With both compare gates on VDDC, a 0.15 um top device at 0.76 V passes about 3.7 uA at slow_cold, and the
+       search delay would come to 3.5 to 4.8 ns at any width the budget allows.
+     - critical
+     - The search lines keep their 1.2 V swing, driven from VDD.
+     - Array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519: search delay 2.57 ns with the extracted core, against 3 ns.
+   * - R22
+     - With the search lines on VDDC at the widths R21 needs, the plan totals 6.6 to 9.6 fJ per bit.
+     - critical
+     - Energy budgeted at 1.40 pJ a search by block group with the search lines at VDD, and the energy bench prints
+       each group beside its budget.
+     - Energy bench at typ, ``signoff sim`` on the decks of commit fd96519: 7.59 fJ per bit, each group beside its budget in the README. The row stays open (Design failures, Search energy, fourth attempt).
+   * - R23
+     - Key latches and the eval timing on VDDC would be about four times slower at slow_cold. The word bench drives
+       its search lines from sources, so it cannot show eval starting before the real lines settle.
+     - major
+     - The key latches, the line drivers and ctrl stay on VDD. The array bench prints the time from the last search
+       line's settling to eval rise.
+     - Array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519: 0.130 ns from the last line settling to eval. sf_cold has not been run on this design.
+   * - R24
+     - One replica string of a few uA slews vbp over 5 to 9 pF in 1.5 to 2.7 us, past the benches' 400 ns
+       operating-point transient and the stated 1 us wake time.
+     - major
+     - One replica string; a powerup bench at every corner ramps both supplies in either order and then searches.
+     - Not closed. The powerup deck stops with a timestep too small at 1.4 to 2.1 us in every setting tried at typ, so it is not in the configuration and stands in the pending list. The macro benches now start from a DC operating point, so vbp starts settled.
+   * - R25
+     - A VDDC-level copy setting a VDD latch leaves its p-channel device at 0.56 V of gate drive at sf_cold.
+     - minor
+     - No VDDC-level timing copy is built. ctrl, sl_driver and ml_delay are on VDD throughout.
+     - The netlists of ctrl, sl_driver and ml_delay of commit fd96519, read for this row: every gate in them is driven from a VDD-level net.
+   * - R26
+     - The encoder bench gave a lone match only on rows 0 and 15, so a hit flag that dropped row 12 or row 14
+       printed 0 failures.
+     - major
+     - Every row has a lone match and is the lowest of several, and the bench fails when a row lacks either case.
+     - Encoder bench with the planted fault (hit without row 15) and, in a scratch copy, 24 mutants of the hit flag and 17 of the address, each caught.
+   * - R27
+     - The model counted conducting stacks with $countones, which skips X, so an unknown key or care matched every
+       written row, and an unknown search kept the last result.
+     - major
+     - An unknown key, care or search gives unknown match outputs.
+     - pytest test_model_gives_unknown_outputs_for_an_unknown_key_care_or_search, with the bench tests/cases/model_unknown_tb.sv.
+   * - R28
+     - The match vector is unknown until the first search ends, and the encoder's hit reported it after reset.
+     - major
+     - A search-valid flag, reset low, gates addr and hit until the first search's vector is registered. The reset
+       test holds match unknown through the release.
+     - Encoder reset test: 0 unknown outputs, against 20 with the flag taken out in a scratch copy.
+   * - R29
+     - The model took the matching line's slope at threshold, where the line climbs more slowly than above it, so
+       its match-side margin was 300.7 mV against 417 mV on transistors.
+     - minor
+     - The slope is fitted over the swing from threshold to the mloff level, and the model bench prints the
+       transistors' margin beside the model's.
+     - Model bench at typ, ``signoff sim`` on commit 5021a28: model margin 341.5 mV, transistors 300.3 mV.
+   * - R30
+     - The model kept typ defaults, so a fit without T_DELAY_NS ran on them. The read delay was typed, and the
+       encoder's 3.5 ns match budget named no run.
+     - minor
+     - The fit must set exactly the model's parameters. The read delay is out of the model. The array bench prints
+       clk to eval and clk to valid match, and the SDC and datasheet cite its run.
+     - pytest test_model_refuses_a_fit_that_leaves_a_parameter_out. Array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519: clk to valid match 2.83 ns, clk to eval 0.51 ns. fast_hot has not been run on this design.
+   * - R31
+     - Two pending rows blamed signoff for documented behaviour: a figure from a partly schematic netlist is
+       labelled schematic, and 3 sigma is given about the mean on both sides.
+     - minor
+     - Both rows are off the pending list. The README and datasheet say which netlist each figure comes from.
+     - The pending list of commit fd96519 holds neither row.
+   * - R32
+     - The array, leakage, energy and readback benches started from ngspice's transient-fallback operating point.
+     - major
+     - Each macro bench takes a DC operating point by gmin and source stepping, with every latch and storage cell held by a switch that opens 0.1 ns into the transient. Idle current is taken from the settled transient.
+     - Array and readback benches at slow_cold and energy bench at typ, ``signoff sim`` on the decks of commit fd96519: each operating point converged by gmin stepping, with no transient fallback. The leakage bench takes the same operating point; it has not been run on this design.
+   * - R33
+     - The search-line wire estimate of about 15 fF could count again the in-row segment that the extracted rows
+       carry.
+     - minor
+     - The estimate is 30 um of wire beyond the drawn rows (6.4 fF) and the bit-line coupling (2.7 fF). The word
+       bench weighs the line's charge against the hand figure.
+     - Word bench at typ, ``signoff sim`` on the decks of commit c779c57: 25.95 fF from the line's charge against 29.5 fF by hand.

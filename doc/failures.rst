@@ -213,8 +213,10 @@ Search energy, fourth attempt
 The fourth attempt builds the plan's budget by group. Each row has one source switch on mloff, the line drivers
 follow the key latches without slave latches, ctrl starts eval from a clock pulse through a set-reset latch and
 clocks its access flip-flops only for writes and reads, and the bias has one replica string. The energy bench at
-typ (``signoff sim`` on commit 80004bb) gave 7.27 fJ per bit, 1.86 pJ a search, against 9.44 fJ before ctrl and the
-drivers changed and 10.64 fJ in the third attempt.
+typ (``signoff sim`` on commit 80004bb, from a 400 ns transient operating point) gave 7.27 fJ per bit, 1.86 pJ a
+search, against 9.44 fJ before ctrl and the drivers changed and 10.64 fJ in the third attempt. With the settled
+operating point of commit fd96519 the same bench gives 7.59 fJ per bit (race 0.672 pJ, window 0.090 pJ, bias
+0.131 pJ, the other groups within 5 % of the table below).
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +259,7 @@ VDD every search before mloff resets it. The control nets are mloff and en acros
 menb and evalb (0.12 pJ). The control state still clocks its eval pulse chain and both latches every cycle. The next
 levers are a dummy whose source is stronger than a row's, so that mloff rises earlier and the race shortens while
 the matching side, which holds about 200 mV more margin than the mismatching side at typ, pays for it, and a
-shorter match line. Neither is built, so the row stays open with 7.27 fJ as its best figure.
+shorter match line. Neither is built, so the row stays open with 7.59 fJ, the figure from the settled operating point, as its best.
 
 Access clock two gates behind clk
 ---------------------------------

@@ -23,10 +23,9 @@ DPI = 100
 SHOWN_FROM, SHOWN_TO = -0.3e-9, 2.0e-9
 MATCH_COLOR, MISMATCH_COLOR, LIMIT_COLOR = "tab:blue", "tab:red", "0.35"
 
-# energy bench supplies by block group
-GROUPS = [("match rows", ["vdd_rows"]), ("search-line drivers\nand latches", ["vdd_search"]),
-          ("control", ["vdd_control"]), ("bias", ["vdd_bias"])]
-SUPPLIES = ["vdd_control", "vdd_search", "vdd_rows", "vdd_bias", "vdd_word", "vdd_column", "vddc"]
+# energy bench block groups, as the bench names them
+GROUPS = [("race", "race"), ("window", "window"), ("dummy_outputs", "dummy,\noutputs"), ("search_lines", "search\nlines"),
+          ("key_latches", "key\nlatches"), ("control_nets", "control\nnets"), ("control_state", "control\nstate"), ("bias", "bias")]
 
 
 def limits():
@@ -147,13 +146,13 @@ def margin_corners(rows, bars, path):
 
 
 def energy_figures(values, rows):
-    log = Path(values).parent / "energy" / "typ" / "run.log"
+    log = Path(values).parent / "energy" / "typ" / "post.log"
     try:
         text = log.read_text()
     except OSError as error:
         raise measure.BadRun(f"cannot read the energy bench's log: {error}") from None
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", text, re.MULTILINE)}
-    wanted = [f"e_{name}_pj" for name in SUPPLIES] + ["fj_per_bit"]
+    wanted = [f"{kind}_{name}_pj" for name, _ in GROUPS for kind in ("e", "budget")] + ["e_search_pj", "fj_per_bit"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise measure.BadRun(f"{log} prints no {', '.join(missing)}")
@@ -167,21 +166,21 @@ def energy_figures(values, rows):
 
 def energy_blocks(values, rows, bars, path):
     figures = energy_figures(values, rows)
-    names = [label for label, _ in GROUPS] + ["whole search"]
-    energies = [sum(figures[f"e_{supply}_pj"] for supply in supplies) for _, supplies in GROUPS]
-    total = sum(figures[f"e_{supply}_pj"] for supply in SUPPLIES)
-    limit = bars["search_energy"] * table.ROWS * table.BITS / 1000
+    names = [label for _, label in GROUPS]
+    energies = [figures[f"e_{name}_pj"] for name, _ in GROUPS]
+    budgets = [figures[f"budget_{name}_pj"] for name, _ in GROUPS]
 
     plot, axes = figure()
     places = list(range(len(names)))
-    axes.bar(places, energies + [total], width=0.6, color=[MATCH_COLOR] * len(GROUPS) + [MISMATCH_COLOR])
-    for place, energy in zip(places, energies + [total]):
-        axes.annotate(f"{energy:.2f}", (place, energy), xytext=(0, 2), textcoords="offset points", ha="center", fontsize=8)
-    axes.axhline(limit, color=LIMIT_COLOR, linestyle="--", linewidth=1)
-    axes.text(-0.4, limit + 0.04, f"limit for the whole search, {bars['search_energy']:g} fJ a bit ({limit:.3f} pJ)", fontsize=8)
-    axes.set_xticks(places, names, fontsize=8)
-    axes.set_ylim(0, 1.15 * max(total, limit))
+    axes.bar([place - 0.2 for place in places], energies, width=0.4, color=MATCH_COLOR, label="measured")
+    axes.bar([place + 0.2 for place in places], budgets, width=0.4, color=LIMIT_COLOR, alpha=0.5, label="budget")
+    for place, energy in zip(places, energies):
+        axes.annotate(f"{energy:.2f}", (place - 0.2, energy), xytext=(0, 2), textcoords="offset points", ha="center", fontsize=7)
+    axes.set_title(f"{figures['e_search_pj']:.2f} pJ a search, {figures['fj_per_bit']:.2f} fJ a bit against {bars['search_energy']:g}", fontsize=9)
+    axes.set_xticks(places, names, fontsize=7)
+    axes.set_ylim(0, 1.2 * max(energies + budgets))
     axes.set_ylabel("energy a search at typ (pJ)")
+    axes.legend(fontsize=8)
     axes.grid(axis="y", alpha=0.3)
     save(plot, path)
 

@@ -8,8 +8,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Budgets count from the clk port, which the macro shares, so the tree's latency
-# counts against hold. The match vector is valid 3.5 ns after clk rise at the
-# slow corner and held 0.2 ns past the next rise.
+# counts against hold. The array bench's clk to valid match (clk_to_match at
+# slow_cold) and clk to eval (clk_to_eval at fast_hot, when the next search's
+# outputs may first move) bound these two; the datasheet names the run.
 set_input_delay -clock clk -max 3.5 [get_ports match*]
 set_input_delay -clock clk -min 0.2 [get_ports match*]
 

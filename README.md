@@ -29,46 +29,64 @@ storage supply drops.
 
 ## Results
 
-Figures come from `signoff run signoff/tcam.toml` in a local run of `.ci/run` on a clean clone of commit c74460a on
-2026-12-23, with the match rows and ml_delay simulated as extracted from their drawing and every other block from its
-schematic. That run ended SIGNOFF OPEN for the macro configuration, with every failed row standing in
-`signoff/pending`, and SIGNOFF PASS for the core configuration. The rows of the model, the encoder and its flow come from the local `.ci/run` on a clean clone of commit 8745816 on 2026-12-23, whose macro figures equal those below to the digits shown.
+The macro was redesigned for search energy: one source switch a row on mloff, key latches that drive the search
+lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked only for writes and reads, and
+one bias string. The figures below come from `signoff sim` runs of single benches on the decks and netlists of
+commit fd96519 (or, where named, of an earlier commit with the same search path), with the match rows and ml_delay
+simulated as extracted from their drawing and every other block from its schematic. A whole `.ci/run` of commit
+fd96519 on a clean clone was started but had not finished when this table was written, so rows without a figure
+below have not been run on this design yet.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.33 | 0.88 | 1.55 | 2.56 | 1.54 | met |
-| array.delay_masked_ns (fully masked key) | | 1.09 | 0.74 | 1.29 | 2.09 | 1.19 | printed |
-| margin: array.margin_mv | 80 mV | 332 | 185 | 269 | 342 | 285 | met |
-| array.threshold_min_mv (sense threshold) | | 513 | 432 | 418 | 591 | 600 | printed |
-| array.vbp_step_match_mv (every row matching) | | 10.0 | 12.1 | 9.6 | 6.6 | 7.2 | printed |
-| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 303 (350 mean, 15.5 sigma, 40 samples) | | met |
-| late_searches: word.late_searches, every sample | 0 | | | | 0 in each of 40 | | met |
-| cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 0.93 least, 1.09 mean | | met |
-| margin_0v7 (stretch): word.margin_mv at 0.7 V storage | 40 mV | | | | 267 | | met |
-| static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.393 | | | | | met |
-| search_energy: energy.fj_per_bit | 6 fJ | 10.64 | | | | | not met |
-| readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
-| model_delay: model.delay_error_pct (model against transistors) | 15 % | 4.30 | | | | | met |
-| encoder_bench, encoder_reset: encoder.failures, encoder.reset_unknowns | 0 each | 0, 0 (no corner) | | | | | met |
-| flow_violations, setup and hold slack (slow, fast Liberty) | 0; 0 ns | 0; setup 0.676, 1.112; hold 0.247, 0.189 (no corner) | | | | | met |
+| function_typ, function: array.match_errors | 0 | | | | 0 | | met where run |
+| onebit_positions, dontcare_bits | 16 each | | | | 16, 16 | | met where run |
+| search_delay: array.delay_ns (full care) | 3 ns | | | | 2.57 | | met where run |
+| array.delay_masked_ns (fully masked key) | | | | | 2.29 | | printed |
+| margin: array.margin_mv | 80 mV | | | | 343 | | met where run |
+| sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | | | | 0.130 | | met where run |
+| clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | | | | 2.83 | | met where run |
+| clk_to_eval: array.clk_to_eval_ns (own row) | 1.5 ns | | | | 0.51 | | met where run |
+| core_search_delay: core.delay_ns (one word, commit 80004bb) | 3 ns | 1.55 | 1.13 | 1.79 | 2.55 | 1.72 | met |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample (commit 80004bb) | 40 mV | 320 | | | 268 | | met where run |
+| search_energy: energy.fj_per_bit | 6 fJ | 7.59 | | | | | not met |
+| readback: readback.errors at 0.76 V storage | 0 | | | | 0 | | met where run |
+| readback_bits: readback.bits | 64 | | | | 96 | | met where run |
+| model_delay: model.delay_error_pct (commit 5021a28) | 15 % | 1.70 | | | | | met |
+| model_margin: model.margin_mv, own row (commit 5021a28) | 80 mV | 341.5 | | | | | met |
 
-Over the 40 mismatch samples at slow_cold the word bench's row source carries 15.8 uA (2.5 % sigma) from a bias of
-8.6 uA, and its line needs 21.9 fC to reach its own threshold, 14.2 fC of fixed load and 7.7 fC in the sixteen
-stacks. The vbp step of the search in which every row matches is 7.7 mV there against 6.6 mV in the array bench, 17 %
-apart, with the word bench's operating point found by gmin stepping and the array's by a 400 ns transient.
+The array run at slow_cold took its operating point by gmin stepping with every latch and cell held by a switch. An
+earlier run of the same circuit from a 400 ns transient operating point left vbp 50 mV above its settled level, the
+race ran 3.5 ns, the key latches then opened too late for the next key, and three searches were wrong; the same
+circuit from a 3 us transient gave no wrong search, 2.56 ns and 343 mV. The crossings of the supply and
+temperature ranges were run on commit c779c57 (doc/crossings.rst): every search and read was right at all eight.
 
 The energy bench puts each block group on its own supply and counts drawn charge only, over the ten searches and
-one cycle after them, with key and care changing once a cycle. At typ a search of random full-care keys costs
-2.72 pJ: 0.87 pJ in the match rows, 0.79 pJ in the search-line drivers and latches, 0.89 pJ in control (ctrl and
-ml_delay, with the evalb, mloff and latch-enable drivers) and 0.17 pJ in the bias. 19 fC a search flows back into
-the storage supply and is not credited. The idle macro at typ and 85 C draws 0.308 uW from the storage supply at
-0.8 V against 0.783 uW at 1.2 V, and 21.4 uW against 25.8 uW from both supplies, most of it the bias strings.
+one cycle after them, with key and care changing once a cycle. At typ (`signoff sim` on the decks of commit
+fd96519) a search of random full-care keys costs 1.94 pJ, 7.59 fJ per bit, against 10.64 fJ in the first macro:
 
-The planted circuit fault (`tests/faults/read_strobe_swapped.patch`, the read inverter's strobes swapped) is aimed
-at the readback row, and the faults check of the same run caught it in 5.8 minutes.
+| group | pJ a search | budget |
+|---|---|---|
+| race to the dummy's crossing | 0.672 | 0.33 |
+| source node and window after the crossing | 0.090 | 0.14 |
+| dummy, sense and outputs | 0.133 | 0.04 |
+| search lines | 0.372 | 0.38 |
+| key and care latches | 0.137 | 0.12 |
+| control nets (evalb, mloff, en, men, menb) | 0.280 | 0.20 |
+| control state | 0.115 | 0.08 |
+| bias string | 0.131 | 0.11 |
+| write and read blocks, idle | 0.011 | 0 |
+| whole search | 1.942 | 1.40 |
+
+Why four groups end more than 20 % over their lines is in doc/failures.rst (Search energy, fourth attempt). The
+word bench weighs a search line's charge: 25.95 fF at typ against 29.5 fF by hand from the drawing (seventeen
+extracted rows at 1.2 fF, 6.4 fF of wire beyond them and 2.7 fF of coupling to the bit lines). The idle macro's
+power from both supplies and static_power_ratio have not been run on this design; on the first macro (CI run of
+commit c74460a) the ratio was 0.393 and the idle macro drew 21.4 uW against 25.8 uW from both supplies at typ and
+85 C.
+
+The planted circuit faults are `tests/faults/read_strobe_swapped.patch` (the read inverter's strobes swapped, aimed
+at readback) and `tests/faults/compare_top_long.patch` (aimed at model_margin, see Real-number model).
 
 ## Drawn core
 
@@ -81,14 +99,13 @@ same way. The macro configuration simulates both cells as extracted, so the matc
 
 ![match_row](doc/core_layout.png)
 
-The core configuration's run in the CI run of commit c74460a found no DRC violation in the kit's KLayout deck and an
-LVS match for both cells, and measured 13.3 fF of wiring on the match line. The drawn match_row covers 804 um2 and
-ml_delay 255 um2. The core bench (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the sixteen
-search-line drivers and the bias as schematics) gives the core search delay below, against the specification's 3 ns,
-from `signoff run signoff/core.toml` on commit 62aa44c, which also passed DRC and LVS. That commit loads evalb, mloff,
-en and enb with the gate charge of the fifteen rows that the bench leaves out, which added 0.05 to 0.1 ns to the
-delays of the CI run. The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage pins of every
-bit exchanged) was caught by LVS in both runs.
+The core configuration's run in the CI run of commit fd96519 found no DRC violation in the kit's KLayout deck and an
+LVS match for both cells. The drawn match_row covers 757.7 um2 and ml_delay 139.2 um2. The core bench
+(`benches/core.sp`, one word and its dummy as drawn, with ctrl, the sixteen search-line drivers and the bias as
+schematics, and the gate charge of the fifteen rows it leaves out on mloff and en) gives the core search delay
+below, against the specification's 3 ns, from the search-line edge of a key that arrives one setup time before clk.
+The planted layout fault (`tests/faults/storage_pins_swapped.patch`, the storage pins of every bit exchanged) was
+caught by LVS.
 
 | corner | typ | fast_hot | fs_hot | slow_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -143,7 +160,7 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | rdata[15:0], rcare[15:0] | out | VDD | read data (rdata = s1, rcare = s1 xor s0), valid from shortly after clk fall (about 0.55 ns at the slow corners) until the next read |
 | vdd, vddc, vss | supply | | periphery and sensing, storage, ground |
 
-After the supplies come up, the macro takes no search for 1 us, because vbp starts near VDD on its decoupling and the bias needs about 0.5 us to pull it down (estimated by hand, not run). Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
+After the supplies come up, the macro takes no search for 1 us, because vbp starts near VDD on its decoupling and the single bias string needs time to pull it down. That figure is estimated by hand. The power-up bench (`benches/powerup.sp`) stops with a timestep too small during the supply ramps, so it is not in the configuration and stands in `signoff/pending`. Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
 search lines low and matches every entry.
 
 | input | setup to clk rise | hold after clk rise |
@@ -178,7 +195,7 @@ t_search = t_sl + (Q_fixed + n_care * Q_stack) / I_src + t_delay + t_latch
 where n_care is the number of cared key bits, each of which puts one conducting top device on every matching line.
 At the mloff rise a matching line stands at V_th + I_th * t_delay / (C_fixed + n_care * C_stack), and a line with n
 conducting stacks at I_src / (n * G_pd). Each output is its line against V_th, and the least margin of the search is
-kept in `margin_v`. The search-line edge comes t_launch after clk rise. Rows never written give an unknown output.
+kept in `margin_v`. The search-line edge comes t_launch after clk rise, which is negative when the key's lines move before clk. Rows never written give an unknown output.
 
 The `model` bench (`python3 -m tcam.model`) fits these parameters at its corner from five ngspice block benches and
 compares the model with one search on transistors. All six decks (`benches/model_*.sp`, written by
@@ -196,14 +213,13 @@ as extracted.
 
 The bench then runs the model with the fit in Icarus (`model/model_tb.sv`) through the transistor search's cycles,
 and prints model.delay_error_pct, the model's delay against the transistors' from the same search-line edge.
-In the CI run of commit 8745816 the transistors took 1.321 ns at typ against the model's 1.378 ns, 4.30 % apart,
-with I_src 26.5 uA, Q_fixed 12.3 fC, Q_stack 0.46 fC, t_sl 0.15 ns, t_delay 0.47 ns and t_latch 0.015 ns, and the
-bench took 2.8 minutes. The model's margin there is 301 mV, set by the matching side. The word bench at typ puts its
-matching line 417 mV above threshold, so the model's slope of a matching line above threshold is low (no row compares
-the two).
+In `signoff sim` of the model bench at typ on commit 5021a28, which has the search path of fd96519, the transistors took 1.576 ns against the model's 1.603 ns, 1.70 % apart,
+with I_src 29.75 uA, Q_fixed 12.37 fC, t_launch 0.011 ns, t_sl 0.478 ns and t_delay 0.455 ns. t_launch is
+about zero, because the timed key arrives one setup time before clk and its lines follow it at once. The model's
+margin there is 341.5 mV, set by the line with one mismatching bit, and the transistors' 300.3 mV.
 
 No planted circuit fault is aimed at model_delay, because every slip tried moved the fitted figures and the model
-followed it within the 15 %. At typ the source switch pair at 0.5 um length gave 5.6 %, the pair ten times wide
+followed it within the 15 %. On the earlier design with a source switch pair and slave latches, at typ the pair at 0.5 um length gave 5.6 %, the pair ten times wide
 11.6 % and four times wide 0.1 %, ctrl's eval pull-down at 2.6 um 0.9 %, and the slb slave pass device of every
 search-line driver at 0.5, 1.3, 2.6 and 4 um 4.7, 4.9, 5.2 and 4.8 %. The planted fault
 `tests/faults/compare_top_long.patch` draws the search-line device of every compare stack 0.38 um long and is aimed at
@@ -221,7 +237,8 @@ registered on clk rise at 200 MHz.
 | port | direction | function |
 |---|---|---|
 | clk | in | the macro's clk |
-| rst_n | in | active-low asynchronous reset, which clears addr and hit at once |
+| rst_n | in | active-low asynchronous reset, which clears addr, hit and the search-valid flag at once |
+| search | in | the macro's search input, so that the encoder knows when a registered match vector belongs to a search |
 | match[15:0] | in | the macro's match vector |
 | addr[3:0] | out | lowest row whose match bit is 1, or 0 when no row matches |
 | hit | out | 1 when any row matches |
@@ -233,16 +250,21 @@ clk port, which the macro shares, so the clock tree's latency counts against hol
 register on clk (1.0 ns and 0.2 ns), the outputs have 1.0 ns and 0 ns of output delay into 10 fF, and every path
 carries a 5 % derate, early and late.
 
-`benches/encoder_tb.sv` writes sixteen rows with 41 stored X bits into the real-number model, searches eight
-directed keys and 400 random ones of fixed seed back to back, and checks the match vector and the encoder's outputs
-after each search against a reference of its own, computed from the written table. `benches/encoder_reset_tb.sv`
-asserts rst_n before the first clk rise with match unknown, and counts every unknown output bit at once, at the end
-of reset and at four clk rises after it. Both run in Icarus through `benches/encoder.sh` (the `encoder` bench, or
-`make encoder`). A copy of the encoder without its reset gives 5 unknowns there, and the planted fault
-(`tests/faults/encoder_hit_without_row15.patch`, hit taken from rows 0 to 14 alone) gives 5 failures in the
-encoder bench.
+The match vector is unknown after power-up until the first search has ended, so a search-valid flag, cleared by
+rst_n, is set one cycle after the first search is taken, and addr and hit stay 0 until the match vector of that
+search is registered.
 
-`signoff sim signoff/tcam.toml encoder` on commit 0542672 gave failures = 0 and reset_unknowns = 0, as did the CI run of commit 8745816.
+`benches/encoder_tb.sv` writes sixteen rows with 41 stored X bits into the real-number model, searches directed
+keys that give every row a lone match and make every row the lowest of several matches, then 400 random keys of
+fixed seed back to back, and checks the match vector and the encoder's outputs after each search against a
+reference of its own, computed from the written table. It counts a failure for every row that lacks either directed
+case, so a hit flag that ignores one row or an address bit stuck at either level fails it.
+`benches/encoder_reset_tb.sv` asserts rst_n before the first clk rise and holds match unknown through the release
+and the first cycles, and counts every unknown output bit at the end of reset and at every clk rise after it. Both
+run in Icarus through `benches/encoder.sh` (the `encoder` bench, or `make encoder`). The planted fault
+(`tests/faults/encoder_hit_without_row15.patch`, hit taken from rows 0 to 14 alone) gives 3 failures in the
+encoder bench. Two sets of mutants of the encoder, 24 and 17, were run against the bench in a scratch copy, and every one failed
+it. A copy without the search-valid flag gave 20 unknowns in the reset test.
 
 `flow/run.sh` (the `flow` bench, or `make flow` into `build/flow`) runs the stock OpenROAD flow on the encoder,
 repairing the slow and fast corners together, on a 95 um die with a 60 um core. It then times the routed design
@@ -261,32 +283,11 @@ from match[13] to hit at the slow corner.
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of commit 8745816 on 2026-12-23 took 43 minutes on this
-8-thread machine and 283 CPU minutes (user time of all its processes) for the macro configuration, over the 180 CPU
-minutes that a 2-core machine could give within the CI limit, so that target is not met. With more runs than free
-threads, each run stretches, and the table gives each bench's run times in that CI run, summed from the time stamps
-of its run folders. The word bench runs at reltol 1e-3, which costs it about a quarter more than 2e-3
-(doc/failures.rst). In the run of 8745816 a core run left over from an aborted earlier run in the same folder wrote
-into the core configuration's output folder, and signoff refused to run there. `make test` and
-`signoff run signoff/core.toml` were then run alone on a clean clone of commit a5cff51, which differs from 8745816 in
-documents only: SIGNOFF PASS in 38 s (2.4 CPU minutes), with DRC clean, LVS matched, the planted layout fault caught
-and the core delays of the table under Drawn core to the digits shown.
-
-| bench | runs | minutes, summed | minutes a run |
-|---|---|---|---|
-| array | 5 | 115 | 23 |
-| word | 41 | 103 | 2.5 |
-| readback | 5 | 26 | 5.2 |
-| energy | 1 | 6.4 | 6.4 |
-| leakage | 1 | 2.6 | 2.6 |
-| model | 1 | 2.8 | 2.8 |
-| flow | 1 | 0.9 | 0.9 |
-| encoder | 1 | under 0.1 | |
-| both planted faults | 5 + 1 | 9.5 side by side | |
-| core (core configuration, run of a5cff51) | 5 | 0.6 for the five side by side | |
-
-The whole macro holds about 7,100 transistors, and a Newton iteration costs about 0.1 s on one thread, most of it
-in the PSP model evaluations. Each macro run takes its operating point from a transient of 400 ns (about 600
-iterations, against about 6,000 for source stepping). Every latch starts from its idle state by `.ic`. At slow_cold
-the 400 ns leave vbp about 30 mV above its DC value in the word bench, which takes its operating point by gmin
-stepping, so the macro benches start with a slightly weak source.
+Every bench runs on one thread. The local `.ci/run` of commit 8745816 took 283 CPU minutes (user time of all its
+processes) for the macro configuration, over the 180 CPU minutes that a 2-core machine could give within the CI
+limit, with the array bench at 23 minutes a run, the word bench at 2.5 minutes a sample over 41 runs and the
+readback bench at 5.2 minutes a run. Since then the macro benches take a DC operating point with every latch and
+cell held by a switch until the transient starts (an `.ic` on every latch cost ngspice about 3 s a Newton iteration
+on the macro against 0.06 s), and solve with KLU. One word sample at typ took 2.9 CPU minutes with KLU, no less than
+without it, so the word bench keeps Sparse. A whole `.ci/run` of commit fd96519 had not finished when this was
+written, so the CPU target stays in `signoff/pending` and the table of the earlier run is not repeated here.
