@@ -145,8 +145,8 @@ The search lines follow the key while clk is low, so with the key at its setup t
 At slow_cold evalb falls 0.51 ns after clk rise, and the last search line settles 0.130 ns before that. The search
 delay runs from the search-line edge of a key at its setup time to the last valid match output, and is 2.57 ns at
 full care at slow_cold, against the specification's 3 ns, and the match vector is valid 2.83 ns after clk rise there
-(array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519; the other corners have not been run on
-this design). A key that arrives earlier moves its lines earlier, and the outputs still follow clk. The match
+(array bench of the local ``.ci/run`` of commit fd96519, whose typ, fast_hot and fs_hot figures are in the results
+table; sf_cold had not finished). A key that arrives earlier moves its lines earlier, and the outputs still follow clk. The match
 vector is held until the next search's eval, because the output latches open at eval and pass the reset lines.
 When no search follows, the outputs hold. The key latches open only after the previous search has ended, so a search
 whose race ended less than the key's setup time before the next clk rise would take the previous key. The cycle
@@ -161,8 +161,8 @@ The encoder registers the match vector of a search at the next clk rise, so ``ad
 search taken at one rise appear one cycle later, a clock-to-output delay after the following rise, and hold until
 the rise after that. Its constraints give match a maximum input delay of 3.5 ns and a minimum of 0.2 ns from clk. The array bench at
 slow_cold gave 2.83 ns from clk rise to valid match on the decks of commit fd96519. The outputs of the next search
-can move no earlier than its eval, which the array bench prints as clk_to_eval at fast_hot; that corner has not been
-run on this design.
+can move no earlier than its eval, 0.23 ns after clk rise at fast_hot in the array bench of the local ``.ci/run`` of
+commit fd96519, where clk to valid match is 1.06 ns.
 
 Write and read
 ~~~~~~~~~~~~~~
@@ -254,10 +254,10 @@ Results
 -------
 
 The macro benches simulate the match rows and ml_delay as extracted from their drawing and every other block from
-its schematic. Each figure below comes from a ``signoff sim`` run of one bench on the decks and netlists of commit
-fd96519, or of the earlier commit named in the row, which has the same search path. A whole ``.ci/run`` of commit
-fd96519 had not finished when this was written, so a row without a figure at a corner has not been run there on
-this design.
+its schematic. The array rows come from the array bench of a local ``.ci/run`` of commit fd96519 on a clean clone,
+at the four corners it had finished when this was written (not sf_cold). Every other figure comes from a
+``signoff sim`` run of one bench on the decks and netlists of commit fd96519, or of the earlier commit named in the
+row, which has the same search path. A row without a figure at a corner has not been run there on this design.
 
 .. list-table::
    :header-rows: 1
@@ -273,65 +273,81 @@ this design.
      - status
    * - function_typ, function: array.match_errors
      - 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - 0
      -
      - met where run
    * - onebit_positions, dontcare_bits
      - 16 each
-     -
-     -
-     -
+     - 16, 16
+     - 16, 16
+     - 16, 16
      - 16, 16
      -
      - met where run
    * - search_delay: array.delay_ns (full care)
      - 3 ns
-     -
-     -
-     -
+     - 1.57
+     - 1.15
+     - 1.82
      - 2.57
      -
      - met where run
    * - array.delay_masked_ns (fully masked key)
      -
-     -
-     -
-     -
+     - 1.38
+     - 1.04
+     - 1.61
      - 2.29
      -
      - printed
    * - margin: array.margin_mv
      - 80 mV
-     -
-     -
-     -
+     - 324
+     - 182
+     - 265
      - 343
      -
      - met where run
+   * - array.threshold_min_mv (sense threshold)
+     -
+     - 524
+     - 440
+     - 431
+     - 604
+     -
+     - printed
+   * - array.vbp_step_match_mv (every row matching)
+     -
+     - 11.5
+     - 13.4
+     - 11.1
+     - 8.3
+     -
+     - printed
    * - sl_to_eval: array.sl_to_eval_ns (own row)
      - 0 ns
-     -
-     -
-     -
+     - 0.238
+     - 0.258
+     - 0.213
      - 0.130
      -
      - met where run
    * - clk_to_match: array.clk_to_match_ns (own row)
      - 3.5 ns
-     -
-     -
-     -
+     - 1.58
+     - 1.06
+     - 1.92
      - 2.83
      -
      - met where run
    * - clk_to_eval: array.clk_to_eval_ns (own row)
      - 1.5 ns
-     -
-     -
-     -
+     - 0.32
+     - 0.23
+     - 0.39
      - 0.51
      -
      - met where run

@@ -277,7 +277,7 @@ in a scratch copy. No requirement was eased.
      - major
      - The key latches, the line drivers and ctrl stay on VDD. The array bench prints the time from the last search
        line's settling to eval rise.
-     - Array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519: 0.130 ns from the last line settling to eval. sf_cold has not been run on this design.
+     - Array bench of the local ``.ci/run`` of commit fd96519: 0.130 ns from the last line settling to eval at slow_cold (0.213 to 0.258 ns at typ, fast_hot and fs_hot). sf_cold had not finished.
    * - R24
      - One replica string of a few uA slews vbp over 5 to 9 pF in 1.5 to 2.7 us, past the benches' 400 ns
        operating-point transient and the stated 1 us wake time.
@@ -320,7 +320,7 @@ in a scratch copy. No requirement was eased.
      - minor
      - The fit must set exactly the model's parameters. The read delay is out of the model. The array bench prints
        clk to eval and clk to valid match, and the SDC and datasheet cite its run.
-     - pytest test_model_refuses_a_fit_that_leaves_a_parameter_out. Array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519: clk to valid match 2.83 ns, clk to eval 0.51 ns. fast_hot has not been run on this design.
+     - pytest test_model_refuses_a_fit_that_leaves_a_parameter_out. Array bench of the local ``.ci/run`` of commit fd96519: clk to valid match 2.83 ns at slow_cold and 1.06 ns at fast_hot, clk to eval 0.51 and 0.23 ns.
    * - R31
      - Two pending rows blamed signoff for documented behaviour: a figure from a partly schematic netlist is
        labelled schematic, and 3 sigma is given about the mean on both sides.

@@ -31,22 +31,24 @@ storage supply drops.
 
 The macro was redesigned for search energy: one source switch a row on mloff, key latches that drive the search
 lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked only for writes and reads, and
-one bias string. The figures below come from `signoff sim` runs of single benches on the decks and netlists of
-commit fd96519 (or, where named, of an earlier commit with the same search path), with the match rows and ml_delay
-simulated as extracted from their drawing and every other block from its schematic. A whole `.ci/run` of commit
-fd96519 on a clean clone was started but had not finished when this table was written, so rows without a figure
-below have not been run on this design yet.
+one bias string. The array rows below come from the array bench of a local `.ci/run` of commit fd96519 on a clean clone, at the
+corners that it had finished when this table was written (sf_cold had not). The other figures come from
+`signoff sim` runs of single benches on the decks and netlists of commit fd96519 (or, where named, of an earlier
+commit with the same search path). The match rows and ml_delay are simulated as extracted from their drawing and
+every other block from its schematic. Rows without a figure at a corner have not been run on this design yet.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | | | | 0 | | met where run |
-| onebit_positions, dontcare_bits | 16 each | | | | 16, 16 | | met where run |
-| search_delay: array.delay_ns (full care) | 3 ns | | | | 2.57 | | met where run |
-| array.delay_masked_ns (fully masked key) | | | | | 2.29 | | printed |
-| margin: array.margin_mv | 80 mV | | | | 343 | | met where run |
-| sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | | | | 0.130 | | met where run |
-| clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | | | | 2.83 | | met where run |
-| clk_to_eval: array.clk_to_eval_ns (own row) | 1.5 ns | | | | 0.51 | | met where run |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 |  | met where run |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 |  | met where run |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.57 | 1.15 | 1.82 | 2.57 |  | met where run |
+| array.delay_masked_ns (fully masked key) |  | 1.38 | 1.04 | 1.61 | 2.29 |  | printed |
+| margin: array.margin_mv | 80 mV | 324 | 182 | 265 | 343 |  | met where run |
+| array.threshold_min_mv (sense threshold) |  | 524 | 440 | 431 | 604 |  | printed |
+| array.vbp_step_match_mv (every row matching) |  | 11.5 | 13.4 | 11.1 | 8.3 |  | printed |
+| sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | 0.238 | 0.258 | 0.213 | 0.130 |  | met where run |
+| clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | 1.58 | 1.06 | 1.92 | 2.83 |  | met where run |
+| clk_to_eval: array.clk_to_eval_ns (own row) | 1.5 ns | 0.32 | 0.23 | 0.39 | 0.51 |  | met where run |
 | core_search_delay: core.delay_ns (one word, commit 80004bb) | 3 ns | 1.55 | 1.13 | 1.79 | 2.55 | 1.72 | met |
 | margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample (commit 80004bb) | 40 mV | 320 | | | 268 | | met where run |
 | search_energy: energy.fj_per_bit | 6 fJ | 7.59 | | | | | not met |
