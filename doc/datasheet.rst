@@ -145,14 +145,13 @@ The search lines follow the key while clk is low, so with the key at its setup t
 At slow_cold evalb falls 0.51 ns after clk rise, and the last search line settles 0.130 ns before that. The search
 delay runs from the search-line edge of a key at its setup time to the last valid match output, and is 2.57 ns at
 full care at slow_cold, against the specification's 3 ns, and the match vector is valid 2.83 ns after clk rise there
-(array bench of the local ``.ci/run`` of commit fd96519, whose typ, fast_hot and fs_hot figures are in the results
-table; sf_cold had not finished). A key that arrives earlier moves its lines earlier, and the outputs still follow clk. The match
+(array bench of the local ``.ci/run`` of commit fd96519, whose other corners are in the results table). A key that arrives earlier moves its lines earlier, and the outputs still follow clk. The match
 vector is held until the next search's eval, because the output latches open at eval and pass the reset lines.
 When no search follows, the outputs hold. The key latches open only after the previous search has ended, so a search
 whose race ended less than the key's setup time before the next clk rise would take the previous key. The cycle
 slack row of the word bench (done fall to the next clk rise, at least 0.5 ns in all 40 samples at slow_cold) keeps
-every search clear of that. The nominal word sample at slow_cold and 0.7 V storage gave 0.87 ns of it on commit
-80004bb.
+every search clear of that. The 40 samples at slow_cold gave at least 1.53 ns of it in the local ``.ci/run`` of commit
+fd96519.
 
 Encoder outputs
 ~~~~~~~~~~~~~~~
@@ -254,8 +253,9 @@ Results
 -------
 
 The macro benches simulate the match rows and ml_delay as extracted from their drawing and every other block from
-its schematic. The array rows come from the array bench of a local ``.ci/run`` of commit fd96519 on a clean clone,
-at the four corners it had finished when this was written (not sf_cold). Every other figure comes from a
+its schematic. The array, word-sample, leakage and encoder rows come from a local ``.ci/run`` of commit fd96519 on a
+clean clone, whose readback, energy, model and flow benches had not finished when this was written. Every other
+figure comes from a
 ``signoff sim`` run of one bench on the decks and netlists of commit fd96519, or of the earlier commit named in the
 row, which has the same search path. A row without a figure at a corner has not been run there on this design.
 
@@ -277,31 +277,31 @@ row, which has the same search path. A row without a figure at a corner has not 
      - 0
      - 0
      - 0
-     -
-     - met where run
+     - 0
+     - met
    * - onebit_positions, dontcare_bits
      - 16 each
      - 16, 16
      - 16, 16
      - 16, 16
      - 16, 16
-     -
-     - met where run
+     - 16, 16
+     - met
    * - search_delay: array.delay_ns (full care)
      - 3 ns
      - 1.57
      - 1.15
      - 1.82
      - 2.57
-     -
-     - met where run
+     - 1.74
+     - met
    * - array.delay_masked_ns (fully masked key)
      -
      - 1.38
      - 1.04
      - 1.61
      - 2.29
-     -
+     - 1.44
      - printed
    * - margin: array.margin_mv
      - 80 mV
@@ -309,15 +309,15 @@ row, which has the same search path. A row without a figure at a corner has not 
      - 182
      - 265
      - 343
-     -
-     - met where run
+     - 290
+     - met
    * - array.threshold_min_mv (sense threshold)
      -
      - 524
      - 440
      - 431
      - 604
-     -
+     - 610
      - printed
    * - array.vbp_step_match_mv (every row matching)
      -
@@ -325,7 +325,7 @@ row, which has the same search path. A row without a figure at a corner has not 
      - 13.4
      - 11.1
      - 8.3
-     -
+     - 8.5
      - printed
    * - sl_to_eval: array.sl_to_eval_ns (own row)
      - 0 ns
@@ -333,24 +333,24 @@ row, which has the same search path. A row without a figure at a corner has not 
      - 0.258
      - 0.213
      - 0.130
-     -
-     - met where run
+     - 0.252
+     - met
    * - clk_to_match: array.clk_to_match_ns (own row)
      - 3.5 ns
      - 1.58
      - 1.06
      - 1.92
      - 2.83
-     -
-     - met where run
+     - 1.70
+     - met
    * - clk_to_eval: array.clk_to_eval_ns (own row)
      - 1.5 ns
      - 0.32
      - 0.23
      - 0.39
      - 0.51
-     -
-     - met where run
+     - 0.26
+     - met
    * - core_search_delay: core.delay_ns (one word, commit 80004bb)
      - 3 ns
      - 1.55
@@ -359,12 +359,52 @@ row, which has the same search path. A row without a figure at a corner has not 
      - 2.55
      - 1.72
      - met
-   * - margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample (commit 80004bb)
+   * - margin_mismatch: word.margin_mv, mean less 3 sigma
+     - 20 mV
+     -
+     -
+     -
+     - 301 (350 mean, 16.2 sigma, 40 samples)
+     -
+     - met
+   * - late_searches: word.late_searches, every sample
+     - 0
+     -
+     -
+     -
+     - 0 in each of 40
+     -
+     - met
+   * - cycle_slack: word.cycle_slack_ns, every sample
+     - 0.5 ns
+     -
+     -
+     -
+     - 1.53 least, 1.69 mean
+     -
+     - met
+   * - static_power_ratio: leakage.ratio at 85 C
+     - 0.4
+     - 0.393
+     -
+     -
+     -
+     -
+     - met
+   * - encoder_bench, encoder_reset: encoder.failures, encoder.reset_unknowns
+     - 0 each
+     - 0, 0 (no corner)
+     -
+     -
+     -
+     -
+     - met
+   * - margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample
      - 40 mV
-     - 320
+     - 320 (commit 80004bb)
      -
      -
-     - 268
+     - 273
      -
      - met where run
    * - search_energy: energy.fj_per_bit
@@ -603,12 +643,9 @@ met, and the others are the design's own checks and the parts not built.
        control state end more than 20 % over their lines. This is the fourth attempt. The earlier ones gave 9.27,
        12.17 and 10.64 fJ.
    * - race_charge
-     - Not met. The match line needs 21.9 fC to reach its threshold at slow_cold on the extracted core (mean of
-       40 samples on the earlier design), 14.2 fC of it fixed load and 7.7 fC in the stacks, against a design budget
+     - Not met. The match line needs 22.0 fC to reach its threshold at slow_cold on the extracted core (mean of
+       40 samples), 14.4 fC of it fixed load and 7.6 fC in the stacks, against a design budget
        of 12.6 fC.
-   * - vbp_agreement
-     - Not met on the earlier design, where the array bench started from a 400 ns transient. Not compared again
-       since the array bench takes a DC operating point.
    * - ci_cpu
      - The whole CI took 283 CPU minutes on the earlier design, against 180. Not measured again.
    * - powerup

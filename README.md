@@ -31,26 +31,32 @@ storage supply drops.
 
 The macro was redesigned for search energy: one source switch a row on mloff, key latches that drive the search
 lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked only for writes and reads, and
-one bias string. The array rows below come from the array bench of a local `.ci/run` of commit fd96519 on a clean clone, at the
-corners that it had finished when this table was written (sf_cold had not). The other figures come from
+one bias string. The array, word-sample, leakage and encoder rows below come from a local `.ci/run` of commit fd96519 on a clean
+clone, whose readback, energy, model and flow benches and faults had not finished when this table was written. The
+other figures come from
 `signoff sim` runs of single benches on the decks and netlists of commit fd96519 (or, where named, of an earlier
 commit with the same search path). The match rows and ml_delay are simulated as extracted from their drawing and
 every other block from its schematic. Rows without a figure at a corner have not been run on this design yet.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 |  | met where run |
-| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 |  | met where run |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.57 | 1.15 | 1.82 | 2.57 |  | met where run |
-| array.delay_masked_ns (fully masked key) |  | 1.38 | 1.04 | 1.61 | 2.29 |  | printed |
-| margin: array.margin_mv | 80 mV | 324 | 182 | 265 | 343 |  | met where run |
-| array.threshold_min_mv (sense threshold) |  | 524 | 440 | 431 | 604 |  | printed |
-| array.vbp_step_match_mv (every row matching) |  | 11.5 | 13.4 | 11.1 | 8.3 |  | printed |
-| sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | 0.238 | 0.258 | 0.213 | 0.130 |  | met where run |
-| clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | 1.58 | 1.06 | 1.92 | 2.83 |  | met where run |
-| clk_to_eval: array.clk_to_eval_ns (own row) | 1.5 ns | 0.32 | 0.23 | 0.39 | 0.51 |  | met where run |
+| function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.57 | 1.15 | 1.82 | 2.57 | 1.74 | met |
+| array.delay_masked_ns (fully masked key) |  | 1.38 | 1.04 | 1.61 | 2.29 | 1.44 | printed |
+| margin: array.margin_mv | 80 mV | 324 | 182 | 265 | 343 | 290 | met |
+| array.threshold_min_mv (sense threshold) |  | 524 | 440 | 431 | 604 | 610 | printed |
+| array.vbp_step_match_mv (every row matching) |  | 11.5 | 13.4 | 11.1 | 8.3 | 8.5 | printed |
+| sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | 0.238 | 0.258 | 0.213 | 0.130 | 0.252 | met |
+| clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | 1.58 | 1.06 | 1.92 | 2.83 | 1.70 | met |
+| clk_to_eval: array.clk_to_eval_ns (own row) | 1.5 ns | 0.32 | 0.23 | 0.39 | 0.51 | 0.26 | met |
 | core_search_delay: core.delay_ns (one word, commit 80004bb) | 3 ns | 1.55 | 1.13 | 1.79 | 2.55 | 1.72 | met |
-| margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample (commit 80004bb) | 40 mV | 320 | | | 268 | | met where run |
+| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 301 (350 mean, 16.2 sigma, 40 samples) | | met |
+| late_searches: word.late_searches, every sample | 0 | | | | 0 in each of 40 | | met |
+| cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 1.53 least, 1.69 mean | | met |
+| static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.393 | | | | | met |
+| encoder_bench, encoder_reset: encoder.failures, encoder.reset_unknowns | 0 each | 0, 0 (no corner) | | | | | met |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample | 40 mV | 320 (commit 80004bb) | | | 273 | | met where run |
 | search_energy: energy.fj_per_bit | 6 fJ | 7.59 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | | | | 0 | | met where run |
 | readback_bits: readback.bits | 64 | | | | 96 | | met where run |
@@ -82,10 +88,13 @@ fd96519) a search of random full-care keys costs 1.94 pJ, 7.59 fJ per bit, again
 
 Why four groups end more than 20 % over their lines is in doc/failures.rst (Search energy, fourth attempt). The
 word bench weighs a search line's charge: 25.95 fF at typ against 29.5 fF by hand from the drawing (seventeen
-extracted rows at 1.2 fF, 6.4 fF of wire beyond them and 2.7 fF of coupling to the bit lines). The idle macro's
-power from both supplies and static_power_ratio have not been run on this design; on the first macro (CI run of
-commit c74460a) the ratio was 0.393 and the idle macro drew 21.4 uW against 25.8 uW from both supplies at typ and
-85 C.
+extracted rows at 1.2 fF, 6.4 fF of wire beyond them and 2.7 fF of coupling to the bit lines). In the local
+`.ci/run` of commit fd96519 the idle macro at typ and 85 C draws 0.309 uW from the storage supply at 0.8 V against
+0.785 uW at 1.2 V (static_power_ratio 0.393), and 10.9 uW against 13.3 uW from both supplies, most of it the bias
+string. Over the 40 mismatch samples at slow_cold the word bench's row source carries 17.5 uA (3.6 % sigma) from a
+bias of 4.35 uA, and its line needs 22.0 fC to reach its threshold, 14.4 fC of fixed load and 7.6 fC in the stacks.
+The vbp step of the search in which every row matches is 8.3 mV there, mean of 40 samples, and 8.3 mV in the array
+bench, now that both take a DC operating point.
 
 The planted circuit faults are `tests/faults/read_strobe_swapped.patch` (the read inverter's strobes swapped, aimed
 at readback) and `tests/faults/compare_top_long.patch` (aimed at model_margin, see Real-number model).
