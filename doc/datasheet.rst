@@ -253,9 +253,9 @@ Results
 -------
 
 The macro benches simulate the match rows and ml_delay as extracted from their drawing and every other block from
-its schematic. The array, word-sample, leakage and encoder rows come from a local ``.ci/run`` of commit fd96519 on a
-clean clone, whose readback, energy, model and flow benches had not finished when this was written. Every other
-figure comes from a
+its schematic. Every row but core_search_delay and the typ margin_0v7 sample comes from a local ``.ci/run`` of
+commit fd96519 on a clean clone, whose planted faults and core configuration had not finished when this was
+written. Every other figure comes from a
 ``signoff sim`` run of one bench on the decks and netlists of commit fd96519, or of the earlier commit named in the
 row, which has the same search path. A row without a figure at a corner has not been run there on this design.
 
@@ -417,31 +417,39 @@ row, which has the same search path. A row without a figure at a corner has not 
      - not met
    * - readback: readback.errors at 0.76 V storage
      - 0
-     -
-     -
-     -
      - 0
-     -
-     - met where run
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
    * - readback_bits: readback.bits
      - 64
-     -
-     -
-     -
      - 96
-     -
-     - met where run
-   * - model_delay: model.delay_error_pct (commit 5021a28)
+     - 96
+     - 96
+     - 96
+     - 96
+     - met
+   * - model_delay: model.delay_error_pct
      - 15 %
-     - 1.70
+     - 1.71
      -
      -
      -
      -
      - met
-   * - model_margin: model.margin_mv, own row (commit 5021a28)
+   * - model_margin: model.margin_mv, own row
      - 80 mV
      - 341.5
+     -
+     -
+     -
+     -
+     - met
+   * - flow_violations, setup and hold slack (slow, fast Liberty)
+     - 0; 0 ns
+     - 0; setup 0.546, 1.059; hold 0.175, 0.133 (no corner)
      -
      -
      -

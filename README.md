@@ -31,8 +31,8 @@ storage supply drops.
 
 The macro was redesigned for search energy: one source switch a row on mloff, key latches that drive the search
 lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked only for writes and reads, and
-one bias string. The array, word-sample, leakage and encoder rows below come from a local `.ci/run` of commit fd96519 on a clean
-clone, whose readback, energy, model and flow benches and faults had not finished when this table was written. The
+one bias string. Every row below but core_search_delay and the typ margin_0v7 sample comes from a local `.ci/run` of commit fd96519
+on a clean clone, whose planted faults and core configuration had not finished when this table was written. The
 other figures come from
 `signoff sim` runs of single benches on the decks and netlists of commit fd96519 (or, where named, of an earlier
 commit with the same search path). The match rows and ml_delay are simulated as extracted from their drawing and
@@ -58,10 +58,11 @@ every other block from its schematic. Rows without a figure at a corner have not
 | encoder_bench, encoder_reset: encoder.failures, encoder.reset_unknowns | 0 each | 0, 0 (no corner) | | | | | met |
 | margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample | 40 mV | 320 (commit 80004bb) | | | 273 | | met where run |
 | search_energy: energy.fj_per_bit | 6 fJ | 7.59 | | | | | not met |
-| readback: readback.errors at 0.76 V storage | 0 | | | | 0 | | met where run |
-| readback_bits: readback.bits | 64 | | | | 96 | | met where run |
-| model_delay: model.delay_error_pct (commit 5021a28) | 15 % | 1.70 | | | | | met |
-| model_margin: model.margin_mv, own row (commit 5021a28) | 80 mV | 341.5 | | | | | met |
+| readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
+| model_delay: model.delay_error_pct | 15 % | 1.71 | | | | | met |
+| model_margin: model.margin_mv, own row | 80 mV | 341.5 | | | | | met |
+| flow_violations, setup and hold slack (slow, fast Liberty) | 0; 0 ns | 0; setup 0.546, 1.059; hold 0.175, 0.133 (no corner) | | | | | met |
 
 The array run at slow_cold took its operating point by gmin stepping with every latch and cell held by a switch. An
 earlier run of the same circuit from a 400 ns transient operating point left vbp 50 mV above its settled level, the
@@ -70,8 +71,8 @@ circuit from a 3 us transient gave no wrong search, 2.56 ns and 343 mV. The cros
 temperature ranges were run on commit c779c57 (doc/crossings.rst): every search and read was right at all eight.
 
 The energy bench puts each block group on its own supply and counts drawn charge only, over the ten searches and
-one cycle after them, with key and care changing once a cycle. At typ (`signoff sim` on the decks of commit
-fd96519) a search of random full-care keys costs 1.94 pJ, 7.59 fJ per bit, against 10.64 fJ in the first macro:
+one cycle after them, with key and care changing once a cycle. At typ (the local `.ci/run` of commit
+fd96519, and `signoff sim` of the same decks) a search of random full-care keys costs 1.94 pJ, 7.59 fJ per bit, against 10.64 fJ in the first macro:
 
 | group | pJ a search | budget |
 |---|---|---|
