@@ -254,8 +254,8 @@ Results
 
 The macro benches simulate the match rows and ml_delay as extracted from their drawing and every other block from
 its schematic. Every row but core_search_delay and the typ margin_0v7 sample comes from a local ``.ci/run`` of
-commit fd96519 on a clean clone, whose planted faults and core configuration had not finished when this was
-written. Every other figure comes from a
+commit fd96519 on a clean clone, whose macro configuration ended SIGNOFF OPEN with every failed row on the open list and its three
+planted faults caught. Its core configuration ended SIGNOFF PASS, and the run exited 0. Every other figure comes from a
 ``signoff sim`` run of one bench on the decks and netlists of commit fd96519, or of the earlier commit named in the
 row, which has the same search path. A row without a figure at a corner has not been run there on this design.
 

@@ -32,7 +32,7 @@ storage supply drops.
 The macro was redesigned for search energy: one source switch a row on mloff, key latches that drive the search
 lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked only for writes and reads, and
 one bias string. Every row below but core_search_delay and the typ margin_0v7 sample comes from a local `.ci/run` of commit fd96519
-on a clean clone, whose planted faults and core configuration had not finished when this table was written. The
+on a clean clone, whose macro configuration ended SIGNOFF OPEN with every failed row in `signoff/pending` and its three planted faults caught (705 s). Its core configuration ended SIGNOFF PASS, and the run exited 0 after 334 CPU minutes of user time. The
 other figures come from
 `signoff sim` runs of single benches on the decks and netlists of commit fd96519 (or, where named, of an earlier
 commit with the same search path). The match rows and ml_delay are simulated as extracted from their drawing and
