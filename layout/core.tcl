@@ -34,7 +34,7 @@ array set size {
 
 # periphery rows, {size gate left right}, chained where a node is shared
 set match_row_rows {
-    {p {{switch mloff vdds top} {source vbp top ml}}}
+    {p {{source vbp vdds feed} {switch mloff feed ml}}}
     {n {{reset mloff ml vss} {sensen vss vss vss dummy} {sensen ml vss sense} {sensen vss vss vss dummy} {hitn sense vss hit}}}
     {p {{sensep vdd vdd vdd dummy} {sensep ml vdd sense} {sensep vdd vdd vdd dummy} {hitp sense vdd hit}}}
     {n {{write en vss wr} {setn hit wr holdb}}}
@@ -45,7 +45,7 @@ set match_row_rows {
 }
 
 # tracks bottom up, shared by nets in rows apart
-set match_row_tracks {{ml en} {hit match} {vbp hold} {vdds} {top holdb} {wr} {sense mloff}}
+set match_row_tracks {{ml en} {hit match} {vbp hold} {vdds} {feed holdb} {wr} {sense mloff}}
 
 set ml_delay_rows {
     {n {{enn evalb en vss} {rcna evalb vss race} {rcnb dhit race vss}}}

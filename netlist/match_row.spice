@@ -18,8 +18,8 @@ xcmp12 ml sl12 slb12 s1_12 s0_12 vss tcam_cmp
 xcmp13 ml sl13 slb13 s1_13 s0_13 vss tcam_cmp
 xcmp14 ml sl14 slb14 s1_14 s0_14 vss tcam_cmp
 xcmp15 ml sl15 slb15 s1_15 s0_15 vss tcam_cmp
-Xswitch top mloff vdds vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-Xsource ml vbp top vdd sg13_lv_pmos w=3u l=0.5u ng=3 m=1
+Xswitch ml mloff feed vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xsource feed vbp vdds vdd sg13_lv_pmos w=3u l=0.5u ng=3 m=1
 Xreset ml mloff vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 Xsensep sense ml vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
 Xsensen sense ml vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1

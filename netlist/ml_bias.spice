@@ -12,8 +12,7 @@ Xrepbot3 b2 vddc b3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xrepbot4 b3 vddc b4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xrepbot5 b4 vddc b5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xrepbot6 b5 vddc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-Xswcopy top vss vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 m=1
-Xdiode vbp vbp top vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1
+Xdiode vbp vbp vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1 m=1
 Xdecap1 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
 Xdecap2 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
 Xdecap3 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1

@@ -198,20 +198,20 @@ l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 100 520 0 1 {name=l_switch_D lab=top}
+C {lab_pin.sym} 100 520 0 1 {name=l_switch_D lab=ml}
 C {lab_pin.sym} 60 490 0 0 {name=l_switch_G lab=mloff}
-C {lab_pin.sym} 100 460 0 1 {name=l_switch_S lab=vdds}
+C {lab_pin.sym} 100 460 0 1 {name=l_switch_S lab=feed}
 C {lab_pin.sym} 100 490 0 1 {name=l_switch_B lab=vdd}
-T {one switch on one net; 1u drops about 0.1 V at 30 uA} 57.5 530.5 0 0 0.25 0.25 {}
+T {one switch on one net, on the drain side so that the source's gate charge stays put between searches; 1u drops about 0.1 V at 30 uA} 57.5 530.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 490 0 0 {name=source
 w=3u
 l=0.5u
 ng=3
 m=1
 model=sg13_lv_pmos}
-C {lab_pin.sym} 400 520 0 1 {name=l_source_D lab=ml}
+C {lab_pin.sym} 400 520 0 1 {name=l_source_D lab=feed}
 C {lab_pin.sym} 360 490 0 0 {name=l_source_G lab=vbp}
-C {lab_pin.sym} 400 460 0 1 {name=l_source_S lab=top}
+C {lab_pin.sym} 400 460 0 1 {name=l_source_S lab=vdds}
 C {lab_pin.sym} 400 490 0 1 {name=l_source_B lab=vdd}
 T {3 fingers of 1u/0.5u against the bias diode; small gate area limits the kick into vbp} 357.5 530.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 490 0 0 {name=reset

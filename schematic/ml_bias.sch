@@ -142,29 +142,18 @@ C {lab_pin.sym} 1560 260 0 0 {name=l_repbot6_G lab=vddc}
 C {lab_pin.sym} 1600 290 0 1 {name=l_repbot6_S lab=vss}
 C {lab_pin.sym} 1600 260 0 1 {name=l_repbot6_B lab=vss}
 T {same as repbot1} 1557.5 300.5 0 0 0.25 0.25 {}
-T {mirror diode under a copy of the row switch} 1900 10 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 100 0 0 {name=swcopy
-w=0.35u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_pmos}
-C {lab_pin.sym} 1960 130 0 1 {name=l_swcopy_D lab=top}
-C {lab_pin.sym} 1920 100 0 0 {name=l_swcopy_G lab=vss}
-C {lab_pin.sym} 1960 70 0 1 {name=l_swcopy_S lab=vdd}
-C {lab_pin.sym} 1960 100 0 1 {name=l_swcopy_B lab=vdd}
-T {copy of the row switch, always on, at the diode current density} 1917.5 140.5 0 0 0.25 0.25 {}
+T {mirror diode} 1900 10 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 260 0 0 {name=diode
-w=0.6u
+w=0.7u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos}
 C {lab_pin.sym} 1960 290 0 1 {name=l_diode_D lab=vbp}
 C {lab_pin.sym} 1920 260 0 0 {name=l_diode_G lab=vbp}
-C {lab_pin.sym} 1960 230 0 1 {name=l_diode_S lab=top}
+C {lab_pin.sym} 1960 230 0 1 {name=l_diode_S lab=vdd}
 C {lab_pin.sym} 1960 260 0 1 {name=l_diode_B lab=vdd}
-T {one 0.6u/0.5u finger against three 1u fingers in each row; the string carries 0.37 to 0.51 of a compare stack over the corners} 1917.5 300.5 0 0 0.25 0.25 {}
+T {one 0.7u/0.5u finger against three 1u fingers in each row; the row switch sits under the source, out of the mirror, so the ratio is 4.3 rather than 5; the string carries 0.37 to 0.51 of a compare stack over the corners} 1917.5 300.5 0 0 0.25 0.25 {}
 T {vbp decoupling} 40 390 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 470 0 0 {name=decap1
 w=10u

@@ -229,7 +229,10 @@ def array_deck():
 
 WORD = 0xA5C3
 IDLE_GAP = 2
-SEARCH_LINE_DELAY = -0.1e-9
+# the search lines' last 90 % crossing from clk rise as the real drivers give it at slow_cold (the array bench's
+# clk_to_eval less sl_to_eval, 0.51 less 0.13 ns), less the bench source's edge and RC: the word bench's lines settle
+# no earlier than the macro's
+SEARCH_LINE_DELAY = 0.33e-9
 CHARGE_RAMP = 4e-9
 CHARGE_RAMP_TO = 0.7
 

@@ -104,7 +104,8 @@ def array_figures(waves, cycles, entries, vdd):
     settled = [settling(time, column(waves, f"v(xmacro.xblocks.{name}{bit})"), vdd) for name in ("sl", "slb") for bit in range(table.BITS)]
 
     errors, checked_positions, results = 0, set(), []
-    full_delays, masked_delays, margins, steps, matched_steps = [], [], [], [], []
+    full_delays, masked_delays, steps, matched_steps = [], [], [], []
+    match_margins, mismatch_margins = [], []
     clk_to_eval, clk_to_match, sl_to_eval = [], [], []
     for index, cycle in enumerate(cycles):
         if cycle.op != "search":
@@ -149,9 +150,9 @@ def array_figures(waves, cycles, entries, vdd):
             for row, entry in enumerate(entries):
                 line = value_at(time, match_lines[row], closing)
                 if expected[row]:
-                    margins.append(line - thresholds[row])
+                    match_margins.append(line - thresholds[row])
                 elif len(table.mismatching_bits(entry, cycle.key, cycle.care)) == 1:
-                    margins.append(thresholds[row] - line)
+                    mismatch_margins.append(thresholds[row] - line)
         results.append((index, cycle, expected, seen, delay))
     if not results:
         raise BadRun("the bench holds no search")
@@ -161,7 +162,9 @@ def array_figures(waves, cycles, entries, vdd):
         "dontcare_bits": table.dontcare_bits(entries),
         "delay_ns": max(full_delays) * 1e9 if full_delays else math.nan,
         "delay_masked_ns": max(masked_delays) * 1e9 if masked_delays else math.nan,
-        "margin_mv": min(margins) * 1e3 if margins else math.nan,
+        "margin_mv": min(match_margins + mismatch_margins) * 1e3 if match_margins or mismatch_margins else math.nan,
+        "margin_match_mv": min(match_margins) * 1e3 if match_margins else math.nan,
+        "margin_mismatch_mv": min(mismatch_margins) * 1e3 if mismatch_margins else math.nan,
         "threshold_min_mv": min(thresholds) * 1e3,
         "threshold_max_mv": max(thresholds) * 1e3,
         "vbp_step_mv": max(steps) * 1e3 if steps else math.nan,
