@@ -439,8 +439,7 @@ def energy_deck():
     return lines
 
 
-# power-up: each supply ramps from 0 V through the ramp resistance, one after the other, in one order and then the other
-SUPPLY_OHMS = 1
+# power-up: each supply ramps from 0 V, one after the other, in one order and then the other
 SUPPLY_RAMP = 1e-6
 SUPPLY_START = 10e-9
 SUPPLY_ORDERS = {"vdd_first": (SUPPLY_START, SUPPLY_START + SUPPLY_RAMP), "vddc_first": (SUPPLY_START + SUPPLY_RAMP, SUPPLY_START)}
@@ -480,9 +479,11 @@ def powerup_deck():
              if not line.startswith(("vdd ", "vddc "))]
     vdd_on, vddc_on = SUPPLY_ORDERS["vdd_first"]
     ramp = f"{SUPPLY_RAMP * 1e9:g}n"
-    lines += [f".param vdd_on={vdd_on * 1e9:g}n vddc_on={vddc_on * 1e9:g}n", "", f"* supplies ramped through {SUPPLY_OHMS} ohm",
-              f"vdd vdd_ramp 0 pwl(0 0 {{vdd_on}} 0 {{vdd_on + {ramp}}} {{vdd}})", f"rvdd vdd_ramp vdd_supply {SUPPLY_OHMS}",
-              f"vddc vddc_ramp 0 pwl(0 0 {{vddc_on}} 0 {{vddc_on + {ramp}}} {{vddc}})", f"rvddc vddc_ramp vddc_supply {SUPPLY_OHMS}"]
+    # The ramps drive the supply nets directly. Through 1 ohm, the typ run stopped with a timestep too small on the
+    # supply node during the later ramp in both orders, once as the storage latches resolved together.
+    lines += [f".param vdd_on={vdd_on * 1e9:g}n vddc_on={vddc_on * 1e9:g}n", "", "* supplies ramped from 0 V",
+              f"vdd vdd_supply 0 pwl(0 0 {{vdd_on}} 0 {{vdd_on + {ramp}}} {{vdd}})",
+              f"vddc vddc_supply 0 pwl(0 0 {{vddc_on}} 0 {{vddc_on + {ramp}}} {{vddc}})"]
     lines += ["", "* inputs through 500 ohm"] + [pin.source() for pin in powerup_pins().values()] + [""] + macro_instance()
     saved = ["v(vdd_supply)", "v(vddc_supply)", f"v({MACRO}vbp)", "v(clk)"] + [f"v(match{row})" for row in range(ROWS)]
     lines += ["", MACRO_LOOSE_OPTIONS, f".tran 10n {tend * 1e9:.3f}n uic", "", ".control"]
