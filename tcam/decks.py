@@ -304,15 +304,15 @@ def word_deck():
         lines.append(f"xslwire{bit} sl{bit} slb{bit} vddc vddc 0 sl_wire")
     search = " ".join([f"sl{bit}" for bit in range(BITS)] + [f"slb{bit}" for bit in range(BITS)])
     lines += word_and_dummy(search, "vdd_word", "vdd_dummy", "vdd_bias")
-    lines += ["", "* the other fifteen rows, holding the array bench's table"]
-    rows = table.entries()
-    for row in range(1, ROWS):
-        s1, s0 = stored_pins(rows[row])
-        lines.append(f"xload{row} lml{row} lmatch{row} lhit{row} {search} {s1} {s0} vbp mloff en vdd vdd 0 match_row")
+    # The fifteen other rows are one instance of fifteen in parallel, holding row 1 of the array bench's table: their
+    # sources on vbp, search-line gates and enable loads are all the word sees of them. Fifteen separate rows gave the
+    # same figures within 2 mV and 0.01 ns in slow_cold sample 1, at 3.6 times the run time.
+    s1, s0 = stored_pins(table.entries()[1])
+    lines += ["", "* the other fifteen rows", f"xload lml lmatch lhit {search} {s1} {s0} vbp mloff en vdd vdd 0 match_row m={ROWS - 1}"]
     probe_lines, _, _ = charge_probe()
     lines += [""] + probe_lines
     lines += [""] + probe(["ml"], probe_start(cycles))
-    lines += control_ic("") + [match_latch_ic(["xword", "xdummy", "xprobe"] + [f"xload{row}" for row in range(1, ROWS)])]
+    lines += control_ic("") + [match_latch_ic(["xword", "xdummy", "xprobe", "xload"])]
     saved = ["v(clk)", "v(evalb)", "v(mloff)", "v(done)", "v(ml)", "v(dml)", "v(match)", "v(vbp)", "i(vword)", "i(vbias)", "v(force)", "v(xword.sense)",
              "v(qml)", "i(vramp)", f"v(sl{TIMED_LINE})", f"i(vsl{TIMED_LINE})"]
     lines += ["", TIGHT_OPTIONS, f".tran 100p {tend * 1e9:.3f}n", "", ".control", BLOCK_OPERATING_POINT, "save " + " ".join(saved), "run",
