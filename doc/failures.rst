@@ -268,3 +268,66 @@ The access flip-flops were first clocked by aclk = NOR(clkb, access idle), two g
 pulse and the read strobe's start moved later by that much while the read latches still closed at clk fall, and
 the readback bench at slow_cold (``signoff sim``) read 18 of 96 bits wrong. clk now reaches the flip-flops through a
 pass gate opened while a write or read is latched, and the same run read every bit.
+
+Switch copy under the mirror diode
+----------------------------------
+
+When each row's source switch moved below the source (see the fifth attempt below), its copy in the bias first
+moved below the mirror diode as well, between vbp and the replica string, with its gate at VSS. That copy sees a
+gate drive of only vbp, so it dropped most of the string's headroom, the string current fell, and vbp rose from
+0.38 V to 0.63 V at typ. Each row's source then carried 11.6 uA instead of 34 uA, and the dummy crossed 2.05 ns after
+mloff fell instead of 1.21 ns (hand run of the energy deck on commit 2e7efb1's netlists before the bias was
+corrected). The bias now has no switch copy: the diode runs from VDD straight into the string, so the row switch's
+drop lies outside the mirror and costs only source headroom, and the diode is 0.7 um wide for a ratio of 4.3.
+
+Search energy, fifth attempt
+----------------------------
+
+The race group was the largest over its line. In a hand run of the energy deck at typ on the fourth attempt's
+netlists, each row's source carried 34 uA for the 0.93 ns from mloff fall to the dummy's hit, and the node between
+the switch and the source fell to 0.69 V between searches through the source into the reset line, so every search
+recharged the source's gate-to-source capacitance and kicked vbp. Each row's switch now sits on the drain side of
+the source, between the source and the match line. The source's own node stays at VDD between searches, and the
+little charge it holds goes into the line at the start of the race. The energy bench at typ (``signoff sim`` on
+commit 2e7efb1) gave 6.90 fJ per bit, 1.767 pJ a search, against 7.59 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - pJ a search
+     - budget
+   * - race to the dummy's crossing
+     - 0.490
+     - 0.33
+   * - window after the crossing
+     - 0.156
+     - 0.14
+   * - dummy, sense and outputs
+     - 0.125
+     - 0.04
+   * - search lines
+     - 0.372
+     - 0.38
+   * - key and care latches
+     - 0.137
+     - 0.12
+   * - control nets
+     - 0.261
+     - 0.20
+   * - control state
+     - 0.114
+     - 0.08
+   * - bias
+     - 0.101
+     - 0.11
+
+The race and window together fell from 0.762 to 0.646 pJ and the bias from 0.131 to 0.101 pJ. The window grew,
+because the source's node now recharges from about 0.5 V after mloff rises. The search delay at slow_cold fell from
+2.57 to 2.33 ns and the vbp step from 8.3 to 3.1 mV (array bench, ``signoff sim``). Four groups stay more than
+20 % over their lines, for the reasons of the fourth attempt. The race charge of a row is set by its line
+capacitance times the threshold plus the matching side's margin, about 0.91 V at typ, and that margin cannot shrink
+much: a dummy with a third more source current would save about 0.12 pJ, but the matching side at sf_cold holds only
+240 mV, which such a dummy would take to about 90 mV. The levers left are a lower sense threshold with a weaker
+source, so that the one-bit mismatch side at fast_hot (189 mV) keeps its margin, and charge sharing between a changed
+bit's sl and slb. Neither is built, so the row stays open with 6.90 fJ as its best.
