@@ -1,19 +1,19 @@
 `timescale 1ns / 1ps
 
-// defaults are the model bench's fit at typ; the bench passes its own fit at each corner
+// defaults are the model bench's fit at typ on the extracted core; the bench passes its own fit at each corner
 module tcam_model #(
-    parameter real T_LAUNCH_NS = 0.574,   // clk rise to search-line edge, negative as the line follows the key before clk
-    parameter real T_SL_NS = 0.151,       // search-line edge to eval (race start)
-    parameter real Q_FIXED_FC = 12.27,    // match-line charge to threshold, no stack conducting
-    parameter real Q_STACK_FC = 0.460,    // added charge of each cared bit's conducting top device
-    parameter real C_HIGH_FIXED_FF = 27.23, // line capacitance from threshold to the mloff level, no stack conducting
-    parameter real C_HIGH_STACK_FF = 0.864, // added capacitance of each cared bit over that swing
-    parameter real I_SRC_UA = 26.43,      // row source current, harmonic mean over the swing to threshold
-    parameter real I_HIGH_UA = 26.08,     // row source current, mean over the swing from threshold to the mloff level
-    parameter real G_PD_US = 178.7,       // chord conductance of one conducting compare stack at its settled level
-    parameter real V_TH = 0.503,          // sense threshold
-    parameter real T_DELAY_NS = 0.472,    // dummy's threshold crossing to mloff rise
-    parameter real T_LATCH_NS = 0.015,    // mloff rise to the last match output, where that comes later
+    parameter real T_LAUNCH_NS = 0.011,   // clk rise to search-line edge, negative as the line follows the key before clk
+    parameter real T_SL_NS = 0.470,       // search-line edge to eval (race start)
+    parameter real Q_FIXED_FC = 11.62,    // match-line charge to threshold, no stack conducting
+    parameter real Q_STACK_FC = 0.457,    // added charge of each cared bit's conducting top device
+    parameter real C_HIGH_FIXED_FF = 27.88, // line capacitance from threshold to the mloff level, no stack conducting
+    parameter real C_HIGH_STACK_FF = 0.335, // added capacitance of each cared bit over that swing
+    parameter real I_SRC_UA = 39.33,      // row source current, harmonic mean over the swing to threshold
+    parameter real I_HIGH_UA = 35.47,     // row source current, mean over the swing from threshold to the mloff level
+    parameter real G_PD_US = 143.8,       // chord conductance of one conducting compare stack at its settled level
+    parameter real V_TH = 0.515,          // sense threshold
+    parameter real T_DELAY_NS = 0.423,    // dummy's threshold crossing to mloff rise
+    parameter real T_LATCH_NS = 0.0,      // mloff rise to the last match output, where that comes later
     parameter real VDD = 1.2
 ) (
     input  logic        clk,

@@ -471,13 +471,17 @@ def bench():
     parameters = fit(folder, header, netlist, vdd)
     transistors = search_figures(simulate("search", folder, header, netlist), vdd, parameters["V_TH"])
     model = run_model(folder, parameters)
-    # a delay is compared only between searches that both gave the table's match vector
-    if transistors["errors"] or model["model_errors"]:
-        raise measure.BadRun(f"wrong match outputs: {transistors['errors']} on transistors, {model['model_errors']:.0f} in the model")
     figures = {name.lower(): value for name, value in parameters.items() if name != "VDD"}
-    figures.update({"transistor_delay_ns": transistors["delay"] * 1e9, "transistor_errors": transistors["errors"],
-                    "transistor_margin_mv": transistors["margin"] * 1e3,
-                    "delay_ns": model["model_delay_ns"], "margin_mv": model["model_margin_mv"], "errors": model["model_errors"],
+    figures.update({"transistor_errors": transistors["errors"], "transistor_margin_mv": transistors["margin"] * 1e3,
+                    "margin_mv": model["model_margin_mv"], "errors": model["model_errors"]})
+
+    # A delay is compared only between searches that both gave the table's match vector. Otherwise the delay
+    # figures stay out, so that the delay row has no value and fails, while the margins are still printed.
+    if transistors["errors"] or model["model_errors"]:
+        print(f"wrong match outputs: {transistors['errors']} on transistors, {model['model_errors']:.0f} in the model; no delay is compared",
+              file=sys.stderr)
+        return figures
+    figures.update({"transistor_delay_ns": transistors["delay"] * 1e9, "delay_ns": model["model_delay_ns"],
                     "delay_error_pct": abs(model["model_delay_ns"] - transistors["delay"] * 1e9) / (transistors["delay"] * 1e9) * 100})
     return figures
 
