@@ -3,10 +3,11 @@ Crossings of the operating ranges
 
 The shortest bench of each block was run once at the eight crossings of the specification's ranges, VDD 1.08 and
 1.32 V, VDDC 0.76 and 0.84 V, -40 and 105 C, with typical models, by the commands that ``make crossings`` runs
-(``signoff sim`` of the word, readback and core benches with ``--corner typ --at``). These runs are outside CI and
-were made on 2026-12-23 on commit c779c57, with the match rows and ml_delay as extracted and ctrl and the search-line
-drivers of that commit. The word bench's operating point is found by gmin stepping, the readback bench's by a 400 ns
-transient, and the core bench's by gmin stepping.
+(``signoff sim`` of the word, readback and core benches with ``--corner typ --at``, the eight points side by side).
+These runs are outside CI and were made on 2026-12-23 on commit fab66a5, with the match rows and ml_delay as
+extracted, after each row's source switch moved below the source and the bias lost its switch copy. The word and
+core benches take their operating point by gmin stepping, and the readback bench by gmin and source stepping with
+its latches and cells held.
 
 .. list-table::
    :header-rows: 1
@@ -25,98 +26,99 @@ transient, and the core bench's by gmin stepping.
    * - 1.08
      - 0.76
      - -40
-     - 374
+     - 358
      - 552
-     - 2.51
-     - 21.1
-     - 6.1
+     - 2.75
+     - 20.0
+     - 6.3
      - 0
-     - 1.94
+     - 1.76
      - 0
    * - 1.08
      - 0.76
      - 105
-     - 271
+     - 286
      - 462
-     - 2.66
-     - 18.0
-     - 6.4
+     - 2.91
+     - 16.9
+     - 6.7
      - 0
-     - 1.85
+     - 1.66
      - 0
    * - 1.08
      - 0.84
      - -40
-     - 383
+     - 393
      - 552
-     - 2.65
-     - 21.1
-     - 7.2
+     - 2.88
+     - 20.0
+     - 7.6
      - 0
-     - 1.81
+     - 1.64
      - 0
    * - 1.08
      - 0.84
      - 105
-     - 278
+     - 290
      - 462
-     - 2.71
-     - 18.0
-     - 6.9
+     - 2.96
+     - 16.9
+     - 7.3
      - 0
-     - 1.80
+     - 1.60
      - 0
    * - 1.32
      - 0.76
      - -40
-     - 336
+     - 293
      - 579
-     - 3.23
-     - 22.1
+     - 3.42
+     - 20.9
      - 8.1
      - 0
-     - 1.53
+     - 1.39
      - 0
    * - 1.32
      - 0.76
      - 105
-     - 247
+     - 253
      - 487
-     - 3.35
-     - 19.2
-     - 9.7
+     - 3.55
+     - 18.0
+     - 10.1
      - 0
-     - 1.40
+     - 1.24
      - 0
    * - 1.32
      - 0.84
      - -40
-     - 354
+     - 358
      - 579
-     - 3.48
-     - 22.1
-     - 11.8
+     - 3.63
+     - 20.9
+     - 12.3
      - 0
-     - 1.30
+     - 1.16
      - 0
    * - 1.32
      - 0.84
      - 105
-     - 244
+     - 248
      - 487
-     - 3.43
-     - 19.2
-     - 11.0
+     - 3.61
+     - 18.1
+     - 11.8
      - 0
-     - 1.34
+     - 1.18
      - 0
 
 No search ran late, every search of the word and core benches gave the right vector, and every bit read back
-right. The bias string draws 11.8 uA at VDD 1.32 V, VDDC 0.84 V and -40 C, above the 10 uA that the energy plan
-allows one string, and 6.1 uA at typ.
+right. The bias string draws 12.3 uA at VDD 1.32 V, VDDC 0.84 V and -40 C, above the 10 uA that the energy plan
+allows one string. The least word margin, 248 mV at VDD 1.32 V, VDDC 0.84 V and 105 C, is on the mismatching side.
 
 The crossings were first run on commit 52ff8d4, before the single source switch, ctrl's eval pulse and the key
 latches that drive the lines. There, two runs gave no figure because their transient operating point failed at the
 first timepoint (the readback bench at VDD 1.32 V, VDDC 0.84 V and -40 C, and the core bench at VDD 1.32 V, VDDC
 0.76 V and -40 C), which led to the operating-point settings above, and the core bench at VDD 1.32 V, VDDC 0.84 V
-and 105 C read a one-bit mismatch as a match on the first design. No run failed on commit c779c57.
+and 105 C read a one-bit mismatch as a match on the first design. On commit c779c57, with the switch above the source, no run failed either, the least word margin
+was 244 mV and the bias drew up to 11.8 uA. No run failed on commit fab66a5.

@@ -175,10 +175,12 @@ at the slow corners) until the next read.
 Power-up
 ~~~~~~~~
 
-No search may be taken for 1 us after the supplies come up, because vbp starts near VDD on its
-decoupling and the single bias string needs time to pull it down. This figure is estimated by hand and has not been
-run: the power-up bench, which ramps both supplies from 0 V in either order and then searches, stops with a timestep
-too small during the ramps, and stands in the pending list.
+No search may be taken for 1 us after the supplies come up, because vbp starts near VDD on its decoupling and the
+single bias string needs time to pull it down. The power-up bench ramps both supplies from 0 V over 1 us in either
+order and then takes fully masked searches 0.2, 0.5, 1 and 2 us after the later supply's 90 % point. At typ,
+fast_hot and fs_hot every row matched from the first search on, and vbp came within 10 mV of its final level 0.42
+to 0.50 us after the supplies (local CI run of commit 1ee5c7e). At slow_cold and sf_cold the transient stops with a
+timestep too small during the ramps, so the figure is not shown at the cold corners.
 
 Operating conditions
 --------------------
@@ -253,11 +255,9 @@ Results
 -------
 
 The macro benches simulate the match rows and ml_delay as extracted from their drawing and every other block from
-its schematic. Every row but core_search_delay and the typ margin_0v7 sample comes from a local ``.ci/run`` of
-commit fd96519 on a clean clone, whose macro configuration ended SIGNOFF OPEN with every failed row on the open list and its three
-planted faults caught. Its core configuration ended SIGNOFF PASS, and the run exited 0. Every other figure comes from a
-``signoff sim`` run of one bench on the decks and netlists of commit fd96519, or of the earlier commit named in the
-row, which has the same search path. A row without a figure at a corner has not been run there on this design.
+its schematic. Every figure comes from a local ``.ci/run`` of commit 1ee5c7e on a clean clone, whose macro
+configuration had every failed row of its spec check on the open list. A row without a figure at a corner is not
+asked for there.
 
 .. list-table::
    :header-rows: 1
@@ -289,28 +289,36 @@ row, which has the same search path. A row without a figure at a corner has not 
      - met
    * - search_delay: array.delay_ns (full care)
      - 3 ns
-     - 1.57
-     - 1.15
-     - 1.82
-     - 2.57
-     - 1.74
+     - 1.36
+     - 0.99
+     - 1.55
+     - 2.33
+     - 1.54
      - met
    * - array.delay_masked_ns (fully masked key)
      -
+     - 1.20
+     - 0.89
      - 1.38
-     - 1.04
-     - 1.61
-     - 2.29
-     - 1.44
+     - 2.02
+     - 1.25
      - printed
    * - margin: array.margin_mv
      - 80 mV
-     - 324
-     - 182
-     - 265
+     - 333
+     - 189
+     - 276
      - 343
-     - 290
+     - 240
      - met
+   * - array.margin_match_mv, array.margin_mismatch_mv (each side)
+     -
+     - 387, 333
+     - 345, 189
+     - 368, 276
+     - 343, 460
+     - 240, 447
+     - printed
    * - array.threshold_min_mv (sense threshold)
      -
      - 524
@@ -321,15 +329,15 @@ row, which has the same search path. A row without a figure at a corner has not 
      - printed
    * - array.vbp_step_match_mv (every row matching)
      -
-     - 11.5
-     - 13.4
-     - 11.1
-     - 8.3
-     - 8.5
+     - 4.4
+     - 5.8
+     - 4.1
+     - 3.0
+     - 4.2
      - printed
    * - sl_to_eval: array.sl_to_eval_ns (own row)
      - 0 ns
-     - 0.238
+     - 0.237
      - 0.258
      - 0.213
      - 0.130
@@ -337,11 +345,11 @@ row, which has the same search path. A row without a figure at a corner has not 
      - met
    * - clk_to_match: array.clk_to_match_ns (own row)
      - 3.5 ns
-     - 1.58
-     - 1.06
-     - 1.92
-     - 2.83
-     - 1.70
+     - 1.37
+     - 0.90
+     - 1.65
+     - 2.57
+     - 1.49
      - met
    * - clk_to_eval: array.clk_to_eval_ns (own row)
      - 1.5 ns
@@ -351,20 +359,20 @@ row, which has the same search path. A row without a figure at a corner has not 
      - 0.51
      - 0.26
      - met
-   * - core_search_delay: core.delay_ns (one word, commit 80004bb)
+   * - core_search_delay: core.delay_ns (one word)
      - 3 ns
-     - 1.55
-     - 1.13
-     - 1.79
-     - 2.55
-     - 1.72
+     - 1.38
+     - 0.99
+     - 1.58
+     - 2.38
+     - 1.57
      - met
    * - margin_mismatch: word.margin_mv, mean less 3 sigma
      - 20 mV
      -
      -
      -
-     - 301 (350 mean, 16.2 sigma, 40 samples)
+     - 275 (340.5 mean, 21.8 sigma, 40 samples)
      -
      - met
    * - late_searches: word.late_searches, every sample
@@ -380,7 +388,7 @@ row, which has the same search path. A row without a figure at a corner has not 
      -
      -
      -
-     - 1.53 least, 1.69 mean
+     - 1.81 least, 1.97 mean
      -
      - met
    * - static_power_ratio: leakage.ratio at 85 C
@@ -401,15 +409,15 @@ row, which has the same search path. A row without a figure at a corner has not 
      - met
    * - margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample
      - 40 mV
-     - 320 (commit 80004bb)
      -
      -
-     - 273
      -
-     - met where run
+     - 255
+     -
+     - met
    * - search_energy: energy.fj_per_bit
      - 6 fJ
-     - 7.59
+     - 6.90
      -
      -
      -
@@ -433,7 +441,7 @@ row, which has the same search path. A row without a figure at a corner has not 
      - met
    * - model_delay: model.delay_error_pct
      - 15 %
-     - 1.71
+     - 1.05
      -
      -
      -
@@ -441,12 +449,28 @@ row, which has the same search path. A row without a figure at a corner has not 
      - met
    * - model_margin: model.margin_mv, own row
      - 80 mV
-     - 341.5
+     - 241.7
      -
      -
      -
      -
      - met
+   * - wake_up: powerup.wake_us, own row
+     - 2 us
+     - 0.2
+     - 0.2
+     - 0.2
+     - no value
+     - no value
+     - open
+   * - vbp_settle: powerup.vbp_settle_us, own row
+     - 2 us
+     - 0.49
+     - 0.42
+     - 0.50
+     - no value
+     - no value
+     - open
    * - flow_violations, setup and hold slack (slow, fast Liberty)
      - 0; 0 ns
      - 0; setup 0.546, 1.059; hold 0.175, 0.133 (no corner)
@@ -458,7 +482,7 @@ row, which has the same search path. A row without a figure at a corner has not 
 
 The search energy is not met. The energy bench puts each block group on its own supply and counts drawn charge
 over the ten searches and one cycle after them, with key and care changing once a cycle. At typ a search of random
-full-care keys costs 1.94 pJ, 7.59 fJ per bit:
+full-care keys costs 1.767 pJ, 6.90 fJ per bit:
 
 .. list-table::
    :header-rows: 1
@@ -467,13 +491,13 @@ full-care keys costs 1.94 pJ, 7.59 fJ per bit:
      - pJ a search
      - budget
    * - race to the dummy's crossing
-     - 0.672
+     - 0.490
      - 0.33
    * - source node and window after the crossing
-     - 0.090
+     - 0.156
      - 0.14
    * - dummy, sense and outputs
-     - 0.133
+     - 0.125
      - 0.04
    * - search lines
      - 0.372
@@ -482,36 +506,36 @@ full-care keys costs 1.94 pJ, 7.59 fJ per bit:
      - 0.137
      - 0.12
    * - control nets (evalb, mloff, en, men, menb)
-     - 0.280
+     - 0.261
      - 0.20
    * - control state
-     - 0.115
+     - 0.114
      - 0.08
    * - bias string
-     - 0.131
+     - 0.101
      - 0.11
    * - write and read blocks, idle
      - 0.011
      - 0
    * - whole search
-     - 1.942
+     - 1.767
      - 1.40
 
 The encoder rows have no corner. Its bench is logic in Icarus with no delays, and the flow times the slow and fast
-Liberty corners itself, one at a time, with a 5 % derate on every path. ``signoff sim`` of the encoder and flow
-benches on commit 7fc3d2b gave 0 failures, 0 unknown outputs after reset, no flow violation, setup slack 0.546 ns
+Liberty corners itself, one at a time, with a 5 % derate on every path. The encoder and flow
+benches gave 0 failures, 0 unknown outputs after reset, no flow violation, setup slack 0.546 ns
 (slow) and 1.059 ns (fast), and hold slack 0.175 ns (slow) and 0.133 ns (fast), all met.
 
 The planted faults are the read inverter's swapped strobes (aimed at readback), the swapped storage pins of the
 drawn row (caught by LVS in the core configuration), the encoder's hit flag without row 15 (3 failures in the
-encoder bench) and the compare stacks' search-line device drawn 0.38 um long (model margin 38.7 mV at typ against
-the 80 mV of the model_margin row, with the transistor search still right).
+encoder bench) and the compare stacks' search-line device drawn 0.38 um long (model margin -300.2 mV at typ against
+the 80 mV of the model_margin row, with two rows read wrong by the model and the transistor search still right).
 
 Area
 ----
 
 The drawn core is one row's source, sense amplifier and mloff gating with the sixteen compare stacks of one word
-(match_row), which covers 757.7 um2, and the delay element (ml_delay), which covers 139.2 um2. The routed encoder holds 69 cells in 867 um2 (flow bench on commit 7fc3d2b)
+(match_row), which covers 757.7 um2, and the delay element (ml_delay), which covers 162.7 um2. The routed encoder holds 69 cells in 867 um2 (CI run of 1ee5c7e)
 on a 95 um die with a 60 um core. The storage array, the drivers, ctrl, the bias and the columns are schematics
 only, so the area of the whole macro is not known yet.
 
@@ -537,7 +561,7 @@ mloff a matching line stands at
 
 .. math::
 
-   V_{match} = \min\left(V_{DD},\; V_{th} + \frac{I_{th}\,T_{delay}}{C_{fixed} + n\,C_{stack}}\right)
+   V_{match} = \min\left(V_{DD},\; V_{th} + \frac{I_{high}\,T_{delay}}{C_{high,fixed} + n\,C_{high,stack}}\right)
 
 and a line with *k* conducting stacks settles at :math:`V_k = I_{src} / (k\,G_{pd})`. The model's margin is the
 lesser of :math:`V_{match} - V_{th}` and :math:`V_{th} - V_1`. Read data appears 0.55 ns after clk fall.
@@ -548,9 +572,10 @@ sources on the bias at fixed line levels, the charge bench ramps one row's line 
 the pull-down bench sweeps the line of a row with one conducting stack, the launch bench runs ctrl and the sixteen
 search-line drivers, and the delay bench ramps the dummy's line into ml_delay. The model then runs in Icarus
 through the cycles of a transistor bench of one word, its dummy and the fifteen rows of the searched table, with
-ctrl, the search-line drivers, ml_delay and the bias, and its search delay is compared with that bench's at typ. The model's margin is not compared with the transistors by any row.
+ctrl, the search-line drivers, ml_delay and the bias, and its search delay is compared with that bench's at typ. The bench prints the transistors' margin beside the model's, and the model_margin row holds the model's margin to 80 mV.
 
-The table holds every figure of the model bench at typ, the fit and the comparison, from run CI 8745816.
+The table holds every figure of the model bench at typ, the fit and the comparison, from the local CI run of commit
+1ee5c7e. The model's parameter defaults are this fit.
 
 .. list-table::
    :header-rows: 1
@@ -559,52 +584,55 @@ The table holds every figure of the model bench at typ, the fit and the comparis
      - value
      - meaning
    * - delay_error_pct
-     - 4.30 %
+     - 1.05 %
      - model delay against the transistors', the model_delay row (at most 15 %)
    * - transistor_delay_ns
-     - 1.321 ns
+     - 1.360 ns
      - search delay of the search on transistors
    * - delay_ns
-     - 1.378 ns
+     - 1.375 ns
      - search delay of the model
+   * - transistor_margin_mv
+     - 305.0 mV
+     - margin of the search on transistors
    * - margin_mv
-     - 300.7 mV
-     - margin of the model
+     - 241.7 mV
+     - margin of the model, the model_margin row (at least 80 mV)
    * - t_launch_ns (:math:`T_{launch}`)
-     - 0.574 ns
+     - 0.011 ns
      - clk rise to search-line edge
    * - t_sl_ns (:math:`T_{sl}`)
-     - 0.151 ns
+     - 0.470 ns
      - search-line edge to eval
    * - q_fixed_fc (:math:`Q_{fixed}`)
-     - 12.27 fC
+     - 11.62 fC
      - match-line charge to threshold with no stack conducting
    * - q_stack_fc (:math:`Q_{stack}`)
-     - 0.460 fC
+     - 0.457 fC
      - added charge of each cared bit
-   * - c_fixed_ff (:math:`C_{fixed}`)
-     - 27.23 fF
-     - line capacitance at threshold with no stack conducting
-   * - c_stack_ff (:math:`C_{stack}`)
-     - 0.864 fF
-     - added capacitance of each cared bit at threshold
+   * - c_high_fixed_ff (:math:`C_{high,fixed}`)
+     - 27.88 fF
+     - line capacitance from threshold to the mloff level with no stack conducting
+   * - c_high_stack_ff (:math:`C_{high,stack}`)
+     - 0.335 fF
+     - added capacitance of each cared bit over that swing
    * - i_src_ua (:math:`I_{src}`)
-     - 26.53 uA
+     - 39.33 uA
      - row source current, harmonic mean over the swing to threshold
-   * - i_threshold_ua (:math:`I_{th}`)
-     - 26.17 uA
-     - row source current at threshold
+   * - i_high_ua (:math:`I_{high}`)
+     - 35.47 uA
+     - row source current, mean over the swing from threshold to the mloff level
    * - g_pd_us (:math:`G_{pd}`)
-     - 178.5 uS
+     - 143.8 uS
      - chord conductance of one conducting stack at its settled level
    * - v_th (:math:`V_{th}`)
-     - 0.503 V
+     - 0.515 V
      - sense threshold
    * - t_delay_ns (:math:`T_{delay}`)
-     - 0.472 ns
+     - 0.423 ns
      - dummy's threshold crossing to mloff rise
    * - t_latch_ns (:math:`T_{latch}`)
-     - 0.015 ns
+     - 0 ns
      - mloff rise to the last match output, where that comes later
 
 Curves
@@ -616,28 +644,27 @@ word --corner typ --samples 0 --at vddc=0.8 --out build/plots/word`` and then ``
 
 .. figure:: match_line.png
 
-   The word's match line at typ for the matching search and for its worst one-bit mismatch (bit 15), each from its
+   The word's match line at typ for the matching search and for its worst one-bit mismatch (bit 0), each from its
    own eval edge, with the sense threshold and the rise of mloff. Drawn by ``match_line`` of ``doc/plots.py`` from the
-   word bench run above on commit fd96519. In that run the threshold is 524 mV and the margin is 323 mV on the
-   mismatch side and 409 mV on the match side.
+   word bench run above on commit fab66a5. In that run the threshold is 524 mV and the margin is 329 mV on the
+   mismatch side and 399 mV on the match side. The matching line steps up by about 90 mV as its switch closes,
+   from the charge that the source's own node holds between searches.
 
 .. figure:: margin_corners.png
 
    Margin and full-care search delay of the array bench at the five corners, against the specification's 80 mV and
-   3 ns, for the earlier design with a source switch pair and slave latches (local CI run of commit ca9c55f). It has
-   not been drawn again, because the array bench has been run only at slow_cold on this design.
+   3 ns (local CI run of commit 1ee5c7e). Drawn by ``margin_corners`` of ``doc/plots.py``.
 
 .. figure:: energy_blocks.png
 
    Search energy at typ by block group, beside each group's budget. Drawn by ``energy_blocks`` of
-   ``doc/plots.py`` from the values and the energy bench's post log of ``signoff sim`` of the energy bench at typ on
-   the decks of commit fd96519.
+   ``doc/plots.py`` from the values and the energy bench's post log of the local CI run of commit 1ee5c7e.
 
 Open items
 ----------
 
 The items below stand on the open list of ``signoff/pending``. The first is a row of the specification that is not
-met, and the others are the design's own checks and the parts not built.
+met, and the others are the design's own checks.
 
 .. list-table::
    :header-rows: 1
@@ -646,19 +673,16 @@ met, and the others are the design's own checks and the parts not built.
    * - item
      - state
    * - search_energy
-     - Not met. 7.59 fJ per bit at typ against the specification's 6 fJ, in drawn charge only over one more cycle,
-       1.94 pJ a search against a budget of 1.40 pJ. The race, the dummy and outputs, the control nets and the
-       control state end more than 20 % over their lines. This is the fourth attempt. The earlier ones gave 9.27,
-       12.17 and 10.64 fJ.
+     - Not met. 6.90 fJ per bit at typ against the specification's 6 fJ, in drawn charge only over one more cycle,
+       1.767 pJ a search against a budget of 1.40 pJ. The race, the dummy and outputs, the control nets and the
+       control state end more than 20 % over their lines. This is the fifth attempt. The earlier ones gave 9.27,
+       12.17, 10.64 and 7.59 fJ.
    * - race_charge
-     - Not met. The match line needs 22.0 fC to reach its threshold at slow_cold on the extracted core (mean of
-       40 samples), 14.4 fC of it fixed load and 7.6 fC in the stacks, against a design budget
-       of 12.6 fC.
-   * - ci_cpu
-     - The whole CI took 283 CPU minutes on the earlier design, against 180. Not measured again.
-   * - powerup
-     - Not built. The power-up bench stops with a timestep too small during the supply ramps, so the 1 us wait
-       after power-up stays a hand estimate.
+     - Not met. The match line needs 20.8 fC to reach its threshold at slow_cold on the extracted core (mean of
+       40 samples), 13.4 fC of it fixed load and 7.4 fC in the stacks, against a design budget of 12.6 fC.
+   * - wake_up, vbp_settle
+     - Met at typ, fast_hot and fs_hot (0.2 us and at most 0.50 us). At slow_cold and sf_cold the power-up bench
+       stops with a timestep too small during the supply ramps, so neither figure is shown there.
 
 Setup times of the operation inputs shorter than 4.8 ns have not been run, and the area of the whole macro is not
 known because only the core is drawn.

@@ -264,26 +264,26 @@ in a scratch copy. No requirement was eased.
        search delay would come to 3.5 to 4.8 ns at any width the budget allows.
      - critical
      - The search lines keep their 1.2 V swing, driven from VDD.
-     - Array bench at slow_cold, ``signoff sim`` on the decks of commit fd96519: search delay 2.57 ns with the extracted core, against 3 ns.
+     - Array bench at slow_cold in the local ``.ci/run`` of commit 1ee5c7e: search delay 2.33 ns with the extracted core, against 3 ns.
    * - R22
      - With the search lines on VDDC at the widths R21 needs, the plan totals 6.6 to 9.6 fJ per bit.
      - critical
      - Energy budgeted at 1.40 pJ a search by block group with the search lines at VDD, and the energy bench prints
        each group beside its budget.
-     - Energy bench at typ, ``signoff sim`` on the decks of commit fd96519: 7.59 fJ per bit, each group beside its budget in the README. The row stays open (Design failures, Search energy, fourth attempt).
+     - Energy bench at typ in the local ``.ci/run`` of commit 1ee5c7e: 6.90 fJ per bit, each group beside its budget in the README. The row stays open (Design failures, Search energy, fifth attempt).
    * - R23
      - Key latches and the eval timing on VDDC would be about four times slower at slow_cold. The word bench drives
        its search lines from sources, so it cannot show eval starting before the real lines settle.
      - major
      - The key latches, the line drivers and ctrl stay on VDD. The array bench prints the time from the last search
        line's settling to eval rise.
-     - Array bench of the local ``.ci/run`` of commit fd96519: 0.130 ns from the last line settling to eval at slow_cold (0.213 to 0.258 ns at typ, fast_hot and fs_hot). sf_cold had not finished.
+     - Array bench of the local ``.ci/run`` of commit 1ee5c7e: 0.130 ns from the last line settling to eval at slow_cold, 0.252 ns at sf_cold and 0.213 to 0.258 ns at typ, fast_hot and fs_hot. The word bench's search lines now settle 0.33 ns after clk rise, where the array bench's drivers settle theirs at slow_cold.
    * - R24
      - One replica string of a few uA slews vbp over 5 to 9 pF in 1.5 to 2.7 us, past the benches' 400 ns
        operating-point transient and the stated 1 us wake time.
      - major
      - One replica string; a powerup bench at every corner ramps both supplies in either order and then searches.
-     - Not closed. The powerup deck stops with a timestep too small at 1.4 to 2.1 us in every setting tried at typ, so it is not in the configuration and stands in the pending list. The macro benches now start from a DC operating point, so vbp starts settled.
+     - Partly closed. The powerup bench is in the configuration with the rows wake_up and vbp_settle. In the local ``.ci/run`` of commit 1ee5c7e every row matched from the first search, 0.2 us after the supplies, and vbp settled in 0.42 to 0.50 us at typ, fast_hot and fs_hot. At slow_cold and sf_cold the transient stops with a timestep too small during the ramps, and both rows stand in the pending list. The macro benches start from a DC operating point, so vbp starts settled.
    * - R25
      - A VDDC-level copy setting a VDD latch leaves its p-channel device at 0.56 V of gate drive at sf_cold.
      - minor
@@ -313,14 +313,14 @@ in a scratch copy. No requirement was eased.
      - minor
      - The slope is fitted over the swing from threshold to the mloff level, and the model bench prints the
        transistors' margin beside the model's.
-     - Model bench at typ, ``signoff sim`` on commit 5021a28: model margin 341.5 mV, transistors 300.3 mV.
+     - Model bench at typ in the local ``.ci/run`` of commit 1ee5c7e: model margin 241.7 mV, transistors 305.0 mV.
    * - R30
      - The model kept typ defaults, so a fit without T_DELAY_NS ran on them. The read delay was typed, and the
        encoder's 3.5 ns match budget named no run.
      - minor
      - The fit must set exactly the model's parameters. The read delay is out of the model. The array bench prints
        clk to eval and clk to valid match, and the SDC and datasheet cite its run.
-     - pytest test_model_refuses_a_fit_that_leaves_a_parameter_out. Array bench of the local ``.ci/run`` of commit fd96519: clk to valid match 2.83 ns at slow_cold and 1.06 ns at fast_hot, clk to eval 0.51 and 0.23 ns.
+     - pytest test_model_refuses_a_fit_that_leaves_a_parameter_out. Array bench of the local ``.ci/run`` of commit 1ee5c7e: clk to valid match 2.57 ns at slow_cold and 0.90 ns at fast_hot, clk to eval 0.51 and 0.23 ns.
    * - R31
      - Two pending rows blamed signoff for documented behaviour: a figure from a partly schematic netlist is
        labelled schematic, and 3 sigma is given about the mean on both sides.
@@ -331,7 +331,7 @@ in a scratch copy. No requirement was eased.
      - The array, leakage, energy and readback benches started from ngspice's transient-fallback operating point.
      - major
      - Each macro bench takes a DC operating point by gmin and source stepping, with every latch and storage cell held by a switch that opens 0.1 ns into the transient. Idle current is taken from the settled transient.
-     - Array and readback benches at slow_cold and energy bench at typ, ``signoff sim`` on the decks of commit fd96519: each operating point converged by gmin stepping, with no transient fallback. The leakage bench takes the same operating point; it has not been run on this design.
+     - Array and readback benches at slow_cold and energy bench at typ, ``signoff sim`` on the decks of commit fd96519: each operating point converged by gmin stepping, with no transient fallback. The leakage bench takes the same operating point, and in the local ``.ci/run`` of commit 1ee5c7e both of its runs converged by gmin stepping (ratio 0.393).
    * - R33
      - The search-line wire estimate of about 15 fF could count again the in-row segment that the extracted rows
        carry.

@@ -331,3 +331,14 @@ much: a dummy with a third more source current would save about 0.12 pJ, but the
 240 mV, which such a dummy would take to about 90 mV. The levers left are a lower sense threshold with a weaker
 source, so that the one-bit mismatch side at fast_hot (189 mV) keeps its margin, and charge sharing between a changed
 bit's sl and slb. Neither is built, so the row stays open with 6.90 fJ as its best.
+
+Model fault past the model's range
+----------------------------------
+
+In the local CI run of commit 1ee5c7e the planted fault with the compare stacks' search-line device 0.38 um long
+was not caught. With the stronger source of the fifth attempt, the model put the line with one mismatching bit above
+its threshold and read two rows wrong, and the model bench stopped on wrong match outputs instead of printing its
+margin, so the model_margin row had no value rather than a failing one. The bench now prints the margins and the
+error counts whatever the outputs, and leaves out only the delay figures, which compare two searches that must both
+be right. With the fault the model's margin is -300.2 mV (``signoff sim`` on commit fab66a5), and model_delay has
+no value.

@@ -29,73 +29,75 @@ storage supply drops.
 
 ## Results
 
-The macro was redesigned for search energy: one source switch a row on mloff, key latches that drive the search
-lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked only for writes and reads, and
-one bias string. Every row below but core_search_delay and the typ margin_0v7 sample comes from a local `.ci/run` of commit fd96519
-on a clean clone, whose macro configuration ended SIGNOFF OPEN with every failed row in `signoff/pending` and its three planted faults caught (705 s). Its core configuration ended SIGNOFF PASS, and the run exited 0 after 334 CPU minutes of user time. The
-other figures come from
-`signoff sim` runs of single benches on the decks and netlists of commit fd96519 (or, where named, of an earlier
-commit with the same search path). The match rows and ml_delay are simulated as extracted from their drawing and
-every other block from its schematic. Rows without a figure at a corner have not been run on this design yet.
+The macro was redesigned for search energy: one source switch a row on mloff, on the line side of the source, key
+latches that drive the search lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked
+only for writes and reads, and one bias string whose mirror diode runs straight from VDD. Every row below comes
+from a local `.ci/run` of commit 1ee5c7e on a clean clone (the CI run of 1ee5c7e below),
+whose macro configuration had every failed row of its spec check in `signoff/pending`. The match rows and ml_delay
+are simulated as extracted from their drawing and every other block from its schematic. A row without a figure at a
+corner is not asked for there.
 
 | row | limit | typ | fast_hot | fs_hot | slow_cold | sf_cold | status |
 |---|---|---|---|---|---|---|---|
 | function_typ, function: array.match_errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | onebit_positions, dontcare_bits | 16 each | 16, 16 | 16, 16 | 16, 16 | 16, 16 | 16, 16 | met |
-| search_delay: array.delay_ns (full care) | 3 ns | 1.57 | 1.15 | 1.82 | 2.57 | 1.74 | met |
-| array.delay_masked_ns (fully masked key) |  | 1.38 | 1.04 | 1.61 | 2.29 | 1.44 | printed |
-| margin: array.margin_mv | 80 mV | 324 | 182 | 265 | 343 | 290 | met |
+| search_delay: array.delay_ns (full care) | 3 ns | 1.36 | 0.99 | 1.55 | 2.33 | 1.54 | met |
+| array.delay_masked_ns (fully masked key) |  | 1.20 | 0.89 | 1.38 | 2.02 | 1.25 | printed |
+| margin: array.margin_mv | 80 mV | 333 | 189 | 276 | 343 | 240 | met |
+| array.margin_match_mv, array.margin_mismatch_mv (each side) |  | 387, 333 | 345, 189 | 368, 276 | 343, 460 | 240, 447 | printed |
 | array.threshold_min_mv (sense threshold) |  | 524 | 440 | 431 | 604 | 610 | printed |
-| array.vbp_step_match_mv (every row matching) |  | 11.5 | 13.4 | 11.1 | 8.3 | 8.5 | printed |
-| sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | 0.238 | 0.258 | 0.213 | 0.130 | 0.252 | met |
-| clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | 1.58 | 1.06 | 1.92 | 2.83 | 1.70 | met |
+| array.vbp_step_match_mv (every row matching) |  | 4.4 | 5.8 | 4.1 | 3.0 | 4.2 | printed |
+| sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | 0.237 | 0.258 | 0.213 | 0.130 | 0.252 | met |
+| clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | 1.37 | 0.90 | 1.65 | 2.57 | 1.49 | met |
 | clk_to_eval: array.clk_to_eval_ns (own row) | 1.5 ns | 0.32 | 0.23 | 0.39 | 0.51 | 0.26 | met |
-| core_search_delay: core.delay_ns (one word, commit 80004bb) | 3 ns | 1.55 | 1.13 | 1.79 | 2.55 | 1.72 | met |
-| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 301 (350 mean, 16.2 sigma, 40 samples) | | met |
+| core_search_delay: core.delay_ns (one word) | 3 ns | 1.38 | 0.99 | 1.58 | 2.38 | 1.57 | met |
+| margin_mismatch: word.margin_mv, mean less 3 sigma | 20 mV | | | | 275 (340.5 mean, 21.8 sigma, 40 samples) | | met |
 | late_searches: word.late_searches, every sample | 0 | | | | 0 in each of 40 | | met |
-| cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 1.53 least, 1.69 mean | | met |
+| cycle_slack: word.cycle_slack_ns, every sample | 0.5 ns | | | | 1.81 least, 1.97 mean | | met |
 | static_power_ratio: leakage.ratio at 85 C | 0.4 | 0.393 | | | | | met |
 | encoder_bench, encoder_reset: encoder.failures, encoder.reset_unknowns | 0 each | 0, 0 (no corner) | | | | | met |
-| margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample | 40 mV | 320 (commit 80004bb) | | | 273 | | met where run |
-| search_energy: energy.fj_per_bit | 6 fJ | 7.59 | | | | | not met |
+| margin_0v7 (stretch): word.margin_mv at 0.7 V storage, nominal sample | 40 mV | | | | 255 | | met |
+| search_energy: energy.fj_per_bit | 6 fJ | 6.90 | | | | | not met |
 | readback: readback.errors at 0.76 V storage | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | readback_bits: readback.bits | 64 | 96 | 96 | 96 | 96 | 96 | met |
-| model_delay: model.delay_error_pct | 15 % | 1.71 | | | | | met |
-| model_margin: model.margin_mv, own row | 80 mV | 341.5 | | | | | met |
+| model_delay: model.delay_error_pct | 15 % | 1.05 | | | | | met |
+| model_margin: model.margin_mv, own row | 80 mV | 241.7 | | | | | met |
+| wake_up: powerup.wake_us, own row | 2 us | 0.2 | 0.2 | 0.2 | no value | no value | open |
+| vbp_settle: powerup.vbp_settle_us, own row | 2 us | 0.49 | 0.42 | 0.50 | no value | no value | open |
 | flow_violations, setup and hold slack (slow, fast Liberty) | 0; 0 ns | 0; setup 0.546, 1.059; hold 0.175, 0.133 (no corner) | | | | | met |
 
-The array run at slow_cold took its operating point by gmin stepping with every latch and cell held by a switch. An
-earlier run of the same circuit from a 400 ns transient operating point left vbp 50 mV above its settled level, the
-race ran 3.5 ns, the key latches then opened too late for the next key, and three searches were wrong; the same
-circuit from a 3 us transient gave no wrong search, 2.56 ns and 343 mV. The crossings of the supply and
-temperature ranges were run on commit c779c57 (doc/crossings.rst): every search and read was right at all eight.
+The macro benches take their operating point by gmin stepping with every latch and cell held by a switch. On the
+circuit of commit fd96519 a run of the array bench at slow_cold from a 400 ns transient operating point left vbp
+50 mV above its settled level, the race ran 3.5 ns, the key latches then opened too late for the next key, and
+three searches were wrong. The crossings of the supply and temperature ranges are in doc/crossings.rst.
 
 The energy bench puts each block group on its own supply and counts drawn charge only, over the ten searches and
-one cycle after them, with key and care changing once a cycle. At typ (the local `.ci/run` of commit
-fd96519, and `signoff sim` of the same decks) a search of random full-care keys costs 1.94 pJ, 7.59 fJ per bit, against 10.64 fJ in the first macro:
+one cycle after them, with key and care changing once a cycle. At typ (the CI run of 1ee5c7e) a search of random
+full-care keys costs 1.767 pJ, 6.90 fJ per bit, against 7.59 fJ with the switch above the source and 10.64 fJ in the
+first macro:
 
 | group | pJ a search | budget |
 |---|---|---|
-| race to the dummy's crossing | 0.672 | 0.33 |
-| source node and window after the crossing | 0.090 | 0.14 |
-| dummy, sense and outputs | 0.133 | 0.04 |
+| race to the dummy's crossing | 0.490 | 0.33 |
+| source node and window after the crossing | 0.156 | 0.14 |
+| dummy, sense and outputs | 0.125 | 0.04 |
 | search lines | 0.372 | 0.38 |
 | key and care latches | 0.137 | 0.12 |
-| control nets (evalb, mloff, en, men, menb) | 0.280 | 0.20 |
-| control state | 0.115 | 0.08 |
-| bias string | 0.131 | 0.11 |
+| control nets (evalb, mloff, en, men, menb) | 0.261 | 0.20 |
+| control state | 0.114 | 0.08 |
+| bias string | 0.101 | 0.11 |
 | write and read blocks, idle | 0.011 | 0 |
-| whole search | 1.942 | 1.40 |
+| whole search | 1.767 | 1.40 |
 
-Why four groups end more than 20 % over their lines is in doc/failures.rst (Search energy, fourth attempt). The
-word bench weighs a search line's charge: 25.95 fF at typ against 29.5 fF by hand from the drawing (seventeen
-extracted rows at 1.2 fF, 6.4 fF of wire beyond them and 2.7 fF of coupling to the bit lines). In the local
-`.ci/run` of commit fd96519 the idle macro at typ and 85 C draws 0.309 uW from the storage supply at 0.8 V against
-0.785 uW at 1.2 V (static_power_ratio 0.393), and 10.9 uW against 13.3 uW from both supplies, most of it the bias
-string. Over the 40 mismatch samples at slow_cold the word bench's row source carries 17.5 uA (3.6 % sigma) from a
-bias of 4.35 uA, and its line needs 22.0 fC to reach its threshold, 14.4 fC of fixed load and 7.6 fC in the stacks.
-The vbp step of the search in which every row matches is 8.3 mV there, mean of 40 samples, and 8.3 mV in the array
-bench, now that both take a DC operating point.
+Why four groups end more than 20 % over their lines is in doc/failures.rst (Search energy, fourth and fifth
+attempts). The word bench weighs a search line's charge: 24.6 fF at slow_cold (mean of 40 samples) against 29.5 fF
+by hand from the drawing (seventeen extracted rows at 1.2 fF, 6.4 fF of wire beyond them and 2.7 fF of coupling to
+the bit lines). In the CI run of 1ee5c7e the idle macro at typ and 85 C draws 0.309 uW from the storage supply at
+0.8 V against 0.785 uW at 1.2 V (static_power_ratio 0.393), and 11.7 uW against 14.8 uW from both supplies, most of
+it the bias string. Over the 40 mismatch samples at slow_cold the word bench's row source carries 17.6 uA (4.9 %
+sigma) from a bias of 4.34 uA, and its line needs 20.8 fC to reach its threshold, 13.4 fC of fixed load and 7.4 fC
+in the stacks. The vbp step of the search in which every row matches is 3.0 mV there, mean of 40 samples, and 3.0 mV
+in the array bench.
 
 The planted circuit faults are `tests/faults/read_strobe_swapped.patch` (the read inverter's strobes swapped, aimed
 at readback) and `tests/faults/compare_top_long.patch` (aimed at model_margin, see Real-number model).
@@ -111,8 +113,8 @@ same way. The macro configuration simulates both cells as extracted, so the matc
 
 ![match_row](doc/core_layout.png)
 
-The core configuration's run in the CI run of commit fd96519 found no DRC violation in the kit's KLayout deck and an
-LVS match for both cells. The drawn match_row covers 757.7 um2 and ml_delay 139.2 um2. The core bench
+The core configuration's run in the CI run of 1ee5c7e found no DRC violation in the kit's KLayout deck and an
+LVS match for both cells. The drawn match_row covers 757.7 um2 and ml_delay 162.7 um2. The core bench
 (`benches/core.sp`, one word and its dummy as drawn, with ctrl, the sixteen search-line drivers and the bias as
 schematics, and the gate charge of the fifteen rows it leaves out on mloff and en) gives the core search delay
 below, against the specification's 3 ns, from the search-line edge of a key that arrives one setup time before clk.
@@ -121,7 +123,7 @@ caught by LVS.
 
 | corner | typ | fast_hot | fs_hot | slow_cold | sf_cold |
 |---|---|---|---|---|---|
-| core.delay_ns, extracted | 1.32 | 0.88 | 1.56 | 2.47 | 1.50 |
+| core.delay_ns, extracted | 1.38 | 0.99 | 1.58 | 2.38 | 1.57 |
 
 ## Sign-off and set-up
 
@@ -172,7 +174,12 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | rdata[15:0], rcare[15:0] | out | VDD | read data (rdata = s1, rcare = s1 xor s0), valid from shortly after clk fall (about 0.55 ns at the slow corners) until the next read |
 | vdd, vddc, vss | supply | | periphery and sensing, storage, ground |
 
-After the supplies come up, the macro takes no search for 1 us, because vbp starts near VDD on its decoupling and the single bias string needs time to pull it down. That figure is estimated by hand. The power-up bench (`benches/powerup.sp`) stops with a timestep too small during the supply ramps, so it is not in the configuration and stands in `signoff/pending`. Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
+After the supplies come up, the macro takes no search for 1 us. The power-up bench (`benches/powerup.sp`) ramps
+both supplies from 0 V over 1 us in either order and then takes fully masked searches 0.2, 0.5, 1 and 2 us after the
+later supply's 90 % point. At typ, fast_hot and fs_hot every row matched from the first search on, and vbp came
+within 10 mV of its final level 0.42 to 0.50 us after the supplies (CI run of 1ee5c7e). At slow_cold and sf_cold
+the transient stops with a timestep too small during the ramps, so the wake-up rows stay open in `signoff/pending`
+there. Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
 search lines low and matches every entry.
 
 | input | setup to clk rise | hold after clk rise |
@@ -205,7 +212,7 @@ t_search = t_sl + (Q_fixed + n_care * Q_stack) / I_src + t_delay + t_latch
 ```
 
 where n_care is the number of cared key bits, each of which puts one conducting top device on every matching line.
-At the mloff rise a matching line stands at V_th + I_th * t_delay / (C_fixed + n_care * C_stack), and a line with n
+At the mloff rise a matching line stands at V_th + I_high * t_delay / (C_high_fixed + n_care * C_high_stack), and a line with n
 conducting stacks at I_src / (n * G_pd). Each output is its line against V_th, and the least margin of the search is
 kept in `margin_v`. The search-line edge comes t_launch after clk rise, which is negative when the key's lines move before clk. Rows never written give an unknown output.
 
@@ -217,27 +224,28 @@ as extracted.
 | deck | circuit | gives |
 |---|---|---|
 | model_launch | ctrl and the sixteen search-line drivers, the rows as estimated load, the dummy's hit from the bench | t_launch, t_sl (search-line edge to eval) |
-| model_source | ml_bias and seventeen rows switched on by one eval edge, each line held at one of 17 levels from 0 to 0.96 V | I_src (harmonic mean over the swing to threshold of each line's mean current over the race), I_th |
-| model_charge | one row with its source off, its line ramped with the search lines low and with the word's key | V_th, Q_fixed, Q_stack, C_fixed, C_stack |
+| model_source | ml_bias and seventeen rows switched on by one eval edge, each line held at one of 17 levels from 0 to 0.96 V | I_src (harmonic mean over the swing to threshold of each line's mean current over the race), and with the charge bench I_high |
+| model_charge | one row with its source off, its line ramped with the search lines low and with the word's key | V_th, Q_fixed, Q_stack, and with the source bench C_high_fixed and C_high_stack over the swing from threshold to the mloff level |
 | model_pulldown | one row with one conducting stack, swept | G_pd (the one-bit line's level where stack and source currents meet) |
 | model_delay | the dummy and a matching row, their lines ramped at the race slope, with ml_delay | t_delay (dummy's threshold crossing to mloff), t_latch |
 | model_search | one word, its dummy and the fifteen rows of the searched table, ctrl, the drivers, ml_delay and ml_bias | one search at full care on transistors |
 
 The bench then runs the model with the fit in Icarus (`model/model_tb.sv`) through the transistor search's cycles,
 and prints model.delay_error_pct, the model's delay against the transistors' from the same search-line edge.
-In `signoff sim` of the model bench at typ on commit 5021a28, which has the search path of fd96519, the transistors took 1.576 ns against the model's 1.603 ns, 1.70 % apart,
-with I_src 29.75 uA, Q_fixed 12.37 fC, t_launch 0.011 ns, t_sl 0.478 ns and t_delay 0.455 ns. t_launch is
-about zero, because the timed key arrives one setup time before clk and its lines follow it at once. The model's
-margin there is 341.5 mV, set by the line with one mismatching bit, and the transistors' 300.3 mV.
+In the CI run of 1ee5c7e at typ the transistors took 1.360 ns against the model's 1.375 ns, 1.05 % apart, with
+I_src 39.33 uA, Q_fixed 11.62 fC, t_launch 0.011 ns, t_sl 0.470 ns and t_delay 0.423 ns. t_launch is about zero,
+because the timed key arrives one setup time before clk and its lines follow it at once. The model's margin there is
+241.7 mV and the transistors' 305.0 mV.
 
 No planted circuit fault is aimed at model_delay, because every slip tried moved the fitted figures and the model
 followed it within the 15 %. On the earlier design with a source switch pair and slave latches, at typ the pair at 0.5 um length gave 5.6 %, the pair ten times wide
 11.6 % and four times wide 0.1 %, ctrl's eval pull-down at 2.6 um 0.9 %, and the slb slave pass device of every
 search-line driver at 0.5, 1.3, 2.6 and 4 um 4.7, 4.9, 5.2 and 4.8 %. The planted fault
 `tests/faults/compare_top_long.patch` draws the search-line device of every compare stack 0.38 um long and is aimed at
-model_margin. In `signoff sim` of the model bench at typ it brings the model's margin from 341.5 mV to 38.7 mV, set by
-the line with one mismatching bit, while the search on transistors still gives the right match vector with 124.7 mV
-of margin (300.3 mV without it). The block benches take their row loads from the drawn row, except the
+model_margin. In `signoff sim` of the model bench at typ on commit fab66a5 with the fault, the model puts the line
+with one mismatching bit above the threshold, reads two rows wrong and gives a margin of -300.2 mV (241.7 mV
+without it), while the search on transistors still gives the right match vector with 122.4 mV of margin (305.0 mV
+without it). A search with wrong match outputs leaves the delay figures out, so model_delay has no value there. The block benches take their row loads from the drawn row, except the
 search-line and enable-net loads of the launch and delay benches, which are the per-row estimates that the core bench
 also uses.
 
@@ -281,25 +289,37 @@ it. A copy without the search-valid flag gave 20 unknowns in the reset test.
 `flow/run.sh` (the `flow` bench, or `make flow` into `build/flow`) runs the stock OpenROAD flow on the encoder,
 repairing the slow and fast corners together, on a 95 um die with a 60 um core. It then times the routed design
 once for each corner with only that corner's Liberty loaded, the derate applied and the extracted capacitance scaled
-by 1.12 at the slow corner and 0.88 at the fast one. `signoff sim signoff/tcam.toml flow` on commit 0542672 gave
-the figures below in 57 s, 55 s of them in the flow, and the CI run of commit 8745816 gave the same. The violations count routing DRC, antennas and the finish
-report's slew, capacitance, fanout, setup and hold counts. The routed encoder holds 66 cells in 780 um2: five
-flip-flops, 22 port buffers, three clock buffers and a clock inverter, and no hold buffer. Its worst setup path runs
-from match[13] to hit at the slow corner.
+by 1.12 at the slow corner and 0.88 at the fast one. The CI run of 1ee5c7e gave the figures
+below. The violations count routing DRC, antennas and the finish report's slew, capacitance, fanout, setup and hold
+counts. The routed encoder holds 69 cells in 867 um2: six flip-flops, 23 buffers from timing repair, three clock
+buffers, two inverters and 35 other gates.
 
 | figure | slow | fast |
 |---|---|---|
 | violations | 0 | |
-| setup slack | 0.676 ns | 1.112 ns |
-| hold slack | 0.247 ns | 0.189 ns |
+| setup slack | 0.546 ns | 1.059 ns |
+| hold slack | 0.175 ns | 0.133 ns |
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of commit 8745816 took 283 CPU minutes (user time of all its
-processes) for the macro configuration, over the 180 CPU minutes that a 2-core machine could give within the CI
-limit, with the array bench at 23 minutes a run, the word bench at 2.5 minutes a sample over 41 runs and the
-readback bench at 5.2 minutes a run. Since then the macro benches take a DC operating point with every latch and
-cell held by a switch until the transient starts (an `.ic` on every latch cost ngspice about 3 s a Newton iteration
-on the macro against 0.06 s), and solve with KLU. One word sample at typ took 2.9 CPU minutes with KLU, no less than
-without it, so the word bench keeps Sparse. A whole `.ci/run` of commit fd96519 had not finished when this was
-written, so the CPU target stays in `signoff/pending` and the table of the earlier run is not repeated here.
+Every bench runs on one thread. The local `.ci/run` of commit 1ee5c7e took 165 CPU minutes in all (164.4 minutes of
+user time and 0.8 of system time over every process it started, `time` of the whole script), against the 180 CPU
+minutes that a 2-core machine can give within the CI limit, and 30 minutes of wall time on 8 cores. The table takes
+each bench's share from the processes' CPU times sampled every 3 s through that run, so short runs are
+approximate.
+
+| bench | runs | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| array | 5 | 14.9 | 74 |
+| word | 41 | 0.54 | 22 |
+| readback | 5 | 3.2 | 16 |
+| readback with the read_strobe_swapped fault | 5 | 3.2 | 16 |
+| powerup (the two cold runs stop early) | 5 | 4.3 | 22 |
+| energy | 1 | 3.5 | 3.5 |
+| leakage | 1 | 1.4 | 1.4 |
+| model, and model with the compare_top_long fault | 2 | about 2 | 4 |
+| core, at five corners | 5 | 0.2 | 0.9 |
+| encoder, flow, netlists, layout, extraction and tests | | | about 5 |
+
+The word bench carries its fifteen loaded rows as one instance of fifteen, which took a sample at slow_cold from
+1.9 to 0.5 CPU minutes, with figures within 2 mV and 0.01 ns of the fifteen separate rows. The earlier local `.ci/run` of commit fd96519 took 334 CPU minutes.
