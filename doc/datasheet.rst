@@ -143,15 +143,15 @@ Search
 
 The search lines follow the key while clk is low, so with the key at its setup time they settle close to clk rise.
 At slow_cold evalb falls 0.51 ns after clk rise, and the last search line settles 0.130 ns before that. The search
-delay runs from the search-line edge of a key at its setup time to the last valid match output, and is 2.57 ns at
-full care at slow_cold, against the specification's 3 ns, and the match vector is valid 2.83 ns after clk rise there
-(array bench of the local ``.ci/run`` of commit fd96519, whose other corners are in the results table). A key that arrives earlier moves its lines earlier, and the outputs still follow clk. The match
+delay runs from the search-line edge of a key at its setup time to the last valid match output, and is 2.33 ns at
+full care at slow_cold, against the specification's 3 ns, and the match vector is valid 2.57 ns after clk rise there
+(array bench of the local ``.ci/run`` of commit 1ee5c7e, whose other corners are in the results table). A key that arrives earlier moves its lines earlier, and the outputs still follow clk. The match
 vector is held until the next search's eval, because the output latches open at eval and pass the reset lines.
 When no search follows, the outputs hold. The key latches open only after the previous search has ended, so a search
 whose race ended less than the key's setup time before the next clk rise would take the previous key. The cycle
 slack row of the word bench (done fall to the next clk rise, at least 0.5 ns in all 40 samples at slow_cold) keeps
-every search clear of that. The 40 samples at slow_cold gave at least 1.53 ns of it in the local ``.ci/run`` of commit
-fd96519.
+every search clear of that. The 40 samples at slow_cold gave at least 1.81 ns of it in the local ``.ci/run`` of commit
+1ee5c7e.
 
 Encoder outputs
 ~~~~~~~~~~~~~~~
@@ -159,9 +159,8 @@ Encoder outputs
 The encoder registers the match vector of a search at the next clk rise, so ``addr`` and ``hit`` for a
 search taken at one rise appear one cycle later, a clock-to-output delay after the following rise, and hold until
 the rise after that. Its constraints give match a maximum input delay of 3.5 ns and a minimum of 0.2 ns from clk. The array bench at
-slow_cold gave 2.83 ns from clk rise to valid match on the decks of commit fd96519. The outputs of the next search
-can move no earlier than its eval, 0.23 ns after clk rise at fast_hot in the array bench of the local ``.ci/run`` of
-commit fd96519, where clk to valid match is 1.06 ns.
+slow_cold gave 2.57 ns from clk rise to valid match in the local ``.ci/run`` of commit 1ee5c7e. The outputs of the next search
+can move no earlier than its eval, 0.23 ns after clk rise at fast_hot in the same run, where clk to valid match is 0.90 ns.
 
 Write and read
 ~~~~~~~~~~~~~~
@@ -256,7 +255,9 @@ Results
 
 The macro benches simulate the match rows and ml_delay as extracted from their drawing and every other block from
 its schematic. Every figure comes from a local ``.ci/run`` of commit 1ee5c7e on a clean clone, whose macro
-configuration had every failed row of its spec check on the open list. A row without a figure at a corner is not
+configuration had every failed row of its spec check on the open list. The local ``.ci/run`` of commit 08f3a21 gave
+the same figures, ended SIGNOFF OPEN for the macro with its three planted faults caught and SIGNOFF PASS for the
+core, and exited 0. A row without a figure at a corner is not
 asked for there.
 
 .. list-table::

@@ -32,8 +32,10 @@ storage supply drops.
 The macro was redesigned for search energy: one source switch a row on mloff, on the line side of the source, key
 latches that drive the search lines directly, ctrl starting eval from a pulse on clk rise, access flip-flops clocked
 only for writes and reads, and one bias string whose mirror diode runs straight from VDD. Every row below comes
-from a local `.ci/run` of commit 1ee5c7e on a clean clone (the CI run of 1ee5c7e below),
-whose macro configuration had every failed row of its spec check in `signoff/pending`. The match rows and ml_delay
+from a local `.ci/run` of commit 1ee5c7e on a clean clone (the CI run of 1ee5c7e below). The local `.ci/run` of
+commit 08f3a21, which changed only how the model bench reports a search with wrong outputs and the documents, gave
+the same figures. Its macro configuration ended SIGNOFF OPEN with every failed row in `signoff/pending` and its three
+planted faults caught, its core configuration ended SIGNOFF PASS, and it exited 0. The match rows and ml_delay
 are simulated as extracted from their drawing and every other block from its schematic. A row without a figure at a
 corner is not asked for there.
 
@@ -302,24 +304,25 @@ buffers, two inverters and 35 other gates.
 
 ## CPU time
 
-Every bench runs on one thread. The local `.ci/run` of commit 1ee5c7e took 165 CPU minutes in all (164.4 minutes of
-user time and 0.8 of system time over every process it started, `time` of the whole script), against the 180 CPU
-minutes that a 2-core machine can give within the CI limit, and 30 minutes of wall time on 8 cores. The table takes
+Every bench runs on one thread. The local `.ci/run` of commit 08f3a21 took 151 CPU minutes in all (150.4 minutes of
+user time and 0.7 of system time over every process it started, `time` of the whole script), against the 180 CPU
+minutes that a 2-core machine can give within the CI limit, and 28 minutes of wall time on 8 cores. The table takes
 each bench's share from the processes' CPU times sampled every 3 s through that run, so short runs are
 approximate.
 
 | bench | runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| array | 5 | 14.9 | 74 |
-| word | 41 | 0.54 | 22 |
-| readback | 5 | 3.2 | 16 |
-| readback with the read_strobe_swapped fault | 5 | 3.2 | 16 |
-| powerup (the two cold runs stop early) | 5 | 4.3 | 22 |
-| energy | 1 | 3.5 | 3.5 |
-| leakage | 1 | 1.4 | 1.4 |
-| model, and model with the compare_top_long fault | 2 | about 2 | 4 |
+| array | 5 | 13.6 | 68 |
+| word | 41 | 0.50 | 21 |
+| readback | 5 | 2.8 | 14 |
+| readback with the read_strobe_swapped fault | 5 | 2.9 | 15 |
+| powerup (the two cold runs stop early) | 5 | 4.0 | 20 |
+| energy | 1 | 3.2 | 3.2 |
+| leakage | 1 | 1.2 | 1.2 |
+| model, and model with the compare_top_long fault | 2 | about 2 | about 4 |
 | core, at five corners | 5 | 0.2 | 0.9 |
-| encoder, flow, netlists, layout, extraction and tests | | | about 5 |
+| encoder, flow, netlists, layout, extraction and tests | | | about 4 |
 
 The word bench carries its fifteen loaded rows as one instance of fifteen, which took a sample at slow_cold from
-1.9 to 0.5 CPU minutes, with figures within 2 mV and 0.01 ns of the fifteen separate rows. The earlier local `.ci/run` of commit fd96519 took 334 CPU minutes.
+1.9 to 0.5 CPU minutes, with figures within 2 mV and 0.01 ns of the fifteen separate rows. The local `.ci/run` of
+commit 1ee5c7e took 165 CPU minutes, and that of commit fd96519, before this change, 334.
