@@ -130,7 +130,7 @@ caught by LVS.
 ## Sign-off and set-up
 
 The project is judged by `signoff`, the machine's sign-off command, which the project needs as a tool alongside
-ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest,
+ngspice 45, xschem 3.4.7, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest (and matplotlib for `make plots`),
 and for the priority encoder Icarus Verilog 13, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`, the list of rows not met yet and parts not built yet, which CI prints after every run.
