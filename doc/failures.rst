@@ -332,6 +332,12 @@ much: a dummy with a third more source current would save about 0.12 pJ, but the
 source, so that the one-bit mismatch side at fast_hot (189 mV) keeps its margin, and charge sharing between a changed
 bit's sl and slb. Neither is built, so the row stays open with 6.90 fJ as its best.
 
+A trial of the first of those, a sense p-channel device 1.0 um long instead of 0.5 um and a mirror diode 0.85 um
+wide for a ratio of 3.5, was run by ``signoff sim`` on a scratch branch of commit 63954e6 and not kept. The
+threshold fell only 20 mV at fast_hot and 9 mV at sf_cold, because the n-channel device sets it, and the energy at
+typ came to 6.87 fJ, while the search delay at slow_cold grew from 2.33 to 2.61 ns and the matching side's margin
+at sf_cold fell from 240 to 214 mV. A lower threshold needs a wider or lower-threshold n-channel sense device.
+
 Model fault past the model's range
 ----------------------------------
 
