@@ -153,7 +153,7 @@ C {lab_pin.sym} 1960 290 0 1 {name=l_diode_D lab=vbp}
 C {lab_pin.sym} 1920 260 0 0 {name=l_diode_G lab=vbp}
 C {lab_pin.sym} 1960 230 0 1 {name=l_diode_S lab=vdd}
 C {lab_pin.sym} 1960 260 0 1 {name=l_diode_B lab=vdd}
-T {one 0.7u/0.5u finger against three 1u fingers in each row; the row switch sits under the source, out of the mirror, so the ratio is 4.3 rather than 5; the string carries 0.37 to 0.51 of a compare stack over the corners} 1917.5 300.5 0 0 0.25 0.25 {}
+T {one 0.7u/0.5u finger against three 1u fingers in each row; the row switch sits under the source, out of the mirror, so the ratio is 4.3 rather than 5} 1917.5 300.5 0 0 0.25 0.25 {}
 T {vbp decoupling} 40 390 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 470 0 0 {name=decap1
 w=10u
