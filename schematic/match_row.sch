@@ -202,7 +202,7 @@ C {lab_pin.sym} 100 520 0 1 {name=l_switch_D lab=ml}
 C {lab_pin.sym} 60 490 0 0 {name=l_switch_G lab=mloff}
 C {lab_pin.sym} 100 460 0 1 {name=l_switch_S lab=feed}
 C {lab_pin.sym} 100 490 0 1 {name=l_switch_B lab=vdd}
-T {one switch on one net, on the drain side so that the source's gate charge stays put between searches; 1u drops about 0.1 V at 30 uA} 57.5 530.5 0 0 0.25 0.25 {}
+T {one switch on one net, under the source so that the source's gate charge stays put between searches; its drop costs only source headroom, as the bias holds no copy of it} 57.5 530.5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 490 0 0 {name=source
 w=3u
 l=0.5u
