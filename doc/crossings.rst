@@ -115,6 +115,9 @@ its latches and cells held.
 No search ran late, every search of the word and core benches gave the right vector, and every bit read back
 right. The bias string draws 12.3 uA at VDD 1.32 V, VDDC 0.84 V and -40 C, above the 10 uA that the energy plan
 allows one string. The least word margin, 248 mV at VDD 1.32 V, VDDC 0.84 V and 105 C, is on the mismatching side.
+The word bench switches its search lines 0.33 ns after clk rise at every point, which is where the drivers
+settle them at slow_cold. At the points with typical models, and most at 1.32 V, eval comes earlier than that, so
+the lines there move after eval and the word figures are taken on a later search-line edge than the macro gives.
 
 The crossings were first run on commit 52ff8d4, before the single source switch, ctrl's eval pulse and the key
 latches that drive the lines. There, two runs gave no figure because their transient operating point failed at the

@@ -649,7 +649,10 @@ word --corner typ --samples 0 --at vddc=0.8 --out build/plots/word`` and then ``
    own eval edge, with the sense threshold and the rise of mloff. Drawn by ``match_line`` of ``doc/plots.py`` from the
    word bench run above on commit fab66a5. In that run the threshold is 524 mV and the margin is 329 mV on the
    mismatch side and 399 mV on the match side. The matching line steps up by about 90 mV as its switch closes,
-   from the charge that the source's own node holds between searches.
+   from the charge that the source's own node holds between searches. The word bench switches its search lines
+   0.33 ns after clk rise, where the drivers settle them at slow_cold, so at typ they move about 0.01 ns after eval
+   (evalb falls 0.32 ns after clk rise in the array bench), and both lines dip as the stacks' internal nodes
+   charge. In the macro the lines settle before eval at every corner.
 
 .. figure:: margin_corners.png
 
