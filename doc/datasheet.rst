@@ -114,8 +114,7 @@ Clock and inputs
 
 All operations are timed from the rise of clk at 200 MHz (5 ns period). The macro takes one operation a cycle,
 selected by search, write or read at clk rise, and a cycle with none of them asserted is idle. The inputs must meet
-the setup and hold times below. The benches apply every input at these limits, so the macro has not been run with
-tighter ones.
+the setup and hold times below. The benches apply every input at these limits.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +123,7 @@ tighter ones.
      - setup to clk rise
      - hold after clk rise
    * - ``search``, ``write``, ``read``
-     - 4.8 ns as applied (shorter setup not run)
+     - 4.8 ns as applied (shorter setup fails, see below)
      - 0.2 ns
    * - ``key``, ``care``
      - 0.3 ns
@@ -132,6 +131,9 @@ tighter ones.
    * - ``addr``, ``wdata``, ``wcare``
      - 0.7 ns
      - until clk fall
+
+The key latches open only while search is high and clk is low, so a search raised late in the low half of clk
+gives wrong match vectors at slow_cold.
 
 Key and care pass through latches that are open while clk is low before a search edge and close at clk rise, so a
 key launched by a flip-flop on the same clk edge is not captured by that edge. The latches drive the search-line
@@ -176,10 +178,11 @@ Power-up
 
 No search may be taken for 1 us after the supplies come up, because vbp starts near VDD on its decoupling and the
 single bias string needs time to pull it down. The power-up bench ramps both supplies from 0 V over 1 us in either
-order and then takes fully masked searches 0.2, 0.5, 1 and 2 us after the later supply's 90 % point. At typ,
-fast_hot and fs_hot every row matched from the first search on, and vbp came within 10 mV of its final level 0.42
-to 0.50 us after the supplies (local CI run of commit 1ee5c7e). At slow_cold and sf_cold the transient stops with a
-timestep too small during the ramps, so the figure is not shown at the cold corners.
+order and then takes fully masked searches 0.2, 0.5, 1 and 2 us after the later supply's 90 % point. At typ, fast_hot
+and fs_hot every row matched from the first search on, and vbp stayed within 10 mV of its final level, outside the
+searches' cycles and 0.1 us after each, from 0.42 to 0.50 us after the supplies (local CI run of commit 1ee5c7e). At
+slow_cold and sf_cold the transient stops with a timestep too small during the ramps, so the figure is not shown at
+the cold corners.
 
 Operating conditions
 --------------------
@@ -320,7 +323,7 @@ asked for there.
      - 343, 460
      - 240, 447
      - printed
-   * - array.threshold_min_mv (sense threshold)
+   * - array.threshold_min_mv (line level at which the sense output falls through half supply on a 100 mV/ns ramp of the line, above the sense inverter's DC switching point)
      -
      - 524
      - 440
@@ -464,7 +467,7 @@ asked for there.
      - no value
      - no value
      - open
-   * - vbp_settle: powerup.vbp_settle_us, own row
+   * - vbp_settle: powerup.vbp_settle_us, own row (vbp within 10 mV of its final level, outside the searches' cycles and 0.1 us after each)
      - 2 us
      - 0.49
      - 0.42
@@ -480,6 +483,9 @@ asked for there.
      -
      -
      - met
+
+The margins are taken against that threshold, so against the sense inverter's DC switching point the
+one-bit-mismatch side is smaller and the match side larger.
 
 The search energy is not met. The energy bench puts each block group on its own supply and counts drawn charge
 over the ten searches and one cycle after them, with key and care changing once a cycle. At typ a search of random
@@ -628,7 +634,8 @@ The table holds every figure of the model bench at typ, the fit and the comparis
      - chord conductance of one conducting stack at its settled level
    * - v_th (:math:`V_{th}`)
      - 0.515 V
-     - sense threshold
+     - line level at which the sense output falls through half supply on a 75 mV/ns ramp of the line, above the
+       sense inverter's DC switching point
    * - t_delay_ns (:math:`T_{delay}`)
      - 0.423 ns
      - dummy's threshold crossing to mloff rise
@@ -645,14 +652,14 @@ word --corner typ --samples 0 --at vddc=0.8 --out build/plots/word`` and then ``
 
 .. figure:: match_line.png
 
-   The word's match line at typ for the matching search and for its worst one-bit mismatch (bit 0), each from its
-   own eval edge, with the sense threshold and the rise of mloff. Drawn by ``match_line`` of ``doc/plots.py`` from the
-   word bench run above on commit fab66a5. In that run the threshold is 524 mV and the margin is 329 mV on the
-   mismatch side and 399 mV on the match side. The matching line steps up by about 90 mV as its switch closes,
-   from the charge that the source's own node holds between searches. The word bench switches its search lines
-   0.33 ns after clk rise, where the drivers settle them at slow_cold, so at typ they move about 0.01 ns after eval
-   (evalb falls 0.32 ns after clk rise in the array bench), and both lines dip as the stacks' internal nodes
-   charge. In the macro the lines settle before eval at every corner.
+   The word's match line at typ for the matching search and for its worst one-bit mismatch (bit 0), each from its own
+   eval edge, with the sense threshold and the rise of mloff. Drawn by ``match_line`` of ``doc/plots.py`` from the
+   word bench run above on commit fab66a5. In that run the threshold read on a 100 mV/ns ramp is 524 mV and the
+   margin is 329 mV on the mismatch side and 399 mV on the match side. The matching line steps up by about 90 mV as
+   its switch closes, from the charge that the source's own node holds between searches. The word bench switches its
+   search lines 0.33 ns after clk rise, where the drivers settle them at slow_cold, so at typ they move about 0.01 ns
+   after eval (evalb falls 0.32 ns after clk rise in the array bench), and both lines dip as the stacks' internal
+   nodes charge. In the macro the lines settle before eval at every corner.
 
 .. figure:: margin_corners.png
 
@@ -688,5 +695,4 @@ met, and the others are the design's own checks.
      - Met at typ, fast_hot and fs_hot (0.2 us and at most 0.50 us). At slow_cold and sf_cold the power-up bench
        stops with a timestep too small during the supply ramps, so neither figure is shown there.
 
-Setup times of the operation inputs shorter than 4.8 ns have not been run, and the area of the whole macro is not
-known because only the core is drawn.
+The area of the whole macro is not known because only the core is drawn.

@@ -339,3 +339,8 @@ in a scratch copy. No requirement was eased.
      - The estimate is 30 um of wire beyond the drawn rows (6.4 fF) and the bit-line coupling (2.7 fF). The word
        bench weighs the line's charge against the hand figure.
      - Word bench at typ, ``signoff sim`` on the decks of commit c779c57: 25.95 fF from the line's charge against 29.5 fF by hand.
+   * - R34
+     - The sense threshold, vbp settling and the search setup were given without the conditions of their reading.
+     - minor
+     - Results, power-up and timing text name the ramp, the search windows and the late-search failure.
+     - Documents only; no bench was run.

@@ -47,7 +47,7 @@ corner is not asked for there.
 | array.delay_masked_ns (fully masked key) |  | 1.20 | 0.89 | 1.38 | 2.02 | 1.25 | printed |
 | margin: array.margin_mv | 80 mV | 333 | 189 | 276 | 343 | 240 | met |
 | array.margin_match_mv, array.margin_mismatch_mv (each side) |  | 387, 333 | 345, 189 | 368, 276 | 343, 460 | 240, 447 | printed |
-| array.threshold_min_mv (sense threshold) |  | 524 | 440 | 431 | 604 | 610 | printed |
+| array.threshold_min_mv (line level at which the sense output falls through half supply on a 100 mV/ns ramp of the line, above the sense inverter's DC switching point) |  | 524 | 440 | 431 | 604 | 610 | printed |
 | array.vbp_step_match_mv (every row matching) |  | 4.4 | 5.8 | 4.1 | 3.0 | 4.2 | printed |
 | sl_to_eval: array.sl_to_eval_ns (own row) | 0 ns | 0.237 | 0.258 | 0.213 | 0.130 | 0.252 | met |
 | clk_to_match: array.clk_to_match_ns (own row) | 3.5 ns | 1.37 | 0.90 | 1.65 | 2.57 | 1.49 | met |
@@ -65,8 +65,11 @@ corner is not asked for there.
 | model_delay: model.delay_error_pct | 15 % | 1.05 | | | | | met |
 | model_margin: model.margin_mv, own row | 80 mV | 241.7 | | | | | met |
 | wake_up: powerup.wake_us, own row | 2 us | 0.2 | 0.2 | 0.2 | no value | no value | open |
-| vbp_settle: powerup.vbp_settle_us, own row | 2 us | 0.49 | 0.42 | 0.50 | no value | no value | open |
+| vbp_settle: powerup.vbp_settle_us, own row (vbp within 10 mV of its final level, outside the searches' cycles and 0.1 us after each) | 2 us | 0.49 | 0.42 | 0.50 | no value | no value | open |
 | flow_violations, setup and hold slack (slow, fast Liberty) | 0; 0 ns | 0; setup 0.546, 1.059; hold 0.175, 0.133 (no corner) | | | | | met |
+
+The margins are taken against that threshold, so against the sense inverter's DC switching point the
+one-bit-mismatch side is smaller and the match side larger.
 
 The macro benches take their operating point by gmin stepping with every latch and cell held by a switch. On the
 circuit of commit fd96519 a run of the array bench at slow_cold from a 400 ns transient operating point left vbp
@@ -176,19 +179,22 @@ make test    # rebuilds every generated file, checks it equals the committed one
 | rdata[15:0], rcare[15:0] | out | VDD | read data (rdata = s1, rcare = s1 xor s0), valid from shortly after clk fall (about 0.55 ns at the slow corners) until the next read |
 | vdd, vddc, vss | supply | | periphery and sensing, storage, ground |
 
-After the supplies come up, the macro takes no search for 1 us. The power-up bench (`benches/powerup.sp`) ramps
-both supplies from 0 V over 1 us in either order and then takes fully masked searches 0.2, 0.5, 1 and 2 us after the
-later supply's 90 % point. At typ, fast_hot and fs_hot every row matched from the first search on, and vbp came
-within 10 mV of its final level 0.42 to 0.50 us after the supplies (CI run of 1ee5c7e). At slow_cold and sf_cold
-the transient stops with a timestep too small during the ramps, so the wake-up rows stay open in `signoff/pending`
-there. Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0) for X. A search bit with care low drives both
-search lines low and matches every entry.
+After the supplies come up, the macro takes no search for 1 us. The power-up bench (`benches/powerup.sp`) ramps both
+supplies from 0 V over 1 us in either order and then takes fully masked searches 0.2, 0.5, 1 and 2 us after the later
+supply's 90 % point. At typ, fast_hot and fs_hot every row matched from the first search on, and vbp stayed within
+10 mV of its final level, outside the searches' cycles and 0.1 us after each, from 0.42 to 0.50 us after the supplies
+(CI run of 1ee5c7e). At slow_cold and sf_cold the transient stops with a timestep too small during the ramps, so the
+wake-up rows stay open in `signoff/pending` there. Stored codes are (s1, s0) = (1, 0) for 1, (0, 1) for 0 and (0, 0)
+for X. A search bit with care low drives both search lines low and matches every entry.
 
 | input | setup to clk rise | hold after clk rise |
 |---|---|---|
-| search, write, read | 4.8 ns as applied (shorter setup not run yet) | 0.2 ns |
+| search, write, read | 4.8 ns as applied (shorter setup fails, see below) | 0.2 ns |
 | key, care | 0.3 ns | 0.2 ns |
 | addr, wdata, wcare | 0.7 ns | until clk fall |
+
+The key latches open only while search is high and clk is low, so a search raised late in the low half of clk
+gives wrong match vectors at slow_cold.
 
 Key and care pass through latches that are open while clk is low before a search edge (search high) and close at
 clk rise, so a key launched by a flip-flop on the same clk edge is not captured. Each latch drives its search-line
